@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Grid bench (command; its rows run it at the typical corner): the matched core, the balanced ring and the
+mux, loaded by the prescaler, at the five processes and five supply-temperature points (the
+specification's three and the cross points 1.71 V 85 C and 1.89 V -20 C). All three rings run
+in one transient per point, each measured at its tap output, so one run gives f_N, f_P and f_B.
+The kit's process section is exchanged in signoff's typical header (DR-1 mapping).
+
+Prints: R, f_N, f_P, f_B at each point; separation (least R_fs/R_sf over the five
+supply-temperature points); class_gap (lowest R of each skew class over the next lower class's
+highest R, over all 25 points); r_drift_pct (R at tt against 1.80 V 27 C); f_B and the speed-class
+margins at 1.80 V 27 C; the slowest and fastest ring frequencies (for the windows); and
+r_tmax_shift_pct, how far R moves at tt 1.80 V 27 C when tmax halves (DR-5).
+Writes grid.csv in $SIGNOFF_DIR for model/thresholds.py.
+"""
+
+import csv
+import os
+from pathlib import Path
+
+import runs
+from model import measure
+
+TMAX = 2e-12        # R moves < 0.05 % when this halves: printed as r_tmax_shift_pct
+STOP = 45e-9        # >= 9 periods of the slowest balanced ring after the settle time
+SETTLE = 8e-9       # enable at 0.1 ns; start-up is below 10 ns (startup bench)
+
+DECK = """* grid point {label}
+{header}
+.include "{netlist}"
+Vdd vdd 0 {{vdd}}
+Ven en 0 PWL(0 0 100p {{vdd}})
+Vseln seln 0 {{vdd}}
+Vhold hold 0 0
+xcore en en n_out p_out vdd 0 skewring_core
+xbring en b_out vdd 0 skewring_bring
+* The mux passes the N ring to the prescaler, which the kit buffer of the logic loads.
+xmux n_out p_out b_out seln 0 0 mux_out vdd 0 skewring_mux
+xpre mux_out hold div vdd 0 skewring_prescaler
+xload div 0 0 vdd vdd div_buf sky130_fd_sc_hd__buf_1
+.save v(n_out) v(p_out) v(b_out)
+.control
+tran {tmax} {stop} 0 {tmax}
+wrdata wave.txt v(n_out) v(p_out) v(b_out)
+.endc
+.end
+"""
+
+
+def main():
+    header = runs.environment_file("SIGNOFF_HEADER").read_text()
+    netlist = runs.environment_file("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/grid"))
+    # SIGNOFF_PROCESS is the kit section of the corner's header. The rows run the grid at tt;
+    # the stretch rows, which name no corner, run it from each corner's header, with the same result.
+    base = os.environ.get("SIGNOFF_PROCESS", "tt")
+    points = [(p, v, t) for p in runs.PROCESSES for v, t in runs.POINTS + runs.CROSS_POINTS]
+    jobs = []
+    for process, vdd, temp in points:
+        label = runs.point_label(process, vdd, temp)
+        text = DECK.format(label=label, header=runs.header_at(header, vdd, temp, process, base), netlist=netlist,
+                           tmax=TMAX, stop=STOP)
+        jobs.append((folder / label, text))
+    nominal = runs.point_label("tt", 1.80, 27)
+    jobs.append((folder / (nominal + "_half_tmax"), jobs[0][1].replace(f"tran {TMAX} {STOP} 0 {TMAX}", f"tran {TMAX / 2} {STOP} 0 {TMAX / 2}")))
+    runs.run_all(jobs, int(os.environ.get("GRID_WORKERS", "2")))
+
+    table = {}
+    for (process, vdd, temp), (place, _) in zip(points + [("tt_half", 1.80, 27)], jobs):
+        time, (n_out, p_out, b_out) = measure.read_wrdata(place / "wave.txt")
+        level = vdd / 2
+        f_n, f_p, f_b = (measure.frequency(time, wave, level, SETTLE) for wave in (n_out, p_out, b_out))
+        table[(process, vdd, temp)] = {"f_n": f_n, "f_p": f_p, "f_b": f_b, "r": measure.ratio(f_n, f_p)}
+
+    half = table.pop(("tt_half", 1.80, 27))
+    with open(folder / "grid.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["process", "vdd", "temp", "f_n", "f_p", "f_b", "r"])
+        for (process, vdd, temp), row in table.items():
+            writer.writerow([process, vdd, temp, *(f"{row[key]:.6e}" for key in ("f_n", "f_p", "f_b")), f"{row['r']:.6f}"])
+            label = runs.point_label(process, vdd, temp)
+            print(f"r_{label} = {row['r']:.6f}")
+            for key in ("f_n", "f_p", "f_b"):
+                print(f"{key}_{label} = {row[key]:.6e}")
+
+    supply_temp = runs.POINTS + runs.CROSS_POINTS
+    r = {key: row["r"] for key, row in table.items()}
+    separation = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in supply_temp)
+    diagonal = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in runs.POINTS)
+    by_class = {cls: [value for (p, _, _), value in r.items() if measure.SKEW_CLASS[p] == cls] for cls in (measure.SF, measure.TT, measure.FS)}
+    gap_low = min(by_class[measure.TT]) / max(by_class[measure.SF])
+    gap_high = min(by_class[measure.FS]) / max(by_class[measure.TT])
+    drift = max(abs(r[("tt", v, t)] / r[("tt", 1.80, 27)] - 1) for v, t in supply_temp) * 100
+    print(f"separation = {separation:.5f}")
+    print(f"separation_diagonal = {diagonal:.5f}")
+    print(f"class_gap = {min(gap_low, gap_high):.5f}")
+    print(f"class_gap_sf_tt = {gap_low:.5f}")
+    print(f"class_gap_tt_fs = {gap_high:.5f}")
+    print(f"r_drift_pct = {drift:.4f}")
+    f_b = {p: table[(p, 1.80, 27)]["f_b"] for p in runs.PROCESSES}
+    typical = [f_b[p] for p in runs.PROCESSES if measure.SPEED_CLASS[p] == measure.TYPICAL]
+    print(f"speed_margin_slow = {min(typical) / f_b['ss']:.5f}")
+    print(f"speed_margin_fast = {f_b['ff'] / max(typical):.5f}")
+    weighted = [row[key] for row in table.values() for key in ("f_n", "f_p")]
+    print(f"f_weighted_min = {min(weighted):.6e}")
+    print(f"f_weighted_max = {max(weighted):.6e}")
+    print(f"f_b_min = {min(row['f_b'] for row in table.values()):.6e}")
+    print(f"f_b_max = {max(row['f_b'] for row in table.values()):.6e}")
+    print(f"r_tmax_shift_pct = {abs(half['r'] / r[('tt', 1.80, 27)] - 1) * 100:.5f}")
+
+
+if __name__ == "__main__":
+    main()

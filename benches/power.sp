@@ -1,0 +1,63 @@
+OSS-Skewring active power: each ring in turn with the mux and the prescaler running
+* The analog top runs one ring at a time, selected through the mux, with HOLD released, and
+* feeds DIV to a kit buf_1 as the counter's input would. The control pins come from PWL sources
+* with 100 ps edges, each through a kit buf_2 on the bench supply VDDB, so the IP's own current
+* is measured alone on VDD. Power is the average of VDD's current over whole DIV periods
+* (whole ring periods), from the first DIV rising edge after 20 ns to the last, times vdd.
+* Prints p_n_mw, p_p_mw, p_b_mw (each ring) and active_mw (the worst of the three), in mW.
+.include ../ip/skewring.spice
+
+* ring: 1 = NMOS-weighted, 2 = PMOS-weighted, 3 = balanced (changed by alterparam below)
+.param ring=1
+.param on_n={ring == 1 ? vdd : 0}
+.param on_p={ring == 2 ? vdd : 0}
+.param on_b={ring == 3 ? vdd : 0}
+
+Vdd  vdd  0 {vdd}
+Vddb vddb 0 {vdd}
+
+* Select at 1 ns, enable and HOLD release at 2 ns.
+Vsel_n sel_n_s 0 PWL(0 0 1n 0 1.1n {on_n})
+Vsel_p sel_p_s 0 PWL(0 0 1n 0 1.1n {on_p})
+Vsel_b sel_b_s 0 PWL(0 0 1n 0 1.1n {on_b})
+Ven_n  en_n_s  0 PWL(0 0 2n 0 2.1n {on_n})
+Ven_p  en_p_s  0 PWL(0 0 2n 0 2.1n {on_p})
+Ven_b  en_b_s  0 PWL(0 0 2n 0 2.1n {on_b})
+Vhold  hold_s  0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+Xbsel_n sel_n_s 0 0 vddb vddb sel_n sky130_fd_sc_hd__buf_2
+Xbsel_p sel_p_s 0 0 vddb vddb sel_p sky130_fd_sc_hd__buf_2
+Xbsel_b sel_b_s 0 0 vddb vddb sel_b sky130_fd_sc_hd__buf_2
+Xben_n  en_n_s  0 0 vddb vddb en_n  sky130_fd_sc_hd__buf_2
+Xben_p  en_p_s  0 0 vddb vddb en_p  sky130_fd_sc_hd__buf_2
+Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
+Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
+
+xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
+* DIV's load: the counter's input buffer.
+Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(div) v(vddb) i(vdd)
+let pw = vector(3)
+let k = 0
+foreach r 1 2 3
+  alterparam ring=$r
+  reset
+  tran 2p 70n 0 2p
+  let vh = v(vddb)[0]/2
+  let vs = v(vddb)[0]
+  meas tran ta when v(div)=$&vh rise=1 td=20n
+  meas tran tb when v(div)=$&vh rise=last
+  meas tran iavg avg i(vdd) from=$&ta to=$&tb
+  let pw[k] = -iavg*vs*1e3
+  let k = k + 1
+end
+let p_n_mw = pw[0]
+let p_p_mw = pw[1]
+let p_b_mw = pw[2]
+let active_mw = vecmax(pw)
+print p_n_mw p_p_mw p_b_mw
+print active_mw
+.endc
+.end

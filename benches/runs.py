@@ -1,0 +1,73 @@
+"""Shared pieces of the command benches: a point's deck from signoff's header and netlist, and
+one-thread ngspice runs, each in its own folder."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.measure import kit_section  # noqa: E402
+
+# The specification's supply-temperature points, and the two cross points that the grid adds
+# (low supply hot, high supply cold), where supply and temperature no longer move together.
+POINTS = [(1.80, 27), (1.71, -20), (1.89, 85)]
+CROSS_POINTS = [(1.71, 85), (1.89, -20)]
+PROCESSES = ["tt", "ff", "ss", "sf", "fs"]
+SECTION_FILES = (r"parameters_fet_{}\.spice", r"corners/{}\.spice", r"corners/{}/specialized_cells\.spice")
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        sys.exit(f"error: ${name} is not set to a file; run this bench through signoff")
+    return Path(value)
+
+
+def point_label(process, vdd, temp):
+    """A name part such as tt_1v80_27c or ss_1v71_m20c."""
+    return f"{process}_{vdd:.2f}".replace(".", "v") + f"_{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def header_at(header, vdd, temp, process=None, base_section=None):
+    """signoff's header at the point's supply and temperature and, where process is given, with
+    the kit's section base_section (the header's) exchanged for the project process's section
+    (DR-1 mapping). Fails where an exchange matches nothing."""
+    text = header
+    if process is not None and kit_section(process) != base_section:
+        old, new = base_section, kit_section(process)
+        for pattern in SECTION_FILES:
+            text, found = re.subn(pattern.format(old), pattern.format(new).replace("\\", ""), text)
+            if found != 1:
+                raise SystemExit(f"error: the header's kit section {old!r} matched {found} times for {pattern.format(old)}")
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text)
+    if temps != 1 or supplies != 1:
+        raise SystemExit("error: the header has no single .temp and .param vdd to set")
+    return text
+
+
+def run_ngspice(folder, deck_text, timeout_s=None):
+    """Write deck.sp in folder and run ngspice on it with one thread. Returns the log text;
+    raises on an ngspice error, since a failed run is never a result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder}: {(bad or [f'exit code {done.returncode}'])[0]}")
+    return log
+
+
+def run_all(jobs, workers):
+    """Run (folder, deck) pairs, `workers` one-thread runs at a time; results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_ngspice(*job), jobs))

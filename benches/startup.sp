@@ -1,0 +1,93 @@
+OSS-Skewring start-up: each ring's period at the mux output to 1 % of its final value
+* For each ring in turn: its select rises at 1 ns; at 2 ns its enable rises and HOLD falls
+* together. The control pins come from PWL sources with 100 ps edges, each through a kit buf_2
+* on the bench supply VDDB; DIV drives a kit buf_1 on VDDB. The ring's periods are taken at the
+* mux output (MUXO inside the analog top), rising edge to rising edge at vdd/2. The final
+* period is the mean of five periods starting 25 ns after the enable edge; the settle time is the
+* time from the enable edge (EN at the IP's pin, crossing vdd/2) to the start of the first period
+* after which every period up to 25 ns after the enable lies within 1 % of it (at the earliest,
+* the first rising edge at the mux output).
+* Prints settle_n_ns, settle_p_ns, settle_b_ns and settle_ns (the worst ring), and each ring's
+* final frequency at the mux output (f_n_ghz, f_p_ghz, f_b_ghz).
+.include ../ip/skewring.spice
+
+* ring: 1 = NMOS-weighted, 2 = PMOS-weighted, 3 = balanced (changed by alterparam below)
+.param ring=1
+.param on_n={ring == 1 ? vdd : 0}
+.param on_p={ring == 2 ? vdd : 0}
+.param on_b={ring == 3 ? vdd : 0}
+
+Vdd  vdd  0 {vdd}
+Vddb vddb 0 {vdd}
+
+Vsel_n sel_n_s 0 PWL(0 0 1n 0 1.1n {on_n})
+Vsel_p sel_p_s 0 PWL(0 0 1n 0 1.1n {on_p})
+Vsel_b sel_b_s 0 PWL(0 0 1n 0 1.1n {on_b})
+Ven_n  en_n_s  0 PWL(0 0 2n 0 2.1n {on_n})
+Ven_p  en_p_s  0 PWL(0 0 2n 0 2.1n {on_p})
+Ven_b  en_b_s  0 PWL(0 0 2n 0 2.1n {on_b})
+Vhold  hold_s  0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+Xbsel_n sel_n_s 0 0 vddb vddb sel_n sky130_fd_sc_hd__buf_2
+Xbsel_p sel_p_s 0 0 vddb vddb sel_p sky130_fd_sc_hd__buf_2
+Xbsel_b sel_b_s 0 0 vddb vddb sel_b sky130_fd_sc_hd__buf_2
+Xben_n  en_n_s  0 0 vddb vddb en_n  sky130_fd_sc_hd__buf_2
+Xben_p  en_p_s  0 0 vddb vddb en_p  sky130_fd_sc_hd__buf_2
+Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
+Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
+
+xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
+Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(xip.muxo) v(en_n) v(en_p) v(en_b) v(vddb)
+let st = vector(3)
+let fr = vector(3)
+let k = 0
+foreach r 1 2 3
+  alterparam ring=$r
+  reset
+  * 2 ns + 25 ns + five periods of up to 7 ns (the slowest ring at ss, 1.71 V, -20 C is near 5 ns)
+  tran 2p 65n 0 2p
+  let vh = v(vddb)[0]/2
+  if $r = 1
+    meas tran ten when v(en_n)=$&vh rise=1
+  end
+  if $r = 2
+    meas tran ten when v(en_p)=$&vh rise=1
+  end
+  if $r = 3
+    meas tran ten when v(en_b)=$&vh rise=1
+  end
+  let tref = ten + 25n
+  meas tran tf0 when v(xip.muxo)=$&vh rise=1 td=$&tref
+  meas tran tf5 when v(xip.muxo)=$&vh rise=6 td=$&tref
+  let pfin = (tf5 - tf0)/5
+  let j = 1
+  meas tran ta when v(xip.muxo)=$&vh rise=1 td=$&ten
+  let settle = ta - ten
+  let tprev = ta
+  while tprev < tref
+    let j = j + 1
+    meas tran tb when v(xip.muxo)=$&vh rise=$&j td=$&ten
+    if abs((tb - tprev)/pfin - 1) > 0.01
+      let settle = tb - ten
+    end
+    let tprev = tb
+  end
+  let st[k] = settle*1e9
+  let fr[k] = 1e-9/pfin
+  let k = k + 1
+end
+let settle_n_ns = st[0]
+let settle_p_ns = st[1]
+let settle_b_ns = st[2]
+let f_n_ghz = fr[0]
+let f_p_ghz = fr[1]
+let f_b_ghz = fr[2]
+let settle_ns = vecmax(st)
+print settle_n_ns settle_p_ns settle_b_ns
+print f_n_ghz f_p_ghz f_b_ghz
+print settle_ns
+.endc
+.end

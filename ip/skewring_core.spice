@@ -1,0 +1,257 @@
+* OSS-Skewring matched core: an NMOS-weighted ring and a PMOS-weighted ring, 21 stages each
+* (stage 0 a NAND enable, 20 inverters), one tap inverter each, drawn as one matched pair.
+*
+* EN_N, EN_P    ring enables, active high (a ring runs while its enable is high)
+* OUT_N, OUT_P  tap outputs to the mux; low while the ring is stopped
+*
+* Sizing (tools/stage_delay.py, build/tables/stage_delay.csv; tools/gmid.py for off currents):
+* the kit's process corners move nfet_01v8 and pfet_01v8 by their threshold voltage, scaled by a
+* width and length factor that grows for narrow, short devices (4.2x the nominal shift for an
+* nfet of 0.42/0.15 um, 1.8x at 2/0.15). The weighted stacks are therefore made of many narrow
+* fingers at L = 0.15 um (separate devices, so that their mismatch averages): they carry the skew
+* into the period, while the unweighted device of each ring is one wide device whose shift is
+* small. For pfet_01v8 the mismatch does not grow with that factor, so the P-ring's narrow
+* fingers cost nothing in sigma; for nfet_01v8 it does, and the N-ring's finger count is set
+* by its mismatch. The weighting w is chosen so that both rings keep nearly the same
+* temperature coefficient: stronger weighting separates more but makes the P-ring speed up and
+* the N-ring slow down with temperature, which closes the class gap.
+* Leakage (DR-8): the N-ring pull-ups and the tap pfet, off while stopped, are at L = 0.20 um;
+* the P-ring's pull-ups are two-stacked at 0.15 um.
+*
+* Junction areas: contacted diffusion W*0.29 um^2 and 2*(W+0.29) um; the node inside a stack
+* W*0.21 um^2 and 2*(W+0.21) um. Wire loads at 0.1 fF/um: each ring net spans two stage pitches
+* of a folded row (about 12 um); a stack node joins its fingers (about 1 um per finger).
+
+* N-ring inverter: the pull-down is 8 parallel fingers of two stacked nfet (both gates on IN),
+* sharing the stack node X; one pfet pulls up.
+.subckt skewring_ninv IN OUT VDD VSS
+XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 pd=13.58 as=1.885 ps=13.58
+* ^ stage_delay.csv: N stage 8,0.42,0.15,6.5,0.2 -- pull-up drive for w of the N-ring; L 0.20 for leakage
+XN1_0  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_0  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+* ^ stage_delay.csv: N stage 8,0.42,0.15,6.5,0.2 -- eight 0.42/0.15 fingers: skew shift and sigma
+XN1_1  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_1  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_2  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_2  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_3  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_3  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_4  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_4  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_5  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_5  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_6  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_6  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_7  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_7  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+* X joins the 8 fingers, about 8 um of wire
+Cw_x X VSS 0.8f
+.ends skewring_ninv
+
+* N-ring NAND enable: the inverter's devices, with EN on the bottom nfet of each stacked finger
+* and a small pfet that holds OUT high while EN is low (on while stopped, off while running).
+.subckt skewring_nnand EN IN OUT VDD VSS
+XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 pd=13.58 as=1.885 ps=13.58
+* ^ as the inverter's pull-up
+XPE    OUT  EN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+* ^ minimum pfet: holds OUT high while stopped; off and small while running
+XN1_0  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_0  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+* ^ as the inverter's stack; the ring input on the top device
+XN1_1  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_1  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_2  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_2  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_3  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_3  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_4  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_4  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_5  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_5  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_6  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_6  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1_7  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN2_7  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+Cw_x X VSS 0.8f
+.ends skewring_nnand
+
+* P-ring inverter: the pull-up is 10 parallel fingers of two stacked pfet (both gates on IN),
+* sharing the stack node X; one nfet pulls down.
+.subckt skewring_pinv IN OUT VDD VSS
+XN     OUT  IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 pd=6.58 as=0.87 ps=6.58
+* ^ stage_delay.csv: P stage 10,0.42,0.15,3,0.15 -- one wide nfet: small skew shift, sets w of the P-ring
+XP1_0  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_0  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+* ^ stage_delay.csv: P stage 10,0.42,0.15,3,0.15 -- ten 0.42/0.15 fingers: skew shift at small sigma
+XP1_1  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_1  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_2  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_2  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_3  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_3  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_4  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_4  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_5  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_5  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_6  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_6  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_7  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_7  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_8  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_8  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_9  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_9  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+* X joins the 10 fingers, about 10 um of wire
+Cw_x X VSS 1f
+.ends skewring_pinv
+
+* P-ring NAND enable: the ring input on the same stacked pfet fingers as the inverter, EN on a
+* parallel pfet (on while stopped); the pull-down stack (IN above EN) is twice as wide as the
+* inverter's nfet, so that it pulls down about as hard.
+.subckt skewring_pnand EN IN OUT VDD VSS
+XPE    OUT  EN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+* ^ minimum pfet: holds OUT high while stopped; off and small while running
+XP1_0  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_0  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+* ^ as the inverter's stacked pull-up
+XP1_1  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_1  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_2  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_2  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_3  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_3  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_4  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_4  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_5  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_5  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_6  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_6  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_7  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_7  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_8  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_8  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1_9  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XP2_9  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XN1    OUT  IN  Y    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 pd=12.58 as=1.26 ps=12.42
+XN2    Y    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.26 pd=12.42 as=1.74 ps=12.58
+* ^ two stacked at twice the inverter's nfet width: about the inverter's pull-down
+Cw_x X VSS 1f
+* Y: about 1 um of wire
+Cw_y Y VSS 0.1f
+.ends skewring_pnand
+
+* Tap inverter, the same in both rings, on the NAND output: drives the mux input (about 3 fF of
+* wire and a transmission gate's junctions). Its pfet is off while the ring is stopped.
+.subckt skewring_tap IN OUT VDD VSS
+XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.29 ps=2.58
+* ^ tap: drives about 5 fF with edges under 100 ps at ss; pfet L 0.20 (off while stopped, DR-8)
+XN     OUT  IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+.ends skewring_tap
+
+* NMOS-weighted ring: NAND enable (stage 0), 20 inverters, tap on the NAND output n0.
+.subckt skewring_nring EN OUT VDD VSS
+X0  EN  n20 n0 VDD VSS skewring_nnand
+X1  n0   n1   VDD VSS skewring_ninv
+X2  n1   n2   VDD VSS skewring_ninv
+X3  n2   n3   VDD VSS skewring_ninv
+X4  n3   n4   VDD VSS skewring_ninv
+X5  n4   n5   VDD VSS skewring_ninv
+X6  n5   n6   VDD VSS skewring_ninv
+X7  n6   n7   VDD VSS skewring_ninv
+X8  n7   n8   VDD VSS skewring_ninv
+X9  n8   n9   VDD VSS skewring_ninv
+X10 n9   n10  VDD VSS skewring_ninv
+X11 n10  n11  VDD VSS skewring_ninv
+X12 n11  n12  VDD VSS skewring_ninv
+X13 n12  n13  VDD VSS skewring_ninv
+X14 n13  n14  VDD VSS skewring_ninv
+X15 n14  n15  VDD VSS skewring_ninv
+X16 n15  n16  VDD VSS skewring_ninv
+X17 n16  n17  VDD VSS skewring_ninv
+X18 n17  n18  VDD VSS skewring_ninv
+X19 n18  n19  VDD VSS skewring_ninv
+X20 n19  n20  VDD VSS skewring_ninv
+Xtap n0 OUT VDD VSS skewring_tap
+* ring nets: folded placement, each spans two stage pitches, about 12 um
+Cw_n0 n0 VSS 1.2f
+Cw_n1 n1 VSS 1.2f
+Cw_n2 n2 VSS 1.2f
+Cw_n3 n3 VSS 1.2f
+Cw_n4 n4 VSS 1.2f
+Cw_n5 n5 VSS 1.2f
+Cw_n6 n6 VSS 1.2f
+Cw_n7 n7 VSS 1.2f
+Cw_n8 n8 VSS 1.2f
+Cw_n9 n9 VSS 1.2f
+Cw_n10 n10 VSS 1.2f
+Cw_n11 n11 VSS 1.2f
+Cw_n12 n12 VSS 1.2f
+Cw_n13 n13 VSS 1.2f
+Cw_n14 n14 VSS 1.2f
+Cw_n15 n15 VSS 1.2f
+Cw_n16 n16 VSS 1.2f
+Cw_n17 n17 VSS 1.2f
+Cw_n18 n18 VSS 1.2f
+Cw_n19 n19 VSS 1.2f
+Cw_n20 n20 VSS 1.2f
+* EN: about 5 um to the NAND; OUT: about 2 um from the tap to the core's edge
+Cw_en EN VSS 0.5f
+Cw_out OUT VSS 0.2f
+.ends skewring_nring
+
+* PMOS-weighted ring: NAND enable (stage 0), 20 inverters, tap on the NAND output n0.
+.subckt skewring_pring EN OUT VDD VSS
+X0  EN  n20 n0 VDD VSS skewring_pnand
+X1  n0   n1   VDD VSS skewring_pinv
+X2  n1   n2   VDD VSS skewring_pinv
+X3  n2   n3   VDD VSS skewring_pinv
+X4  n3   n4   VDD VSS skewring_pinv
+X5  n4   n5   VDD VSS skewring_pinv
+X6  n5   n6   VDD VSS skewring_pinv
+X7  n6   n7   VDD VSS skewring_pinv
+X8  n7   n8   VDD VSS skewring_pinv
+X9  n8   n9   VDD VSS skewring_pinv
+X10 n9   n10  VDD VSS skewring_pinv
+X11 n10  n11  VDD VSS skewring_pinv
+X12 n11  n12  VDD VSS skewring_pinv
+X13 n12  n13  VDD VSS skewring_pinv
+X14 n13  n14  VDD VSS skewring_pinv
+X15 n14  n15  VDD VSS skewring_pinv
+X16 n15  n16  VDD VSS skewring_pinv
+X17 n16  n17  VDD VSS skewring_pinv
+X18 n17  n18  VDD VSS skewring_pinv
+X19 n18  n19  VDD VSS skewring_pinv
+X20 n19  n20  VDD VSS skewring_pinv
+Xtap n0 OUT VDD VSS skewring_tap
+* ring nets: folded placement, each spans two stage pitches, about 12 um
+Cw_n0 n0 VSS 1.2f
+Cw_n1 n1 VSS 1.2f
+Cw_n2 n2 VSS 1.2f
+Cw_n3 n3 VSS 1.2f
+Cw_n4 n4 VSS 1.2f
+Cw_n5 n5 VSS 1.2f
+Cw_n6 n6 VSS 1.2f
+Cw_n7 n7 VSS 1.2f
+Cw_n8 n8 VSS 1.2f
+Cw_n9 n9 VSS 1.2f
+Cw_n10 n10 VSS 1.2f
+Cw_n11 n11 VSS 1.2f
+Cw_n12 n12 VSS 1.2f
+Cw_n13 n13 VSS 1.2f
+Cw_n14 n14 VSS 1.2f
+Cw_n15 n15 VSS 1.2f
+Cw_n16 n16 VSS 1.2f
+Cw_n17 n17 VSS 1.2f
+Cw_n18 n18 VSS 1.2f
+Cw_n19 n19 VSS 1.2f
+Cw_n20 n20 VSS 1.2f
+* EN: about 5 um to the NAND; OUT: about 2 um from the tap to the core's edge
+Cw_en EN VSS 0.5f
+Cw_out OUT VSS 0.2f
+.ends skewring_pring
+
+* The matched core: the two rings in two rows at one stage pitch, taps and NANDs at one end.
+.subckt skewring_core EN_N EN_P OUT_N OUT_P VDD VSS
+Xn EN_N OUT_N VDD VSS skewring_nring
+Xp EN_P OUT_P VDD VSS skewring_pring
+.ends skewring_core

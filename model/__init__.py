@@ -1,0 +1,1 @@
+"""OSS-Skewring model, measurement and threshold code."""

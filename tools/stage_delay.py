@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+"""Stage-delay tables of the ring stages of OSS-Skewring, and the rings predicted from them.
+
+Each candidate stage is simulated in ngspice in a chain: a source edge shaped by two identical
+stages drives the stage under test, which is loaded by the next identical stage (and that one by
+another), every ring node carrying its wire capacitance. The NAND enable stage of a weighted ring
+is simulated the same way, loaded by the next inverter and the tap inverter with the mux input
+behind it. From the 50 % crossings:
+
+    t_pd = (t_pHL + t_pLH) / 2,   f = 1 / (2 * sum_i t_pd,i)  (NAND + 20 inverters; 41 balanced)
+    R = f_N / f_P
+    separation = min over supply-temperature points of R(fs) / R(sf)
+    class gap  = min( min R(tt, ss, ff) / max R(sf),  min R(fs) / max R(tt, ss, ff) ), all points
+    drift      = max |R(tt, point) / R(tt, 1.80 V, 27 C) - 1| over the points, in %
+
+Mismatch: the kit's Vth mismatch is sw_mm_vth0 * AGAUSS / sqrt(W L) per device; for nfet_01v8 it
+is scaled by the same width and length factor F(W, L) as the process shift, for pfet_01v8 not.
+A stage is run again at tt, 1.80 V, 27 C with the global Vth parameter of one device type
+raised by 10 mV; S = d ln(sum t_pd) / d(sw_vth0) then gives, for a ring of n such devices,
+
+    sigma_T/T = S * sw_mm_vth0 / sqrt(W L) / sqrt(n)        (nfet)
+    sigma_T/T = S / F(W, L) * sw_mm_vth0 / sqrt(W L) / sqrt(n)   (pfet)
+
+and sigma(R)/R = sqrt(sigma_N^2 + sigma_P^2).
+
+The grid: processes tt ff ss sf fs (the project's names; sf takes the kit's section "fs", fs
+the kit's "sf") at (1.80 V, 27 C), (1.71 V, -20 C), (1.89 V, 85 C), (1.71 V, 85 C), (1.89 V, -20 C).
+
+Usage: python3 tools/stage_delay.py [--out build/tables] [--n K,WN,LN,WP,LP ...]
+       [--p K,WP,LP,WN,LN ...] [--b WN,LN,WP,LP ...] [--choose N_INDEX,P_INDEX]
+K is the number of parallel fingers (separate devices) in each position of the weighted stack.
+"""
+import argparse
+import csv
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+LIB = os.path.join(PDK, "sky130.lib.spice")
+KIT_SECTION = {"tt": "tt", "ff": "ff", "ss": "ss", "sf": "fs", "fs": "sf"}
+PROCESSES = ["tt", "ff", "ss", "sf", "fs"]
+POINTS = [(1.80, 27), (1.71, -20), (1.89, 85), (1.71, 85), (1.89, -20)]
+NOMINAL = (1.80, 27)
+CLASSES = [["sf"], ["tt", "ss", "ff"], ["fs"]]
+PARALLEL = 2
+TMAX = "2p"       # tran maximum step
+DVTH = 0.010      # V, global Vth step for the mismatch sensitivity
+
+# Wire loads (0.1 fF/um): ring net two stage pitches (about 12 um), stack node 1 um a finger,
+# tap output to the mux 3 fF plus the core's own 0.2 fF.
+CW_RING = 1.2e-15
+CW_INNER = 0.1e-15
+# Tap inverter (the same in both rings) and the mux input it drives: two TG drains of w = 1.
+TAP = dict(wn=0.5, ln=0.15, wp=1.0, lp=0.20)
+TAP_LOAD_C = 3.2e-15
+# NAND enable pfet (on while stopped, off while running).
+EN_PFET = dict(w=0.42, l=0.15)
+
+# Candidates. N: (K, Wn, Ln, Wp, Lp) -- K parallel nfet fingers in each of the two stacked
+# positions, one pfet. P: (K, Wp, Lp, Wn, Ln) -- K parallel pfet fingers in each stacked
+# position, one nfet. Balanced: (Wn, Ln, Wp, Lp).
+# The first N and the first P entry are the sizes in ip/skewring_core.spice (--choose 0,0).
+DEFAULT_N = ["8,0.42,0.15,6.5,0.2", "4,0.42,0.15,4,0.2", "6,0.5,0.15,5,0.2", "2,1,0.15,3,0.2",
+             "1,1,0.15,5,0.2"]
+DEFAULT_P = ["10,0.42,0.15,3,0.15", "8,0.42,0.15,2.5,0.15", "4,0.42,0.15,3,0.15", "1,2,0.15,2,0.15"]
+DEFAULT_B = ["0.42,0.15,0.84,0.18", "0.84,0.15,1.68,0.18", "0.42,0.18,0.84,0.18", "0.84,0.18,1.68,0.18"]
+
+
+def jn(w, inner_d=False, inner_s=False):
+    fd = 0.21 if inner_d else 0.29
+    fs = 0.21 if inner_s else 0.29
+    return f"ad={w * fd:.4g} pd={2 * (w + fd):.4g} as={w * fs:.4g} ps={2 * (w + fs):.4g}"
+
+
+def nfet(name, d, g, s, w, l, **kw):
+    return f"X{name} {d} {g} {s} VSS sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} {jn(w, **kw)}"
+
+
+def pfet(name, d, g, s, w, l, **kw):
+    return f"X{name} {d} {g} {s} VDD sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} {jn(w, **kw)}"
+
+
+def n_cells(tag, k, wn, ln, wp, lp):
+    """N-weighted inverter and NAND: K fingers of two stacked nfet, one pfet."""
+    inv = [f".subckt {tag}_inv IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp)]
+    nand = [f".subckt {tag}_nand EN IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp),
+            pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"])]
+    for j in range(k):
+        inv += [nfet(f"N1_{j}", "OUT", "IN", "X", wn, ln, inner_s=True),
+                nfet(f"N2_{j}", "X", "IN", "VSS", wn, ln, inner_d=True)]
+        nand += [nfet(f"N1_{j}", "OUT", "IN", "X", wn, ln, inner_s=True),
+                 nfet(f"N2_{j}", "X", "EN", "VSS", wn, ln, inner_d=True)]
+    for c in (inv, nand):
+        c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
+    return inv + nand
+
+
+def p_cells(tag, k, wp, lp, wn, ln):
+    """P-weighted inverter and NAND: K fingers of two stacked pfet, one nfet; the NAND's
+    pull-down stack (IN above EN) is twice as wide as the inverter's nfet."""
+    inv = [f".subckt {tag}_inv IN OUT VDD VSS", nfet("N", "OUT", "IN", "VSS", wn, ln)]
+    nand = [f".subckt {tag}_nand EN IN OUT VDD VSS",
+            pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"]),
+            nfet("N1", "OUT", "IN", "Y", 2 * wn, ln, inner_s=True),
+            nfet("N2", "Y", "EN", "VSS", 2 * wn, ln, inner_d=True), f"Cw_y Y VSS {CW_INNER:g}"]
+    for j in range(k):
+        for c, g in ((inv, "IN"), (nand, "IN")):
+            c += [pfet(f"P1_{j}", "X", g, "VDD", wp, lp, inner_d=True),
+                  pfet(f"P2_{j}", "OUT", g, "X", wp, lp, inner_s=True)]
+    for c in (inv, nand):
+        c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
+    return inv + nand
+
+
+def b_cells(tag, wn, ln, wp, lp):
+    return [f".subckt {tag}_inv IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp),
+            nfet("N", "OUT", "IN", "VSS", wn, ln), ".ends"]
+
+
+def tap_cell():
+    return [".subckt tap IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", TAP["wp"], TAP["lp"]),
+            nfet("N", "OUT", "IN", "VSS", TAP["wn"], TAP["ln"]), ".ends"]
+
+
+def chain(tag, dut, vdd):
+    """src -> two shaping inverters -> stage under test -> two load inverters. Returns the
+    netlist lines and the measure lines (DUT input node a, output node b)."""
+    lines = [f"v{tag} {tag}_s 0 pulse(0 {vdd} 100p 50p 50p 1n 2n)",
+             f"X{tag}_0 {tag}_s {tag}_1 VDD 0 {tag}_inv",
+             f"X{tag}_1 {tag}_1 {tag}_a VDD 0 {tag}_inv"]
+    if dut == "inv":
+        lines.append(f"X{tag}_2 {tag}_a {tag}_b VDD 0 {tag}_inv")
+    else:
+        lines.append(f"X{tag}_2 VDD {tag}_a {tag}_b VDD 0 {tag}_nand")
+        lines.append(f"X{tag}_t {tag}_b {tag}_o VDD 0 tap")
+        lines += [nfet(f"{tag}_ln", f"{tag}_o", "0", "0", 1, 0.15).replace(" VSS ", " 0 "),
+                  pfet(f"{tag}_lp", f"{tag}_o", "VDD", "VDD", 1, 0.15),
+                  f"C{tag}_o {tag}_o 0 {TAP_LOAD_C:g}"]
+    lines += [f"X{tag}_3 {tag}_b {tag}_c VDD 0 {tag}_inv",
+              f"X{tag}_4 {tag}_c {tag}_d VDD 0 {tag}_inv"]
+    lines += [f"C{tag}_{n} {tag}_{n} 0 {CW_RING:g}" for n in ("1", "a", "b", "c", "d")]
+    h = vdd / 2
+    meas = [f"meas tran {tag}_ar when v({tag}_a)={h} rise=1",
+            f"meas tran {tag}_bf when v({tag}_b)={h} fall=1",
+            f"meas tran {tag}_af when v({tag}_a)={h} fall=1",
+            f"meas tran {tag}_br when v({tag}_b)={h} rise=1",
+            f"echo {tag}_hl = \"$&{tag}_bf\" \"$&{tag}_ar\"",
+            f"echo {tag}_lh = \"$&{tag}_br\" \"$&{tag}_af\""]
+    return lines, meas
+
+
+def build_deck(process, vdd, temp, stages, extra=""):
+    lines = [f"stage delays {process} {vdd} V {temp} C", f".lib {LIB} {KIT_SECTION[process]}", extra,
+             f".temp {temp}", f"vdd VDD 0 {vdd}"]
+    lines += tap_cell()
+    meas = []
+    for st in stages:
+        lines += st["cells"]
+        for dut in st["duts"]:
+            tag = f"{st['id']}{dut[0]}"
+            lines += [l.replace(f"{tag}_inv", f"{st['id']}_inv").replace(f"{tag}_nand", f"{st['id']}_nand")
+                      for l in chain(tag, dut, vdd)[0]]
+            meas += chain(tag, dut, vdd)[1]
+    nodes = " ".join(f"{st['id']}{d[0]}_a {st['id']}{d[0]}_b" for st in stages for d in st["duts"])
+    lines += [".control", "set num_threads=1", f"save {nodes}", f"tran 1p 2.1n 0 {TMAX}", *meas,
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, path):
+    with open(path, "w") as f:
+        f.write(text)
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=os.path.dirname(path))
+    if r.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path}:\n{r.stdout[-3000:]}{r.stderr[-3000:]}")
+    out = {}
+    for m in re.finditer(r"^(\w+)_(hl|lh) = (\S+) (\S+)$", r.stdout, re.M):
+        out[(m.group(1), m.group(2))] = float(m.group(3)) - float(m.group(4))
+    return out
+
+
+def parse(spec, n):
+    v = [float(x) for x in spec.split(",")]
+    if len(v) != n:
+        raise SystemExit(f"bad size list {spec!r}: {n} numbers expected")
+    return v
+
+
+def mm_coefficients():
+    """sw_mm_vth0 of nfet_01v8 and pfet_01v8 from the kit (V um)."""
+    text = open(os.path.join(PDK, "continuous/models_global.spice")).read()
+    c = {}
+    for dev in ("nfet_01v8", "pfet_01v8"):
+        m = re.search(rf"sw_mm_vth0_sky130_fd_pr__{dev}\s*=\s*(\S+)", text)
+        if not m:
+            raise SystemExit(f"mismatch coefficient of {dev} not found in the kit")
+        c[dev] = float(m.group(1))
+    return c
+
+
+def f_pfet(w, l):
+    """Width and length factor of the pfet_01v8 process Vth shift (the kit's model)."""
+    return (0.0230 * 8 / l + 0.9770) * (0.028 * 7 / w + 0.972) * (0.0005 * 56 / (w * l) + 0.9995)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/tables")
+    ap.add_argument("--n", action="append", help="N stage K,Wn,Ln,Wp,Lp")
+    ap.add_argument("--p", action="append", help="P stage K,Wp,Lp,Wn,Ln")
+    ap.add_argument("--b", action="append", help="balanced stage Wn,Ln,Wp,Lp")
+    ap.add_argument("--choose", default="0,0", help="indices N,P of the chosen pair (marked)")
+    args = ap.parse_args()
+    nspecs, pspecs, bspecs = args.n or DEFAULT_N, args.p or DEFAULT_P, args.b or DEFAULT_B
+
+    stages = []
+    for i, s in enumerate(nspecs):
+        k, wn, ln, wp, lp = parse(s, 5)
+        stages.append(dict(id=f"n{i}", kind="n", sizes=s, k=int(k), duts=("inv", "nand"),
+                           cells=n_cells(f"n{i}", int(k), wn, ln, wp, lp),
+                           dev=dict(nfet=(wn, ln, 42 * int(k)), pfet=(wp, lp, 21))))
+    for i, s in enumerate(pspecs):
+        k, wp, lp, wn, ln = parse(s, 5)
+        stages.append(dict(id=f"p{i}", kind="p", sizes=s, k=int(k), duts=("inv", "nand"),
+                           cells=p_cells(f"p{i}", int(k), wp, lp, wn, ln),
+                           dev=dict(nfet=(wn, ln, 21), pfet=(wp, lp, 42 * int(k)))))
+    for i, s in enumerate(bspecs):
+        wn, ln, wp, lp = parse(s, 4)
+        stages.append(dict(id=f"b{i}", kind="b", sizes=s, k=1, duts=("inv",),
+                           cells=b_cells(f"b{i}", wn, ln, wp, lp),
+                           dev=dict(nfet=(wn, ln, 41), pfet=(wp, lp, 41))))
+
+    rundir = os.path.abspath(os.path.join(args.out, "run_stage_delay"))
+    os.makedirs(rundir, exist_ok=True)
+    jobs = [(p, v, t, "") for p in PROCESSES for v, t in POINTS]
+    jobs += [("tt", *NOMINAL, f".param sw_vth0_sky130_fd_pr__{d} = {DVTH}") for d in ("nfet_01v8", "pfet_01v8")]
+
+    def one(job):
+        p, v, t, extra = job
+        tag = f"{p}_{v:.2f}_{t:+d}" + ("_" + extra.split("__")[1].split()[0] if extra else "")
+        return job, run_deck(build_deck(p, v, t, stages, extra), os.path.join(rundir, tag + ".sp"))
+
+    with ThreadPoolExecutor(PARALLEL) as ex:
+        results = list(ex.map(one, jobs))
+
+    # t_pd table: tpd[(stage id, dut, process, vdd, temp, variant)]
+    tpd = {}
+    os.makedirs(args.out, exist_ok=True)
+    path = os.path.join(args.out, "stage_delay.csv")
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["stage", "kind", "sizes", "cell", "process", "vdd_v", "temp_c", "variant",
+                    "tphl_ps", "tplh_ps", "tpd_ps"])
+        for (p, v, t, extra), out in results:
+            variant = "nominal" if not extra else "vth_" + extra.split("__")[1].split()[0] + "_+10mV"
+            for st in stages:
+                for dut in st["duts"]:
+                    tag = f"{st['id']}{dut[0]}"
+                    if (tag, "hl") not in out or (tag, "lh") not in out:
+                        raise SystemExit(f"no delay for {st['id']} {dut} at {p} {v} {t} {variant}")
+                    hl, lh = out[(tag, "hl")], out[(tag, "lh")]
+                    if hl <= 0 or lh <= 0:
+                        raise SystemExit(f"non-positive delay for {st['id']} {dut} at {p} {v} {t}")
+                    tpd[(st["id"], dut, p, v, t, variant)] = (hl + lh) / 2
+                    w.writerow([st["id"], st["kind"], st["sizes"], dut, p, v, t, variant,
+                                f"{hl * 1e12:.3f}", f"{lh * 1e12:.3f}", f"{(hl + lh) / 2 * 1e12:.3f}"])
+    print(f"wrote {path}")
+
+    def ring_sum(st, p, v, t, variant="nominal"):
+        if st["kind"] == "b":
+            return 41 * tpd[(st["id"], "inv", p, v, t, variant)]
+        return tpd[(st["id"], "nand", p, v, t, variant)] + 20 * tpd[(st["id"], "inv", p, v, t, variant)]
+
+    def freq(st, p, v, t):
+        return 1 / (2 * ring_sum(st, p, v, t))
+
+    mm = mm_coefficients()
+
+    def sigma(st):
+        """sigma_T/T of the ring from the Vth sensitivities of its two device types."""
+        total = 0.0
+        parts = {}
+        base = ring_sum(st, "tt", *NOMINAL)
+        for dev in ("nfet", "pfet"):
+            s = math.log(ring_sum(st, "tt", *NOMINAL, f"vth_{dev}_01v8_+10mV") / base) / DVTH
+            wd, ld, n = st["dev"][dev]
+            if dev == "pfet":
+                s /= f_pfet(wd, ld)
+            parts[dev] = abs(s) * mm[f"{dev}_01v8"] / math.sqrt(wd * ld) / math.sqrt(n)
+            total += parts[dev] ** 2
+        return math.sqrt(total), parts
+
+    grid = [(p, v, t) for p in PROCESSES for v, t in POINTS]
+    print("\nRings predicted from the stage delays (f = 1/(2 sum t_pd); tmax %s)" % TMAX)
+    print("%-4s %-22s %9s %9s %8s %7s %7s %9s" % ("ring", "sizes", "f_min/MHz", "f_max/MHz", "f_tt/MHz",
+                                                  "T85/-20", "V.18", "sigma/%"))
+    sig = {}
+    for st in stages:
+        fs_ = [freq(st, *g) for g in grid]
+        s, parts = sigma(st)
+        sig[st["id"]] = s
+        # temperature and supply coefficients at tt: f(85 C)/f(-20 C) and f(1.89 V)/f(1.71 V),
+        # each averaged over the two values of the other variable
+        tco = math.sqrt(freq(st, "tt", 1.71, 85) / freq(st, "tt", 1.71, -20) *
+                        freq(st, "tt", 1.89, 85) / freq(st, "tt", 1.89, -20))
+        vco = math.sqrt(freq(st, "tt", 1.89, 85) / freq(st, "tt", 1.71, 85) *
+                        freq(st, "tt", 1.89, -20) / freq(st, "tt", 1.71, -20))
+        print("%-4s %-22s %9.0f %9.0f %8.0f %7.4f %7.4f %9.3f  (nfet %.3f, pfet %.3f)" % (
+            st["id"], st["sizes"], min(fs_) / 1e6, max(fs_) / 1e6, freq(st, "tt", *NOMINAL) / 1e6,
+            tco, vco, 100 * s, 100 * parts["nfet"], 100 * parts["pfet"]))
+
+    chosen = tuple(int(x) for x in args.choose.split(",")) if args.choose else None
+    rows = []
+    for (i, sn), (j, sp) in itertools.product(enumerate(s for s in stages if s["kind"] == "n"),
+                                               enumerate(s for s in stages if s["kind"] == "p")):
+        R = {g: freq(sn, *g) / freq(sp, *g) for g in grid}
+        sep = min(R[("fs", v, t)] / R[("sf", v, t)] for v, t in POINTS)
+        gaps = []
+        for lo, hi in zip(CLASSES, CLASSES[1:]):
+            gaps.append(min(R[(p, v, t)] for p in hi for v, t in POINTS) /
+                        max(R[(p, v, t)] for p in lo for v, t in POINTS))
+        r0 = R[("tt", *NOMINAL)]
+        drift = max(abs(R[("tt", v, t)] / r0 - 1) for v, t in POINTS) * 100
+        sr = math.hypot(sig[sn["id"]], sig[sp["id"]]) * 100
+        fmax = max(max(freq(sn, *g), freq(sp, *g)) for g in grid)
+        fmin = min(min(freq(sn, *g), freq(sp, *g)) for g in grid)
+        rows.append((i, j, sn["sizes"], sp["sizes"], r0, sep, min(gaps), gaps, drift, sr, fmax, fmin))
+    print("\nPairs: R at tt 1.80 V 27 C, separation (>= 1.35 target, 1.25 binding), class gap "
+          "(>= 1.08, 1.05 binding; sf|tt and tt|fs), drift at tt (<= 2 %), sigma(R) (<= 0.3 %)")
+    print("%-3s %-18s %-18s %6s %6s %6s %13s %7s %8s %7s %7s" % (
+        "", "N K,Wn,Ln,Wp,Lp", "P K,Wp,Lp,Wn,Ln", "R_tt", "sep", "gap", "gaps", "drift%", "sigR%",
+        "fmaxG", "fminG"))
+    for r in sorted(rows, key=lambda r: -min(r[5] / 1.35, r[6] / 1.08, 0.3 / r[9])):
+        mark = "*" if chosen == (r[0], r[1]) else " "
+        print("%-3s %-18s %-18s %6.3f %6.3f %6.3f %6.3f,%6.3f %7.2f %8.3f %7.3f %7.3f" % (
+            mark + f"{r[0]}{r[1]}", r[2], r[3], r[4], r[5], r[6], r[7][0], r[7][1], r[8], r[9],
+            r[10] / 1e9, r[11] / 1e9))
+    if chosen:
+        r = next(r for r in rows if (r[0], r[1]) == chosen)
+        print("\nchosen: N %s, P %s: separation %.3f, class gap %.3f, drift %.2f %%, sigma(R) %.3f %%, "
+              "f %.3f to %.3f GHz" % (r[2], r[3], r[5], r[6], r[8], r[9], r[11] / 1e9, r[10] / 1e9))
+        sn = [s for s in stages if s["kind"] == "n"][chosen[0]]
+        sp = [s for s in stages if s["kind"] == "p"][chosen[1]]
+        print("%-6s %6s %6s  %9s %9s %7s" % ("proc", "vdd", "temp", "f_N/MHz", "f_P/MHz", "R"))
+        for g in grid:
+            print("%-6s %6.2f %6d  %9.1f %9.1f %7.4f" % (g[0], g[1], g[2], freq(sn, *g) / 1e6,
+                                                         freq(sp, *g) / 1e6, freq(sn, *g) / freq(sp, *g)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
