@@ -9,18 +9,22 @@ Prints: R, f_N, f_P, f_B at each point; separation (least R_fs/R_sf over the fiv
 supply-temperature points); class_gap (lowest R of each skew class over the next lower class's
 highest R, over all 25 points); r_drift_pct (R at tt against 1.80 V 27 C); f_B and the speed-class
 margins at 1.80 V 27 C; the slowest and fastest ring frequencies (for the windows); and
-r_tmax_shift_pct, how far R moves at tt 1.80 V 27 C when tmax halves (DR-5).
+r_tmax_shift_pct, how far R moves at tt 1.80 V 27 C when tmax halves (DR-5); and
+codes_wrong_cross, the cross-point entries that the committed windows and thresholds would
+misclassify with one count more or less on either ring.
 Writes grid.csv in $SIGNOFF_DIR for model/thresholds.py.
 """
 
 import csv
+import itertools
 import os
+import re
 from pathlib import Path
 
 import runs
 from model import measure
 
-TMAX = 2e-12        # R moves < 0.05 % when this halves: printed as r_tmax_shift_pct
+TMAX = 5e-12        # R moves < 0.05 % when this halves: printed as r_tmax_shift_pct
 STOP = 45e-9        # >= 9 periods of the slowest balanced ring after the settle time
 SETTLE = 8e-9       # enable at 0.1 ns; start-up is below 10 ns (startup bench)
 
@@ -106,6 +110,22 @@ def main():
     print(f"f_b_min = {min(row['f_b'] for row in table.values()):.6e}")
     print(f"f_b_max = {max(row['f_b'] for row in table.values()):.6e}")
     print(f"r_tmax_shift_pct = {abs(half['r'] / r[('tt', 1.80, 27)] - 1) * 100:.5f}")
+    print(f"codes_wrong_cross = {cross_codes_wrong(table)}")
+
+
+def cross_codes_wrong(table):
+    """Wrong skew codes at the cross points of every process, from the grid's frequencies at the
+    committed windows and thresholds, with the count of each ring moved by -1, 0 and +1."""
+    found = dict(re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", (runs.ROOT / "rtl/skewring_thresholds.svh").read_text()))
+    window = int(found["WIN_W"]) * 4e-9
+    wrong = 0
+    for (process, vdd, temp), row in table.items():
+        if (vdd, temp) not in runs.CROSS_POINTS:
+            continue
+        n, p = measure.count(row["f_n"], window), measure.count(row["f_p"], window)
+        wrong += any(measure.skew_code(n + dn, p + dp, int(found["THR_LO"]), int(found["THR_HI"])) != measure.SKEW_CLASS[process]
+                     for dn, dp in itertools.product((-1, 0, 1), repeat=2))
+    return wrong
 
 
 if __name__ == "__main__":

@@ -9,10 +9,10 @@ OSS-Skewring disabled current: every ring disabled, HOLD high, no select
 * the same level are left out). Off current per um of width at ff, 1.89 V, 85 C, measured on
 * single kit devices (architecture, Leakage; review finding DR-8): pfet_01v8 L 0.15 um 44 nA,
 * L 0.18 um 2.2 nA, L 0.20 um 0.12 nA; two stacked pfet at L 0.15 um 1.1 nA; nfet_01v8 0.04 nA.
-*   core, N-ring: 10 pull-ups 5 um L 0.20 (50 um, 6.0 nA); tap pfet 1 um L 0.20 (0.12 nA);
-*         nfet 10 two-stacks 1 um + NAND 1 um (11 um, 0.44 nA)                       = 6.56 nA
-*   core, P-ring: 10 two-stacks 3 um L 0.15 (30 um, 33 nA); tap pfet 1 um L 0.20 (0.12 nA);
-*         nfet 10 x 0.42 um + NAND 0.84 um (5.04 um, 0.20 nA)                        = 33.32 nA
+*   core, N-ring: 10 pull-ups 6.5 um L 0.20 (65 um, 7.80 nA); tap pfet 1 um L 0.20 (0.12 nA);
+*         nfet 10 two-stacks of 8 x 0.42 um + NAND stack (37 um, 1.48 nA)            = 9.40 nA
+*   core, P-ring: 10 two-stacked pull-ups of 10 x 0.42 um L 0.15 (42 um, 46.2 nA); tap pfet
+*         1 um L 0.20 (0.12 nA); nfet 10 x 3 um + NAND stack 6 um (36 um, 1.44 nA)   = 47.76 nA
 *   balanced ring: 20 pull-ups 1.2 um L 0.18 (24 um, 52.8 nA); nfet 20 x 0.6 um + NAND stack
 *         1.2 um + tap 0.5 um (13.7 um, 0.55 nA)                                     = 53.35 nA
 *   mux: 3 TG pfets 1 um + buffer pfet 2 um, L 0.20 (5 um, 0.60 nA); nfet 3 select inverters
@@ -21,7 +21,7 @@ OSS-Skewring disabled current: every ring disabled, HOLD high, no select
 *         gate two-stack 2 um L 0.15 (2.2 nA); nfet 6.54 um (0.26 nA)                = 3.06 nA
 .include ../ip/skewring.spice
 
-.param off_core_na = 39.88
+.param off_core_na = 57.16
 .param off_bring_na = 53.35
 .param off_mux_na = 0.80
 .param off_prescaler_na = 3.06

@@ -6,11 +6,11 @@ OSS-Skewring ratio: f_N and f_P of the matched core through the output mux, and 
 * Second run: the sources are altered so that SEL_P and EN_P rise instead; the circuit and its
 * mismatch sample stay the same across the two runs.
 * Each ring's frequency is taken at the mux output, rising edge to rising edge at vdd/2, over
-* the 10 periods that start at the first rising edge 15 ns after the start (the ring's own
-* start-up settles in under 10 ns).
+* the 6 periods that start at the first rising edge 6 ns after the start, 5 ns after the enable
+* (7 periods last under 25 ns at the slowest grid point, ss, 1.71 V, -20 C, f_P near 0.29 GHz).
 * tran step and tmax 2 ps. Measured at tt, 1.80 V, 27 C (schematic, nominal devices):
-*   tmax 2 ps: f_n = 363.9 MHz, f_p = 331.4 MHz, r = 1.09816
-*   tmax 1 ps: f_n = 364.0 MHz, f_p = 331.5 MHz, r = 1.09813   (r moved -0.003 %)
+*   tmax 2 ps: f_n = 414.571 MHz, f_p = 402.456 MHz, r = 1.030103
+*   tmax 1 ps: f_n = 414.601 MHz, f_p = 402.481 MHz, r = 1.030115   (r moved +0.001 %)
 * Prints f_n and f_p (Hz) and r.
 
 Vdd vdd 0 {vdd}
@@ -34,23 +34,23 @@ Cw_ckb ckb 0 0.5f
 .control
 set num_threads=1
 save v(muxo) v(vdd)
-tran 2p 75n 0 2p
+tran 2p 32n 0 2p
 let vs = v(vdd)[0]
 let vh = vs/2
-meas tran tn1 when v(muxo)=$&vh rise=1 td=15n
-meas tran tn2 when v(muxo)=$&vh rise=11 td=15n
-let f_n = 10/(tn2 - tn1)
+meas tran tn1 when v(muxo)=$&vh rise=1 td=6n
+meas tran tn2 when v(muxo)=$&vh rise=7 td=6n
+let f_n = 6/(tn2 - tn1)
 * the next run opens a new plot: carry f_n across as a variable
 set f_n_run1 = $&f_n
 alter @vsel_n[pulse] = [ 0 0 0.5n 100p 100p 1 2 ]
 alter @ven_n[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @vsel_p[pulse] = [ 0 $&vs 0.5n 100p 100p 1 2 ]
 alter @ven_p[pulse] = [ 0 $&vs 1n 100p 100p 1 2 ]
-tran 2p 75n 0 2p
+tran 2p 32n 0 2p
 let vh = v(vdd)[0]/2
-meas tran tp1 when v(muxo)=$&vh rise=1 td=15n
-meas tran tp2 when v(muxo)=$&vh rise=11 td=15n
-let f_p = 10/(tp2 - tp1)
+meas tran tp1 when v(muxo)=$&vh rise=1 td=6n
+meas tran tp2 when v(muxo)=$&vh rise=7 td=6n
+let f_p = 6/(tp2 - tp1)
 let f_n = $f_n_run1
 let r = f_n/f_p
 print f_n

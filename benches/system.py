@@ -26,7 +26,7 @@ from pathlib import Path
 import runs
 
 ROOT = runs.ROOT
-TMAX = 5e-12          # system step: R from the counts moves < 0.2 % against 2.5 ps (DR-5)
+TMAX = 20e-12         # system step: R moves < 0.1 % from 2 ps and < 0.05 % from 10 ps (DR-5, docs/design-notes.md)
 T_REF = 4e-9
 SETTLE_CYCLES = 16    # the logic's settle time before each window
 OVERHEAD_CYCLES = 60  # handshakes, one lap, HOLD, for each ring
@@ -58,23 +58,17 @@ xstartbuf start_pad 0 0 vddb vddb start_in sky130_fd_sc_hd__buf_1
 xdivbuf div 0 0 vddb vddb div_in sky130_fd_sc_hd__buf_1
 
 aadc [ref_in rst_in start_in div_in] [d_ref d_rst d_start d_div] adc_in
-.model adc_in adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=5p fall_delay=5p)
+.model adc_in adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=7p fall_delay=7p)
 
 * The logic: one input vector (clk_ref rst_n start ring_clk, MSB first), one output vector.
+* Bridge and output delays are odd multiples of a picosecond: with round values (5 ps, 1 ns,
+* 20 ps) an output event fell on a breakpoint within rounding of another, and ngspice stopped
+* with "Timestep too small" (docs/design-notes.md).
 acos [d_ref d_rst d_start d_div] [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d_hold d_done d_err] ctrl
-.model ctrl d_cosim simulation="./skewring_cosim.so"
+.model ctrl d_cosim simulation="./skewring_cosim.so" delay=1.0037n
 
-* One dac_bridge per bit: a multi-bit dac_bridge whose bits change at once (HOLD up and a select
-* down) stopped the transient with "Timestep too small" here (docs/design-notes.md).
-adac_en_n  d_en_n  en_n_l  dac_out
-adac_en_p  d_en_p  en_p_l  dac_out
-adac_en_b  d_en_b  en_b_l  dac_out
-adac_sel_n d_sel_n sel_n_l dac_out
-adac_sel_p d_sel_p sel_p_l dac_out
-adac_sel_b d_sel_b sel_b_l dac_out
-adac_hold  d_hold  hold_l  dac_out
-adac_done  d_done  done_l  dac_out
-.model dac_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=20p t_fall=20p)
+adac [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d_hold d_done] [en_n_l en_p_l en_b_l sel_n_l sel_p_l sel_b_l hold_l done_l] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=17p t_fall=17p)
 
 * The logic's outputs drive the analog inputs through kit buffers.
 xb_en_n  en_n_l  0 0 vddb vddb en_n  sky130_fd_sc_hd__buf_2

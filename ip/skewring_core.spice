@@ -8,7 +8,7 @@
 * the kit's process corners move nfet_01v8 and pfet_01v8 by their threshold voltage, scaled by a
 * width and length factor that grows for narrow, short devices (4.2x the nominal shift for an
 * nfet of 0.42/0.15 um, 1.8x at 2/0.15). The weighted stacks are therefore made of many narrow
-* fingers at L = 0.15 um (separate devices, so that their mismatch averages): they carry the skew
+* fingers at L = 0.15 um in parallel: they carry the skew
 * into the period, while the unweighted device of each ring is one wide device whose shift is
 * small. For pfet_01v8 the mismatch does not grow with that factor, so the P-ring's narrow
 * fingers cost nothing in sigma; for nfet_01v8 it does, and the N-ring's finger count is set
@@ -18,32 +18,34 @@
 * Leakage (DR-8): the N-ring pull-ups and the tap pfet, off while stopped, are at L = 0.20 um;
 * the P-ring's pull-ups are two-stacked at 0.15 um.
 *
+* Parallel fingers: each group of n identical fingers that share both their nodes is written as
+* one instance with m = n (n devices in parallel) and mult = n, which the kit's mismatch model
+* takes as n independent fingers (its threshold draw is divided by sqrt(l*w*mult), the sigma of
+* the mean of n draws). A group's fingers need not mismatch against each other, only against
+* the other stages and the other ring, and each stage's groups are separate instances. Written
+* out finger by finger, the core held 805 devices and simulated 5.5 times slower with the same
+* f_N and f_P to seven digits (tt, 1.80 V, 27 C, tmax 2 ps).
 * Junction areas: contacted diffusion W*0.29 um^2 and 2*(W+0.29) um; the node inside a stack
 * W*0.21 um^2 and 2*(W+0.21) um. Wire loads at 0.1 fF/um: each ring net spans two stage pitches
 * of a folded row (about 12 um); a stack node joins its fingers (about 1 um per finger).
+*
+* Measured on this schematic (ring simulations of both rings with the mux-input load, tmax
+* 5 ps, 25 grid points: tt ff ss sf fs x 1.80 V 27 C, 1.71 V -20 C, 1.89 V 85 C, 1.71 V 85 C,
+* 1.89 V -20 C): f_N 299 to 554 MHz, f_P 292 to 532 MHz; R_fs/R_sf >= 1.260 (least at
+* 1.89 V 85 C); class gap 1.056 (sf|tt; tt|fs 1.065); R within 3.5 % of its 1.80 V 27 C value at
+* tt. Power at tt, 1.80 V: N-ring 0.81 mW, P-ring 0.64 mW. Disabled current at ff, 1.89 V,
+* 85 C: 0.053 uA. Mismatch, fingers written out one by one (benches/ratio.sp, 30 seeded samples at tt,
+* tmax 2 ps): sigma/mean
+* of R 0.291 %, of f_N 0.278 %, of f_P 0.139 %.
 
 * N-ring inverter: the pull-down is 8 parallel fingers of two stacked nfet (both gates on IN),
 * sharing the stack node X; one pfet pulls up.
 .subckt skewring_ninv IN OUT VDD VSS
 XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 pd=13.58 as=1.885 ps=13.58
 * ^ stage_delay.csv: N stage 8,0.42,0.15,6.5,0.2 -- pull-up drive for w of the N-ring; L 0.20 for leakage
-XN1_0  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_0  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1    OUT IN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=8 mult=8
+XN2    X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=8 mult=8
 * ^ stage_delay.csv: N stage 8,0.42,0.15,6.5,0.2 -- eight 0.42/0.15 fingers: skew shift and sigma
-XN1_1  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_1  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_2  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_2  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_3  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_3  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_4  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_4  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_5  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_5  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_6  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_6  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_7  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_7  X    IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
 * X joins the 8 fingers, about 8 um of wire
 Cw_x X VSS 0.8f
 .ends skewring_ninv
@@ -55,23 +57,9 @@ XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 pd=13.58 a
 * ^ as the inverter's pull-up
 XPE    OUT  EN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 * ^ minimum pfet: holds OUT high while stopped; off and small while running
-XN1_0  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_0  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
+XN1    OUT IN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=8 mult=8
+XN2    X EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=8 mult=8
 * ^ as the inverter's stack; the ring input on the top device
-XN1_1  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_1  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_2  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_2  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_3  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_3  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_4  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_4  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_5  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_5  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_6  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_6  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XN1_7  OUT  IN  X    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XN2_7  X    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
 Cw_x X VSS 0.8f
 .ends skewring_nnand
 
@@ -80,27 +68,9 @@ Cw_x X VSS 0.8f
 .subckt skewring_pinv IN OUT VDD VSS
 XN     OUT  IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 pd=6.58 as=0.87 ps=6.58
 * ^ stage_delay.csv: P stage 10,0.42,0.15,3,0.15 -- one wide nfet: small skew shift, sets w of the P-ring
-XP1_0  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_0  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1    X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=10 mult=10
+XP2    OUT IN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=10 mult=10
 * ^ stage_delay.csv: P stage 10,0.42,0.15,3,0.15 -- ten 0.42/0.15 fingers: skew shift at small sigma
-XP1_1  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_1  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_2  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_2  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_3  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_3  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_4  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_4  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_5  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_5  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_6  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_6  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_7  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_7  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_8  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_8  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_9  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_9  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
 * X joins the 10 fingers, about 10 um of wire
 Cw_x X VSS 1f
 .ends skewring_pinv
@@ -111,27 +81,9 @@ Cw_x X VSS 1f
 .subckt skewring_pnand EN IN OUT VDD VSS
 XPE    OUT  EN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 * ^ minimum pfet: holds OUT high while stopped; off and small while running
-XP1_0  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_0  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
+XP1    X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=10 mult=10
+XP2    OUT IN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=10 mult=10
 * ^ as the inverter's stacked pull-up
-XP1_1  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_1  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_2  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_2  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_3  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_3  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_4  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_4  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_5  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_5  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_6  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_6  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_7  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_7  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_8  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_8  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
-XP1_9  X    IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42
-XP2_9  OUT  IN  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26
 XN1    OUT  IN  Y    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 pd=12.58 as=1.26 ps=12.42
 XN2    Y    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.26 pd=12.42 as=1.74 ps=12.58
 * ^ two stacked at twice the inverter's nfet width: about the inverter's pull-down
@@ -144,7 +96,7 @@ Cw_y Y VSS 0.1f
 * wire and a transmission gate's junctions). Its pfet is off while the ring is stopped.
 .subckt skewring_tap IN OUT VDD VSS
 XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.29 ps=2.58
-* ^ tap: drives about 5 fF with edges under 100 ps at ss; pfet L 0.20 (off while stopped, DR-8)
+* ^ stage_delay.py TAP: 0.5/1.0 um drives the mux input (3 fF of wire, two TG drains) and adds one small gate to n0; pfet L 0.20 (off while stopped, DR-8)
 XN     OUT  IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 .ends skewring_tap
 

@@ -21,7 +21,10 @@ raised by 10 mV; S = d ln(sum t_pd) / d(sw_vth0) then gives, for a ring of n suc
     sigma_T/T = S * sw_mm_vth0 / sqrt(W L) / sqrt(n)        (nfet)
     sigma_T/T = S / F(W, L) * sw_mm_vth0 / sqrt(W L) / sqrt(n)   (pfet)
 
-and sigma(R)/R = sqrt(sigma_N^2 + sigma_P^2).
+and sigma(R)/R = sqrt(sigma_N^2 + sigma_P^2). This takes every device of one type in a ring as
+equally sensitive, which the two positions of a stack are not. For the chosen sizes it gave
+0.299 % (N-ring), 0.157 % (P-ring) and 0.338 % (R); 30 seeded samples of benches/ratio.sp at tt
+gave 0.278 %, 0.139 % and 0.291 %.
 
 The grid: processes tt ff ss sf fs (the project's names; sf takes the kit's section "fs", fs
 the kit's "sf") at (1.80 V, 27 C), (1.71 V, -20 C), (1.89 V, 85 C), (1.71 V, 85 C), (1.89 V, -20 C).
@@ -203,6 +206,11 @@ def mm_coefficients():
     return c
 
 
+def f_nfet(w, l):
+    """Width and length factor of the nfet_01v8 process Vth shift and mismatch (the kit's model)."""
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
 def f_pfet(w, l):
     """Width and length factor of the pfet_01v8 process Vth shift (the kit's model)."""
     return (0.0230 * 8 / l + 0.9770) * (0.028 * 7 / w + 0.972) * (0.0005 * 56 / (w * l) + 0.9995)
@@ -286,19 +294,29 @@ def main():
         total = 0.0
         parts = {}
         base = ring_sum(st, "tt", *NOMINAL)
+        per_volt = {}
         for dev in ("nfet", "pfet"):
             s = math.log(ring_sum(st, "tt", *NOMINAL, f"vth_{dev}_01v8_+10mV") / base) / DVTH
             wd, ld, n = st["dev"][dev]
+            fw = f_nfet(wd, ld) if dev == "nfet" else f_pfet(wd, ld)
+            per_volt[dev] = abs(s) / fw
             if dev == "pfet":
-                s /= f_pfet(wd, ld)
+                s /= fw
             parts[dev] = abs(s) * mm[f"{dev}_01v8"] / math.sqrt(wd * ld) / math.sqrt(n)
             total += parts[dev] ** 2
+        # weighting: share of the period's Vth sensitivity (per volt of actual shift) that
+        # belongs to the weighted device type
+        weighted = {"n": "nfet", "p": "pfet"}.get(st["kind"], "nfet")
+        parts["w"] = per_volt[weighted] / (per_volt["nfet"] + per_volt["pfet"])
         return math.sqrt(total), parts
 
     grid = [(p, v, t) for p in PROCESSES for v, t in POINTS]
     print("\nRings predicted from the stage delays (f = 1/(2 sum t_pd); tmax %s)" % TMAX)
-    print("%-4s %-22s %9s %9s %8s %7s %7s %9s" % ("ring", "sizes", "f_min/MHz", "f_max/MHz", "f_tt/MHz",
-                                                  "T85/-20", "V.18", "sigma/%"))
+    print("fs/sf: the ring's f at fs over f at sf (1.80 V, 27 C); T85/-20 and V.18: f at 85 C over -20 C")
+    print("and at 1.89 V over 1.71 V, at tt; w: the weighted device's share of the period's Vth")
+    print("sensitivity; sigma: sigma_T/T of the ring from the kit's Vth mismatch")
+    print("%-4s %-22s %9s %9s %8s %7s %7s %7s %6s %9s" % (
+        "ring", "sizes", "f_min/MHz", "f_max/MHz", "f_tt/MHz", "fs/sf", "T85/-20", "V.18", "w", "sigma/%"))
     sig = {}
     for st in stages:
         fs_ = [freq(st, *g) for g in grid]
@@ -310,9 +328,10 @@ def main():
                         freq(st, "tt", 1.89, 85) / freq(st, "tt", 1.89, -20))
         vco = math.sqrt(freq(st, "tt", 1.89, 85) / freq(st, "tt", 1.71, 85) *
                         freq(st, "tt", 1.89, -20) / freq(st, "tt", 1.71, -20))
-        print("%-4s %-22s %9.0f %9.0f %8.0f %7.4f %7.4f %9.3f  (nfet %.3f, pfet %.3f)" % (
+        own = freq(st, "fs", *NOMINAL) / freq(st, "sf", *NOMINAL)
+        print("%-4s %-22s %9.0f %9.0f %8.0f %7.4f %7.4f %7.4f %6.3f %9.3f  (nfet %.3f, pfet %.3f)" % (
             st["id"], st["sizes"], min(fs_) / 1e6, max(fs_) / 1e6, freq(st, "tt", *NOMINAL) / 1e6,
-            tco, vco, 100 * s, 100 * parts["nfet"], 100 * parts["pfet"]))
+            own, tco, vco, parts["w"], 100 * s, 100 * parts["nfet"], 100 * parts["pfet"]))
 
     chosen = tuple(int(x) for x in args.choose.split(",")) if args.choose else None
     rows = []
