@@ -20,12 +20,16 @@ otherwise; each names the bench or deck that made it.
    instance with m = n and mult = n; the kit's mismatch model divides its threshold draw by
    sqrt(l*w*mult), the sigma of the mean of n independent fingers. f_N and f_P agree to seven
    digits (tt, 1.80 V, 27 C, tmax 2 ps) and the run is 5.5 times faster.
-3. **d_cosim run stopped with "Timestep too small".** The system deck first drove the logic's
-   eight outputs through one 8-bit dac_bridge. Where two bits changed in the same event (HOLD up
-   and a select down, at the end of each ring's measurement), ngspice cut the step to 1e-23 s
-   and aborted; it did so with any tmax from 5 to 10 ps, with or without Verilator's timing
-   mode, with the IP's HOLD disconnected and with DIV replaced by an independent clock, so the
-   circuit was not the cause. Fix: one dac_bridge per bit; the run then passes the ring changes.
+3. **d_cosim run stopped with "Timestep too small".** The first system runs aborted about 1 ns
+   after a reference-clock edge at which the logic changed two outputs (HOLD up, a select down),
+   with the step cut to 6e-24 s. It did so with the IP removed from the deck altogether (only
+   the bench's kit buffers left), and not with no transistors at all; it moved with tmax (7 ps
+   passed that edge, 10 ps failed at a later one) and with every bridge and output delay. What
+   the runs point to, not proven in ngspice's code: with round delays (adc_bridge 5 ps, d_cosim output delay 1 ns, dac_bridge edges
+   20 ps) an output event fell within rounding of another breakpoint. One dac_bridge per bit,
+   ngspice's minbreak, a slower dac edge and Verilator without its timing mode did not help.
+   Fix: odd delays (adc_bridge 7 ps, d_cosim 1.0037 ns, dac_bridge 17 ps), with which the
+   reduced deck ran through every edge. The whole-circuit runs in the README are the test.
 4. **Grid bench took 11 minutes.** At tmax 2 ps its 26 runs took 21 CPU-minutes. R moves
    0.006 % when tmax halves from 5 ps (grid bench `r_tmax_shift_pct`), under the 0.05 % the plan
    allows, so the grid runs at 5 ps (5.5 minutes on two workers).
@@ -50,11 +54,51 @@ otherwise; each names the bench or deck that made it.
     with a 16-bit add in one cycle failed 250 MHz at the slow corner by 5.9 ns in a rough
     placement. Every single-cycle chain is now 8 bits or less, and the products are formed bit
     by bit (DR-4). The flow's slack rows wait for the flow.
-12. **vlnggen and Verilator.** vlnggen names its library after the first `.v` source, so with
+12. **Scratch rings near metastable.** A ring started from one `.ic` sat near its metastable
+    point for about 10 ns; the core's own test decks start from alternating initial levels, and
+    the benches start each ring from its NAND enable.
+13. **A subcircuit parameter named `ln`** clashed with ngspice's `ln()`; renamed.
+14. **A strongly weighted P-ring** (4 x 0.42 um fingers against a 3 um nfet) gave separation 1.34
+    but class gap 1.009 and 6.6 % drift at tt (stage-delay tables): the two rings had opposite
+    temperature coefficients (P +5.6 %, N -5.6 % from -20 to 85 C). The chosen pair (N 8 x 0.42 um
+    against a 6.5/0.20 um pfet, P 10 x 0.42 um against a 3 um nfet) matches them (f at 85 C over
+    -20 C: N 0.953, P 1.002).
+15. **The ratio deck lost f_n** when the second transient opened a new plot; f_n is carried as
+    a variable (rounded to six digits).
+16. **vlnggen and Verilator.** vlnggen names its library after the first `.v` source, so with
     `.sv` sources it writes `.so`, which the make rule renames; ngspice exits 0 when the build
     fails, so the rule checks that the library exists. A comment beginning with "Verilator" was
     read as a pragma and reworded.
 
 ## Missed targets and stretch rows: attempts
 
-@ATTEMPTS@
+Each attempt names its figures: separation / class gap / R drift at tt / sigma(R), from the
+stage-delay tables (`tools/stage_delay.py`) unless it says a ring simulation.
+
+**Separation, target 1.35 (binding 1.25, met at 1.260 on the grid bench).**
+1. N 4 x 0.42 um fingers with P 4 x 0.42 um: 1.348 / 1.009 / 6.6 % / 0.49 %: the class gap fails.
+2. N 8 x 0.42 um with P 8 x 0.42 um against a 2.5 um nfet: 1.271 / 1.061 / 3.5 % / 0.35 %.
+3. N 10 x 0.42 um against a 6 um pfet: 1.253 / 1.067 / 3.0 % / 0.30 %.
+4. N 6 x 0.5 um: 1.226 / 1.011; a wide N stack (1 x 1 um against a 5 um pfet) with P 4 x 0.42 um:
+   1.237 / 0.874.
+Separation and drift rise together with the weighting; narrow fingers buy separation with no
+temperature cost, but not enough for both.
+
+**Class gap, stretch 1.08 (binding 1.05, met at 1.057 on the grid bench), and R drift at tt,
+stretch 2 % (3.54 % on the grid bench).** The only pairs under 2 % drift have no separation
+(N 2 x 1 um with P 1 x 4 um: drift 1.58 %, separation 1.007). The least class gap is at the sf|tt
+boundary; the widest drift is at the cross point 1.89 V -20 C (R 1.0665 against 1.0300 at
+1.80 V 27 C), which the three diagonal points alone would not show.
+
+**Power, target 0.8 mW (binding 1 mW, met at 0.891 mW on the power bench, N-ring).** Ring
+simulations at tt: an N-ring pull-up of 4.5 um gave 0.668 mW for the ring; 5 x 0.42 um fingers
+against a 4 um pfet gave 0.500 mW but about 1.26 times the N-ring's sigma (sigma(R) about
+0.36 %). Not adopted in the first cut: sigma(R) would leave less margin to its 0.4 % row.
+
+**Mismatch: N-ring target 0.20 % (0.278 % measured, fingers written out; R 0.291 %, met
+against 0.4 %).** About 16 fingers would reach it, at more power.
+
+**Ring frequency near 0.95 GHz at the fastest point (0.554 GHz).** The weighted stages load
+themselves, so the frequency cannot rise without giving up weighting; the windows are long
+(2.06 us for 150 counts at the slowest point, 292 MHz), which sets the whole-circuit run time.
+

@@ -15,4 +15,4 @@ runs named `signoff sim` were made while designing, on the schematic.
 | DR-7 the speed thresholds have no source | the grid bench simulates the balanced ring at every point and prints f_B and the speed margins; `thr_slow`, `thr_fast` come from it | grid bench `speed_margin_slow`, `speed_margin_fast`; the speed code in the system bench | fixed |
 | DR-8 minimum-length PMOS leak the disabled-current budget away | single pfet off while stopped at L >= 0.18 um; the leakage bench prints the per-block sum of off width x off current beside the measured current | leakage bench at ff_hot (`disabled_ua`, `sum_off_ua`); the planted fault `bring_enable_tied_high` | fixed |
 | DR-9 sigma(R) larger than the plan's formula | each ring's mismatch from separate devices (or, for parallel fingers, the kit's own sigma/sqrt(n) through `mult`); the ratio bench prints f_n and f_p so each ring's sigma shows | the r_sigma row (30 seeded samples at tt) | see README |
-| SR-1 the grid never visits low supply hot or high supply cold | the grid bench adds 1.71 V 85 C and 1.89 V -20 C at every process; separation, class gap and drift are taken over all five points, and the thresholds over all 25; a row of the project's own, `cross_codes`, counts wrong skew codes at the ten cross-point entries | grid bench `class_gap`, `r_drift_pct`, `codes_wrong_cross` | see README |
+| SR-1 the grid never visits low supply hot or high supply cold | the grid bench adds 1.71 V 85 C and 1.89 V -20 C at every process; separation, class gap and drift are taken over all five points, and the thresholds over all 25; a row of the project's own, `cross_codes`, counts wrong skew codes at the ten cross-point entries | the case held: on the grid bench (tt, schematic, `model/grid.csv`) the class gap over the three diagonal points is 1.070 (sf/tt 1.097, tt/fs 1.070), over all five 1.057 (sf/tt 1.057 at sf 1.89 V -20 C against ss 1.71 V 85 C), and R's drift at tt 2.57 % against 3.54 %; `cross_codes` 0 | fixed |
