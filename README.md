@@ -42,7 +42,49 @@ round, so the corner sf takes the kit's section "fs" and fs takes "sf" (`model/m
 
 ## Results
 
-@RESULTS@
+From the last whole CI run: `.ci/run` in a fresh clone of commit 6d8fc68 with the specification's
+lock beside it, on 2026-12-25 (8 cores), ending `SIGNOFF OPEN` (all that failed is on the open
+list). Every transistor figure is from the **schematic** (no layout is drawn yet), with junction
+areas and estimated wire loads; there is no model yet. Corners: tt (1.80 V, 27 C), ss_cold (ss,
+1.71 V, -20 C), ff_hot (ff, 1.89 V, 85 C), sf and fs (1.80 V, 27 C); a bench held over the grid
+runs the three supply-temperature points at its corner's process.
+
+| row | limit | result | where | source |
+|---|---|---|---|---|
+| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.260, met | grid bench | schematic |
+| class gap over the 25 grid points | >= 1.05 | 1.057, met | grid bench | schematic |
+| class gap, stretch | >= 1.08 | 1.057, missed | grid bench | schematic |
+| R drift at tt over supply and temperature, stretch | <= 2 % | 3.54 %, missed | grid bench | schematic |
+| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.291 %, met | ratio bench | schematic |
+| wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system bench | schematic + RTL |
+| wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system bench | schematic + RTL |
+| least count of a weighted ring | >= 128 | 150 (ss, 1.71 V, -20 C, P-ring) | system bench | schematic + RTL |
+| least count of the balanced ring | >= 32 | 44 (ss, 1.71 V, -20 C) | system bench | schematic + RTL |
+| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.891 mW (N-ring), met | power bench | schematic |
+| disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.093 uA, met (sum of off width x off current: 0.114 uA) | leakage bench | schematic |
+| start-up to 1 % of the period, worst ring | <= 20 ns | 4.10 ns (ss_cold), met | startup bench | schematic |
+| wrong skew codes at the cross points 1.71 V 85 C and 1.89 V -20 C (own row) | 0 | 0, met | grid bench | schematic |
+| model agreement, model classes | <= 1 %, 0 | not built yet (open list) | | |
+| logic bench, reset test, flow violations and slack | | not built yet (open list) | | |
+
+Codes and counts the logic reported in that run (cnt_n / cnt_p / cnt_b, skew, speed):
+
+| corner | 1.80 V 27 C | 1.71 V -20 C | 1.89 V 85 C |
+|---|---|---|---|
+| tt | 212 / 205 / 59, 2, 2 | 196 / 185 / 55, 2, 2 | 223 / 222 / 62, 2, 2 |
+| ss | 174 / 169 / 49, 2, 1 | 160 / 150 / 44, 2, 1 | 183 / 184 / 53, 2, 1 |
+| ff | 253 / 250 / 72, 2, 3 | 235 / 229 / 67, 2, 3 | 264 / 265 / 76, 2, 3 |
+| sf | 200 / 221 / 58, 1, 2 | 186 / 205 / 55, 1, 2 | 210 / 232 / 61, 1, 2 |
+| fs | 218 / 181 / 58, 3, 2 | 198 / 153 / 53, 3, 1 | 232 / 203 / 63, 3, 2 |
+
+The speed class is judged at 1.80 V, 27 C only; away from it the balanced ring reads the combined
+speed of process, supply and temperature (fs at 1.71 V, -20 C reads slow). Windows: 514 reference
+cycles for the weighted rings, 172 for the balanced ring (`rtl/skewring_thresholds.svh`, made by
+`model/thresholds.py` from the grid bench's table `model/grid.csv`); skew thresholds 0.962 and
+1.106. Other grid figures: f_N and f_P from 292 to 554 MHz over the grid, f_B from 262 to 472 MHz;
+speed-class margins at 1.80 V 27 C 1.181 (slow) and 1.225 (fast); R moves 0.007 % when the grid's
+tmax halves from 5 ps. The missed targets and stretch rows, and each attempt at them, are in
+`docs/design-notes.md`.
 
 ## Use
 
@@ -65,7 +107,14 @@ open list, `signoff/pending`, which CI prints.
 
 ### Run time
 
-@TIMES@
+Measured in the run above: the whole of `.ci/run` took 86 minutes on 8 cores (629 CPU-minutes).
+One whole-circuit point (the system bench's 5.5 us transient at tmax 20 ps, with d_cosim) used
+about 34 CPU-minutes on one thread and took 52 to 72 minutes of wall time there, as the fifteen
+points of the five corners shared the cores with the other benches; alone, a point takes about
+27 minutes (from the measured rate of 0.27 s per simulated ns at tt). The specification aims CI at
+30 minutes: that aim is missed, because the specification binds 15 whole-circuit transients
+(five processes at three supply-temperature points), each as long as its windows of 150 counts at
+the slowest grid point. `make demo` runs the one point at tt, 1.80 V, 27 C.
 
 ## Layout of the project
 

@@ -38,34 +38,39 @@ otherwise; each names the bench or deck that made it.
    0.05 % from 10 ps, inside the 0.2 % the plan allows for the system bench, which therefore runs
    at 20 ps; the frequencies themselves read about 1 % low there, which moves each count by
    about one and a half at the slowest point.
-6. **The first planted fault could not be caught.** A balanced-ring NAND with its EN input tied
+6. **A tight reltol doubled the whole-circuit cost.** With `reltol=1e-4` for every simulation,
+   200 ns of the whole circuit at tt took 114 s; with ngspice's default it took 59 s (the step is
+   then set by the running ring's edges, about 13 ps on average). R at tt moved 0.01 % between the
+   two, so the configuration keeps the default and the tmax checks above stand for accuracy.
+   Even so, a point is a 5.5 us transient: 34 CPU-minutes in the whole run (README).
+7. **The first planted fault could not be caught.** A balanced-ring NAND with its EN input tied
    high keeps that ring running while disabled; the leakage deck's 200 ns transient then no longer
    finished inside its 10 minutes, and a time-out is no catch. Replaced by the slip of DR-8, the
    N-ring pull-ups drawn at L 0.15 um: disabled current 2.37 uA against 0.093 uA clean (leakage
    bench, ff_hot).
-7. **Mux pull-down stack junctions swapped**; found on reading, fixed before any run.
-8. **Wire load counted twice** on the prescaler's o1 and o2; removed before any run.
-9. **Start-up window past tstop.** The first start-up deck took the final period 30 ns after
+8. **Mux pull-down stack junctions swapped**; found on reading, fixed before any run.
+9. **Wire load counted twice** on the prescaler's o1 and o2; removed before any run.
+10. **Start-up window past tstop.** The first start-up deck took the final period 30 ns after
    the enable plus ten periods, past the end of the run for the P-ring at ss_cold; it now takes
    five periods from 25 ns in a 65 ns run.
-10. **Balanced ring too slow at first** (295 MHz at tt with Wn 0.42 um and Lp 0.20 um): Lp 0.18 um
+11. **Balanced ring too slow at first** (295 MHz at tt with Wn 0.42 um and Lp 0.20 um): Lp 0.18 um
     and Wn 0.6 um give 349 MHz, at 53 nA of off current by the per-um figures.
-11. **Logic timing.** Plain synthesis builds adders and compares as ripple chains; a first RTL
+12. **Logic timing.** Plain synthesis builds adders and compares as ripple chains; a first RTL
     with a 16-bit add in one cycle failed 250 MHz at the slow corner by 5.9 ns in a rough
     placement. Every single-cycle chain is now 8 bits or less, and the products are formed bit
     by bit (DR-4). The flow's slack rows wait for the flow.
-12. **Scratch rings near metastable.** A ring started from one `.ic` sat near its metastable
+13. **Scratch rings near metastable.** A ring started from one `.ic` sat near its metastable
     point for about 10 ns; the core's own test decks start from alternating initial levels, and
     the benches start each ring from its NAND enable.
-13. **A subcircuit parameter named `ln`** clashed with ngspice's `ln()`; renamed.
-14. **A strongly weighted P-ring** (4 x 0.42 um fingers against a 3 um nfet) gave separation 1.34
+14. **A subcircuit parameter named `ln`** clashed with ngspice's `ln()`; renamed.
+15. **A strongly weighted P-ring** (4 x 0.42 um fingers against a 3 um nfet) gave separation 1.34
     but class gap 1.009 and 6.6 % drift at tt (stage-delay tables): the two rings had opposite
     temperature coefficients (P +5.6 %, N -5.6 % from -20 to 85 C). The chosen pair (N 8 x 0.42 um
     against a 6.5/0.20 um pfet, P 10 x 0.42 um against a 3 um nfet) matches them (f at 85 C over
     -20 C: N 0.953, P 1.002).
-15. **The ratio deck lost f_n** when the second transient opened a new plot; f_n is carried as
+16. **The ratio deck lost f_n** when the second transient opened a new plot; f_n is carried as
     a variable (rounded to six digits).
-16. **vlnggen and Verilator.** vlnggen names its library after the first `.v` source, so with
+17. **vlnggen and Verilator.** vlnggen names its library after the first `.v` source, so with
     `.sv` sources it writes `.so`, which the make rule renames; ngspice exits 0 when the build
     fails, so the rule checks that the library exists. A comment beginning with "Verilator" was
     read as a pragma and reworded.
