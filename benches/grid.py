@@ -18,11 +18,11 @@ Writes grid.csv in $SIGNOFF_DIR for model/thresholds.py.
 import csv
 import itertools
 import os
-import re
 from pathlib import Path
 
 import runs
 from model import measure
+from model.thresholds import T_REF
 
 TMAX = 5e-12        # R moves < 0.05 % when this halves: printed as r_tmax_shift_pct
 STOP = 45e-9        # >= 9 periods of the slowest balanced ring after the settle time
@@ -116,14 +116,14 @@ def main():
 def cross_codes_wrong(table):
     """Wrong skew codes at the cross points of every process, from the grid's frequencies at the
     committed windows and thresholds, with the count of each ring moved by -1, 0 and +1."""
-    found = dict(re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", (runs.ROOT / "rtl/skewring_thresholds.svh").read_text()))
-    window = int(found["WIN_W"]) * 4e-9
+    found = runs.committed_thresholds()
+    window = found["WIN_W"] * T_REF
     wrong = 0
     for (process, vdd, temp), row in table.items():
         if (vdd, temp) not in runs.CROSS_POINTS:
             continue
         n, p = measure.count(row["f_n"], window), measure.count(row["f_p"], window)
-        wrong += any(measure.skew_code(n + dn, p + dp, int(found["THR_LO"]), int(found["THR_HI"])) != measure.SKEW_CLASS[process]
+        wrong += any(measure.skew_code(n + dn, p + dp, found["THR_LO"], found["THR_HI"]) != measure.SKEW_CLASS[process]
                      for dn, dp in itertools.product((-1, 0, 1), repeat=2))
     return wrong
 

@@ -21,6 +21,18 @@ PROCESSES = ["tt", "ff", "ss", "sf", "fs"]
 SECTION_FILES = (r"parameters_fet_{}\.spice", r"corners/{}\.spice", r"corners/{}/specialized_cells\.spice")
 
 
+THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
+
+
+def committed_thresholds():
+    """{WIN_W: int, ...}: the windows, thresholds and bounds that the logic is built with."""
+    found = {name: int(value) for name, value in re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", THRESHOLDS.read_text())}
+    wanted = ("WIN_W", "WIN_B", "THR_LO", "THR_HI", "THR_SLOW", "THR_FAST", "CNT_MIN", "CNT_MAX")
+    if missing := [name for name in wanted if name not in found]:
+        raise SystemExit(f"error: {THRESHOLDS} lacks SKEWRING_{', SKEWRING_'.join(missing)}")
+    return found
+
+
 def environment_file(name):
     value = os.environ.get(name)
     if not value or not Path(value).is_file():

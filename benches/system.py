@@ -24,14 +24,13 @@ import sys
 from pathlib import Path
 
 import runs
+from model.thresholds import T_REF
 
 ROOT = runs.ROOT
 TMAX = 20e-12         # system step: R moves < 0.1 % from 2 ps and < 0.05 % from 10 ps (DR-5, docs/design-notes.md)
-T_REF = 4e-9
 SETTLE_CYCLES = 16    # the logic's settle time before each window
 OVERHEAD_CYCLES = 60  # handshakes, one lap, HOLD, for each ring
 SO = ROOT / "build/cosim/skewring_cosim.so"
-HEADER = ROOT / "rtl/skewring_thresholds.svh"
 
 DECK = """* system point {label}
 {header}
@@ -90,15 +89,6 @@ meas tran done_at when v(done_l)={half} rise=1
 """
 
 
-def windows():
-    text = HEADER.read_text()
-    found = dict(re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", text))
-    try:
-        return int(found["WIN_W"]), int(found["WIN_B"])
-    except KeyError:
-        raise SystemExit(f"error: {HEADER} lacks SKEWRING_WIN_W or SKEWRING_WIN_B") from None
-
-
 def read_point(log):
     """The logic's printed lines of one run: {name: int}."""
     values = {}
@@ -115,7 +105,8 @@ def main():
         raise SystemExit(f"error: {SO} is missing; run make cosim")
     skew_expected = int(os.environ["SIGNOFF_SKEW_CLASS"])
     speed_expected = int(os.environ["SIGNOFF_SPEED_CLASS"])
-    win_w, win_b = windows()
+    found = runs.committed_thresholds()
+    win_w, win_b = found["WIN_W"], found["WIN_B"]
     stop = (20 + 4) * 1e-9 + T_REF * (2 * win_w + win_b + 3 * (SETTLE_CYCLES + OVERHEAD_CYCLES)) + 100e-9
     points = runs.POINTS[:1] if os.environ.get("SKEWRING_POINTS") == "nominal" else runs.POINTS
     jobs = []
