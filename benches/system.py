@@ -27,7 +27,7 @@ import runs
 from model.thresholds import T_REF
 
 ROOT = runs.ROOT
-TMAX = 20e-12         # system step: R moves < 0.1 % from 2 ps and < 0.05 % from 10 ps (DR-5, docs/design-notes.md)
+TMAX = 20e-12         # system step: R moves < 0.1 % from 2 ps and < 0.05 % from 10 ps (DR-5, doc/design-notes.md)
 SETTLE_CYCLES = 16    # the logic's settle time before each window
 OVERHEAD_CYCLES = 60  # handshakes, one lap, HOLD, for each ring
 SO = ROOT / "build/cosim/skewring_cosim.so"
@@ -62,7 +62,7 @@ aadc [ref_in rst_in start_in div_in] [d_ref d_rst d_start d_div] adc_in
 * The logic: one input vector (clk_ref rst_n start ring_clk, MSB first), one output vector.
 * Bridge and output delays are odd multiples of a picosecond: with round values (5 ps, 1 ns,
 * 20 ps) an output event fell on a breakpoint within rounding of another, and ngspice stopped
-* with "Timestep too small" (docs/design-notes.md).
+* with "Timestep too small" (doc/design-notes.md).
 acos [d_ref d_rst d_start d_div] [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d_hold d_done d_err] ctrl
 .model ctrl d_cosim simulation="./skewring_cosim.so" delay=1.0037n
 

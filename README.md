@@ -84,7 +84,7 @@ cycles for the weighted rings, 172 for the balanced ring (`rtl/skewring_threshol
 1.106. Other grid figures: f_N and f_P from 292 to 554 MHz over the grid, f_B from 262 to 472 MHz;
 speed-class margins at 1.80 V 27 C 1.181 (slow) and 1.225 (fast); R moves 0.007 % when the grid's
 tmax halves from 5 ps. The missed targets and stretch rows, and each attempt at them, are in
-`docs/design-notes.md`.
+`doc/design-notes.md`.
 
 ## Use
 
@@ -121,7 +121,7 @@ the slowest grid point. `make demo` runs the one point at tt, 1.80 V, 27 C.
 `ip/` circuits · `rtl/` logic · `tb/` the RTL test, the d_cosim wrapper and its make rules ·
 `benches/` ngspice decks and bench commands · `model/` measurement code and thresholds ·
 `tools/` gm/ID and stage-delay tables · `signoff/` configuration, locked limits, open list ·
-`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `docs/` design notes, review table.
+`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` design notes, review table.
 
-Design notes, with each failure met and each attempt at a missed limit: `docs/design-notes.md`.
-The review table: `docs/review.md`.
+Design notes, with each failure met and each attempt at a missed limit: `doc/design-notes.md`.
+The review table: `doc/review.md`.
