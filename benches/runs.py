@@ -63,23 +63,25 @@ def header_at(header, vdd, temp, process=None, base_section=None):
     return text
 
 
-def run_ngspice(folder, deck_text, timeout_s=None):
-    """Write deck.sp in folder and run ngspice on it with one thread. Returns the log text;
-    raises on an ngspice error, since a failed run is never a result."""
+def run_ngspice(folder, deck_text):
+    """Write deck.sp in folder and run ngspice on it with one thread. Returns the log text and the
+    run's CPU seconds; raises on an ngspice error, since a failed run is never a result."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    with open(folder / "run.log", "w") as stream:
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {folder}: {(bad or [f'exit code {done.returncode}'])[0]}")
-    return log
+    if child.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder}: {(bad or [f'exit code {child.returncode}'])[0]}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def run_all(jobs, workers):
-    """Run (folder, deck) pairs, `workers` one-thread runs at a time; results in order."""
+    """Run (folder, deck) pairs, `workers` one-thread runs at a time; (log, CPU seconds) in order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run_ngspice(*job), jobs))

@@ -1,30 +1,11 @@
-* OSS-Skewring balanced ring: a NAND enable and 40 inverters (41 inversions), Wp/Wn = 2,
-* and a tap inverter that drives the mux.
-*
-* EN   enable, active high (stage 0 is NAND(EN, n40)); EN low stops the ring with n0 high,
-*      odd stages low, even stages high, and OUT high
-* OUT  tap, buffered from n39, to one TG of the mux (about 2.5 fF) and 3 fF of wire
-*
-* Sizes. Inverters Wn 0.6 um (L 0.15), Wp 1.2 um (L 0.18): Wp/Wn = 2 puts the kit's skew sections
-* "sf" and "fs" within 0.4 % of each other and 1.2 % of tt at 1.80 V, 27 C (5 ps tmax runs), so the
-* speed class is set by the common shift of both devices. Wn 0.6 rather than the 0.42 minimum
-* raises the frequency by 5 % against the fixed wire load at a cost of 16 nA of off current.
-* Off pfets in the stopped state: the pull-ups of the 20 odd-numbered inverters (input high).
-* They use L 0.18 um (2.2 nA/um at ff, 1.89 V, 85 C: 20 x 1.2 um = 24 um, about 53 nA, DR-8).
-* L 0.20 would cut that to 3 nA but slows the ring by 11 % (310 against 349 MHz at tt), and the
-* balanced-ring window is set by the slowest grid point, so the ring keeps L 0.18.
-* The NAND's pfets are on (EN input) or have no drain-source voltage (n40 input) when stopped.
-* The NAND's nfets are two in series at 2 x Wn, so its fall matches an inverter's.
-* The tap inverter (Wn 0.5, Wp 1.0, L 0.15) sees a low input when stopped, so its pfet is on.
-* Junctions: contacted diffusion as = ad = W*0.29, ps = pd = 2*(W+0.29); the node inside the NAND's
-* nfet stack W*0.21, 2*(W+0.21).
 .subckt skewring_bring EN OUT VDD VSS
-* Stage 0: NAND enable.
+* nand enable, nfets two in series at twice Wn to match an inverter's fall
 Xnd_pa n0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
 Xnd_pb n0 n40 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
 Xnd_na n0 n40 nd_x VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.252 ad=0.348 ps=2.82 pd=2.98
 Xnd_nb nd_x EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.252 ps=2.98 pd=2.82
-* Stages 1 to 40: inverters, n(k-1) -> n(k).
+* inverters: Wp/Wn = 2 puts the skew corners near tt; Wn 0.6 for speed against the wire load;
+* pfet L 0.18 because the odd stages' pull-ups are off while stopped (DR-8)
 Xi1_p n1 n0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
 Xi1_n n1 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 Xi2_p n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -105,11 +86,10 @@ Xi39_p n39 n38 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps
 Xi39_n n39 n38 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 Xi40_p n40 n39 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
 Xi40_n n40 n39 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-* Tap inverter from n39 (low when stopped).
+* tap from n39, low while stopped, so its pfet stays on
 Xtap_p OUT n39 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtap_n OUT n39 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* Wire loads (0.1 fF/um): 3 um between neighbouring stages in a folded row of two times 20;
-* n40 also carries the 10 um fold-back to the NAND; nd_x 1 um inside the NAND.
+* wire loads, 0.1 fF/um: 3 um a stage in a folded row, n40 10 um more for the fold-back
 Cw_n0 n0 VSS 0.3f
 Cw_n1 n1 VSS 0.3f
 Cw_n2 n2 VSS 0.3f
