@@ -1,13 +1,7 @@
-OSS-Skewring active power: each ring in turn with the mux and the prescaler running
-* The analog top runs one ring at a time, selected through the mux, with HOLD released, and
-* feeds DIV to a kit buf_1 as the counter's input would. The control pins come from PWL sources
-* with 100 ps edges, each through a kit buf_2 on the bench supply VDDB, so the IP's own current
-* is measured alone on VDD. Power is the average of VDD's current over whole DIV periods
-* (whole ring periods), from the first DIV rising edge after 20 ns to the last, times vdd.
-* Prints p_n_mw, p_p_mw, p_b_mw (each ring) and active_mw (the worst of the three), in mW.
+skewring active power, each ring with the mux and prescaler running
 .include ../ip/skewring.spice
 
-* ring: 1 = NMOS-weighted, 2 = PMOS-weighted, 3 = balanced (changed by alterparam below)
+* ring 1 n-weighted, 2 p-weighted, 3 balanced
 .param ring=1
 .param on_n={ring == 1 ? vdd : 0}
 .param on_p={ring == 2 ? vdd : 0}
@@ -16,7 +10,7 @@ OSS-Skewring active power: each ring in turn with the mux and the prescaler runn
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
 
-* Select at 1 ns, enable and HOLD release at 2 ns.
+* select at 1 ns, enable and hold release at 2 ns, through kit buffers on the bench supply
 Vsel_n sel_n_s 0 PWL(0 0 1n 0 1.1n {on_n})
 Vsel_p sel_p_s 0 PWL(0 0 1n 0 1.1n {on_p})
 Vsel_b sel_b_s 0 PWL(0 0 1n 0 1.1n {on_b})
@@ -33,7 +27,7 @@ Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
 Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
 
 xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
-* DIV's load: the counter's input buffer.
+* counter input buffer
 Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
 
 .control

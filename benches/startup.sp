@@ -1,17 +1,7 @@
-OSS-Skewring start-up: each ring's period at the mux output to 1 % of its final value
-* For each ring in turn: its select rises at 1 ns; at 2 ns its enable rises and HOLD falls
-* together. The control pins come from PWL sources with 100 ps edges, each through a kit buf_2
-* on the bench supply VDDB; DIV drives a kit buf_1 on VDDB. The ring's periods are taken at the
-* mux output (MUXO inside the analog top), rising edge to rising edge at vdd/2. The final
-* period is the mean of five periods starting 25 ns after the enable edge; the settle time is the
-* time from the enable edge (EN at the IP's pin, crossing vdd/2) to the start of the first period
-* after which every period up to 25 ns after the enable lies within 1 % of it (at the earliest,
-* the first rising edge at the mux output).
-* Prints settle_n_ns, settle_p_ns, settle_b_ns and settle_ns (the worst ring), and each ring's
-* final frequency at the mux output (f_n_ghz, f_p_ghz, f_b_ghz).
+skewring start-up, each ring's period at the mux output to 1 % of its final value
 .include ../ip/skewring.spice
 
-* ring: 1 = NMOS-weighted, 2 = PMOS-weighted, 3 = balanced (changed by alterparam below)
+* ring 1 n-weighted, 2 p-weighted, 3 balanced
 .param ring=1
 .param on_n={ring == 1 ? vdd : 0}
 .param on_p={ring == 2 ? vdd : 0}

@@ -11,8 +11,8 @@ ROOT = runs.ROOT
 SO = ROOT / "build/cosim/skewring_cosim.so"
 
 # step settings, from the step table (make step-table)
-TMAX = 20e-12
-OPTIONS = ""
+TMAX = 15e-12
+OPTIONS = ".option bypass=1 klu"
 
 # reset released at 10 ns, start at 20 ns
 START = 20e-9
