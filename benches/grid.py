@@ -115,16 +115,18 @@ def main():
 
 def cross_codes_wrong(table):
     """Wrong skew codes at the cross points of every process, from the grid's frequencies at the
-    committed windows and thresholds, with the count of each ring moved by -1, 0 and +1."""
+    committed fast-mode window and thresholds: both edges counted, every start phase, and -1, 0,
+    +1 on each of the four counters."""
     found = runs.committed_thresholds()
     window = found["WIN_W"] * T_REF
     wrong = 0
     for (process, vdd, temp), row in table.items():
         if (vdd, temp) not in runs.CROSS_POINTS:
             continue
-        n, p = measure.count(row["f_n"], window), measure.count(row["f_p"], window)
-        wrong += any(measure.skew_code(n + dn, p + dp, found["THR_LO"], found["THR_HI"]) != measure.SKEW_CLASS[process]
-                     for dn, dp in itertools.product((-1, 0, 1), repeat=2))
+        n_counts, p_counts = ({rising + falling + change for rising, falling in measure.counts_over_phase(row[key], window)
+                               for change in (-2, -1, 0, 1, 2)} for key in ("f_n", "f_p"))
+        wrong += any(measure.skew_code(n, p, found["THR_LO"], found["THR_HI"]) != measure.SKEW_CLASS[process]
+                     for n, p in itertools.product(n_counts, p_counts))
     return wrong
 
 

@@ -25,12 +25,15 @@ THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
 
 
 def committed_thresholds():
-    """{WIN_W: int, ...}: the windows, thresholds and bounds that the logic is built with."""
+    """{WIN_W: int, ...}: the fast mode's windows, thresholds and bounds, which the logic is built
+    with in the system bench, and the skew and ratio thresholds shared by both modes."""
     found = {name: int(value) for name, value in re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", THRESHOLDS.read_text())}
-    wanted = ("WIN_W", "WIN_B", "THR_LO", "THR_HI", "THR_SLOW", "THR_FAST", "CNT_MIN", "CNT_MAX")
+    shared = ("THR_LO", "THR_HI", "R_MIN", "R_MAX")
+    per_mode = ("WIN_W", "WIN_B", "THR_SLOW", "THR_FAST", "CNT_MIN_W", "CNT_MAX_W", "CNT_MIN_B", "CNT_MAX_B")
+    wanted = shared + tuple("FAST_" + name for name in per_mode)
     if missing := [name for name in wanted if name not in found]:
         raise SystemExit(f"error: {THRESHOLDS} lacks SKEWRING_{', SKEWRING_'.join(missing)}")
-    return found
+    return {**{name: found[name] for name in shared}, **{name: found["FAST_" + name] for name in per_mode}}
 
 
 def environment_file(name):

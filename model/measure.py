@@ -1,13 +1,4 @@
-"""Ring frequency, ratio and class from ngspice waveforms.
-
-The product's measurement: a ring's frequency is the number of whole periods between its first
-and last rising crossing of VDD/2 after a settle time, divided by the time between them; the
-ratio is R = f_N / f_P; the skew class comes from R against two thresholds, the speed class
-from the balanced ring's count against two more.
-
-Waveforms are read from ngspice `wrdata` files: whitespace-separated columns, one time column
-before each vector (t v1 t v2 ...). A missing, empty or garbled file raises MeasureError.
-"""
+"""Ring frequency, ratio, counts and class codes from ngspice waveforms, as the monitor measures them."""
 
 import math
 from pathlib import Path
@@ -123,6 +114,28 @@ def speed_code(cnt_b, thr_slow, thr_fast):
     return SLOW if cnt_b < thr_slow else FAST if cnt_b > thr_fast else TYPICAL
 
 
+def edge_counts(f, window_s, divide=4, phase=0.0):
+    """(rising, falling) edges of the ring divided by `divide` inside a window, where phase is the
+    divided wave's phase at the window's start in periods (it rises at 0 and falls at 1/2)."""
+    x = f / divide * window_s
+    if abs(x - round(x)) < 1e-9:
+        x = round(x)
+    rising = math.floor(x + phase) - math.floor(phase)
+    falling = math.floor(x + phase - 0.5) - math.floor(phase - 0.5)
+    return rising, falling
+
+
 def count(f, window_s, divide=4, phase=0.0):
-    """Edges of the ring divided by `divide` counted in a window: floor(f/divide * T + phase)."""
-    return math.floor(f / divide * window_s + phase)
+    """Both edges counted: floor(f/4 T + phase) + floor(f/4 T + phase + 1/2) for 0 <= phase < 1/2;
+    a phase from 1/2 to 1 gives the same counts with the edges' roles swapped."""
+    return sum(edge_counts(f, window_s, divide, phase))
+
+
+def counts_over_phase(f, window_s, divide=4):
+    """Every (rising, falling) pair that some start phase gives, in order."""
+    x = f / divide * window_s
+    steps = {0.0, 0.5} | {(k - x) % 1.0 for k in range(2)} | {(k + 0.5 - x) % 1.0 for k in range(2)}
+    phases = sorted(steps)
+    # each count is constant between breakpoints: sample at them and halfway to the next
+    samples = phases + [(a + b) / 2 for a, b in zip(phases, phases[1:] + [1.0])]
+    return sorted({edge_counts(f, window_s, divide, phase) for phase in samples})

@@ -1,25 +1,6 @@
 #!/usr/bin/env python3
-"""First-cut thresholds, windows and count bounds of the monitor, from the grid bench.
-
-    win_w    = ceil(150 * 4 / (f_w,min * T_ref))     reference cycles, >= 150 counts of f/4 (DR-6)
-    win_b    = ceil( 45 * 4 / (f_B,min * T_ref))     >= 45 counts of the balanced ring
-    thr_lo   = sqrt(max R[sf] * min R[tt])          geometric midpoints between skew classes,
-    thr_hi   = sqrt(max R[tt] * min R[fs])          Q2.10 (x 1024, rounded)
-    thr_slow = (n_B[ss] + min n_B[typical]) / 2     balanced-ring counts at 1.80 V 27 C (DR-7)
-    thr_fast = (max n_B[typical] + n_B[ff]) / 2
-    cnt_min  = floor(min count / 2), cnt_max = ceil(max count * 2)   over the grid (DR-3)
-
-with the classes: skew sf = {sf}, tt = {tt, ss, ff}, fs = {fs}; speed slow = {ss},
-typical = {tt, sf, fs}, fast = {ff}. The grid is every row of grid.csv: five processes at the
-specification's three supply-temperature points and the two cross points.
-
-It then checks every grid point on the logic's integer compare at these windows, with the count of
-each ring moved by -1, 0 and +1 (DR-6), and exits 1, writing nothing, if a point misclassifies or a
-count falls outside the bounds. It writes rtl/skewring_thresholds.svh (generated; committed with
-this script). The model takes these over once it exists.
-
-    python3 model/thresholds.py [GRID_CSV] [--out rtl/skewring_thresholds.svh] [--check]
-"""
+"""Windows, thresholds and count bounds of the monitor for each mode, from the grid bench's table,
+checked on the logic's compares at every grid point before rtl/skewring_thresholds.svh is written."""
 
 import argparse
 import csv
@@ -30,12 +11,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import SKEW_CLASS, SPEED_CLASS, TYPICAL, count, skew_code, speed_code  # noqa: E402
+from model.measure import SKEW_CLASS, SPEED_CLASS, SF, TT, FS, TYPICAL, counts_over_phase, skew_code, speed_code  # noqa: E402
 
 T_REF = 4e-9                 # reference clock, 250 MHz
-COUNTS_WEIGHTED = 150        # target at the slowest grid point (row: 128)
-COUNTS_BALANCED = 45         # target at the slowest grid point (row: 32)
 NOMINAL = (1.80, 27.0)
+COUNT_MARGIN = 0.15          # count bounds beyond the grid's extremes
+RATIO_MARGIN = 0.10          # bounds on R beyond the grid's span
+
+# least counts at the slowest grid point, both edges counted
+MODES = {
+    "fast": {"weighted": 140, "balanced": 36},
+    # the speed classes lie several times further apart than the skew classes, so 1024 balanced
+    # counts (0.1 % a count) leave quantization negligible; more would only lengthen the run
+    "production": {"weighted": 4096, "balanced": 1024},
+}
+
+WIDTHS = {"thr_lo": 12, "thr_hi": 12, "r_min": 12, "r_max": 12, "win_w": 16, "win_b": 16, "thr_slow": 16,
+          "thr_fast": 16, "cnt_min_w": 16, "cnt_max_w": 16, "cnt_min_b": 16, "cnt_max_b": 16}
+SHARED = ("thr_lo", "thr_hi", "r_min", "r_max")
 
 
 def read_grid(path):
@@ -47,61 +40,137 @@ def read_grid(path):
     if not rows:
         raise SystemExit(f"error: {path}: the grid table is empty")
     try:
-        return [{"process": row["process"], "vdd": float(row["vdd"]), "temp": float(row["temp"]),
+        grid = [{"process": row["process"], "vdd": float(row["vdd"]), "temp": float(row["temp"]),
                  **{key: float(row[key]) for key in ("f_n", "f_p", "f_b", "r")}} for row in rows]
-    except (KeyError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"error: {path}: unreadable grid row ({error})") from None
+    if any(row["process"] not in SKEW_CLASS for row in grid):
+        raise SystemExit(f"error: {path}: unknown process in the grid table")
+    if len({row["process"] for row in grid}) < 5 or not any(point(row) == NOMINAL for row in grid):
+        raise SystemExit(f"error: {path}: the grid table lacks a process or the 1.80 V 27 C point")
+    return grid
+
+
+def point(row):
+    return (row["vdd"], row["temp"])
+
+
+def where(row):
+    return f"{row['process']} {row['vdd']:.2f} V {row['temp']:g} C"
+
+
+def sums(f, window):
+    """Every count (rising + falling) that some start phase gives at window reference cycles."""
+    return sorted({rising + falling for rising, falling in counts_over_phase(f, window * T_REF)})
+
+
+def least_window(f, counts):
+    """Fewest reference cycles that give at least `counts` at every start phase."""
+    window = math.ceil(counts * 2 / (f * T_REF))
+    while sums(f, window)[0] < counts:
+        window += 1
+    return window
+
+
+def choose_shared(grid):
+    r = {cls: [row["r"] for row in grid if SKEW_CLASS[row["process"]] == cls] for cls in (SF, TT, FS)}
+    everything = [row["r"] for row in grid]
+    return {"thr_lo": round(1024 * math.sqrt(max(r[SF]) * min(r[TT]))),
+            "thr_hi": round(1024 * math.sqrt(max(r[TT]) * min(r[FS]))),
+            "r_min": math.floor(1024 * min(everything) * (1 - RATIO_MARGIN)),
+            "r_max": math.ceil(1024 * max(everything) * (1 + RATIO_MARGIN))}
+
+
+def pins_at(grid, win_w, win_b):
+    nominal = {row["process"]: row["f_b"] / 2 * win_b * T_REF for row in grid if point(row) == NOMINAL}
+    typical = [nominal[p] for p in nominal if SPEED_CLASS[p] == TYPICAL]
+    weighted = [count for row in grid for key in ("f_n", "f_p") for count in sums(row[key], win_w)]
+    balanced = [count for row in grid for count in sums(row["f_b"], win_b)]
+    return {"win_w": win_w, "win_b": win_b,
+            "thr_slow": round((nominal["ss"] + min(typical)) / 2),
+            "thr_fast": round((max(typical) + nominal["ff"]) / 2),
+            "cnt_min_w": math.floor(min(weighted) * (1 - COUNT_MARGIN)),
+            "cnt_max_w": math.ceil(max(weighted) * (1 + COUNT_MARGIN)),
+            "cnt_min_b": math.floor(min(balanced) * (1 - COUNT_MARGIN)),
+            "cnt_max_b": math.ceil(max(balanced) * (1 + COUNT_MARGIN))}
+
+
+def choose_mode(grid, shared, targets):
+    """The least windows that give the mode's counts, each lengthened, up to twice, until the
+    mode's points pass their check; a mode that still fails keeps its failures for the caller."""
+    least = {"win_w": least_window(min(min(row["f_n"], row["f_p"]) for row in grid), targets["weighted"]),
+             "win_b": least_window(min(row["f_b"] for row in grid), targets["balanced"])}
+    windows = dict(least)
+    while True:
+        pins = {**shared, **pins_at(grid, windows["win_w"], windows["win_b"])}
+        kinds = {kind for kind, _ in failures(grid, pins)}
+        longer = [key for key, kind in (("win_w", "weighted"), ("win_b", "balanced"))
+                  if kind in kinds and windows[key] < 2 * least[key]]
+        if not longer or "edges" in kinds:
+            return pins, least
+        for key in longer:
+            windows[key] += 1
 
 
 def choose(grid):
-    f_w_min = min(min(row["f_n"], row["f_p"]) for row in grid)
-    f_b_min = min(row["f_b"] for row in grid)
-    win_w = math.ceil(COUNTS_WEIGHTED * 4 / (f_w_min * T_REF))
-    win_b = math.ceil(COUNTS_BALANCED * 4 / (f_b_min * T_REF))
-    r = {cls: [row["r"] for row in grid if SKEW_CLASS[row["process"]] == cls] for cls in (1, 2, 3)}
-    thr_lo = round(1024 * math.sqrt(max(r[1]) * min(r[2])))
-    thr_hi = round(1024 * math.sqrt(max(r[2]) * min(r[3])))
-    nominal = {row["process"]: count(row["f_b"], win_b * T_REF) for row in grid if (row["vdd"], row["temp"]) == NOMINAL}
-    typical = [nominal[p] for p in nominal if SPEED_CLASS[p] == TYPICAL]
-    thr_slow = math.ceil((nominal["ss"] + min(typical)) / 2)
-    thr_fast = math.floor((max(typical) + nominal["ff"]) / 2)
-    counts = [count(row[key], (win_b if key == "f_b" else win_w) * T_REF) for row in grid for key in ("f_n", "f_p", "f_b")]
-    return {"win_w": win_w, "win_b": win_b, "thr_lo": thr_lo, "thr_hi": thr_hi, "thr_slow": thr_slow, "thr_fast": thr_fast,
-            "cnt_min": math.floor(min(counts) / 2), "cnt_max": math.ceil(max(counts) * 2)}
+    shared = choose_shared(grid)
+    return {mode: choose_mode(grid, shared, targets)[0] for mode, targets in MODES.items()}
 
 
-def misclassified(grid, chosen):
-    """Each grid point that the logic would misclassify with one count more or less on any ring."""
+def perturbed(pairs):
+    """Counts the logic can see: each pair over the start phase with -1, 0, +1 on each counter."""
+    return sorted({rising + falling + d_rise + d_fall for rising, falling in pairs
+                   for d_rise, d_fall in itertools.product((-1, 0, 1), repeat=2)})
+
+
+def failures(grid, pins):
+    """(kind, text) for each grid point that one mode's pins misclassify, flag by the rise/fall check or put outside
+    a bound. A healthy DIV alternates its edges, so its own rising and falling counts are never
+    more than one apart: that check is made on the model's counts at every start phase, and the
+    codes and bounds on every combination of -1, 0, +1 on the four counters."""
     wrong = []
     for row in grid:
-        where = f"{row['process']} {row['vdd']:.2f} V {row['temp']:g} C"
-        n = count(row["f_n"], chosen["win_w"] * T_REF)
-        p = count(row["f_p"], chosen["win_w"] * T_REF)
-        b = count(row["f_b"], chosen["win_b"] * T_REF)
-        for dn, dp in itertools.product((-1, 0, 1), repeat=2):
-            if skew_code(n + dn, p + dp, chosen["thr_lo"], chosen["thr_hi"]) != SKEW_CLASS[row["process"]]:
-                wrong.append(f"{where}: skew with counts {n + dn}, {p + dp}")
-                break
-        if (row["vdd"], row["temp"]) == NOMINAL:
-            for db in (-1, 0, 1):
-                if speed_code(b + db, chosen["thr_slow"], chosen["thr_fast"]) != SPEED_CLASS[row["process"]]:
-                    wrong.append(f"{where}: speed with count {b + db}")
-                    break
-        if not all(chosen["cnt_min"] <= value <= chosen["cnt_max"] for value in (n, p, b)):
-            wrong.append(f"{where}: a count outside [{chosen['cnt_min']}, {chosen['cnt_max']}]")
+        rings = {key: counts_over_phase(row[key], pins["win_b" if key == "f_b" else "win_w"] * T_REF)
+                 for key in ("f_n", "f_p", "f_b")}
+        for key, pairs in rings.items():
+            if any(abs(rising - falling) > 1 for rising, falling in pairs):
+                wrong.append(("edges", f"{where(row)}: {key} rising and falling counts more than one apart"))
+        n_counts, p_counts, b_counts = (perturbed(rings[key]) for key in ("f_n", "f_p", "f_b"))
+        bad = sorted({(n, p) for n in n_counts for p in p_counts
+                      if skew_code(n, p, pins["thr_lo"], pins["thr_hi"]) != SKEW_CLASS[row["process"]]})
+        if bad:
+            wrong.append(("weighted", f"{where(row)}: skew wrong with counts {bad[0][0]}, {bad[0][1]} ({len(bad)} pairs)"))
+        ratio = [(n, p) for n in n_counts for p in p_counts
+                 if 1024 * n < pins["r_min"] * p or 1024 * n > pins["r_max"] * p]
+        if ratio:
+            wrong.append(("weighted", f"{where(row)}: R outside [r_min, r_max] with counts {ratio[0][0]}, {ratio[0][1]}"))
+        if not all(pins["cnt_min_w"] <= count <= pins["cnt_max_w"] for count in n_counts + p_counts):
+            wrong.append(("weighted", f"{where(row)}: a weighted count outside [{pins['cnt_min_w']}, {pins['cnt_max_w']}]"))
+        if not all(pins["cnt_min_b"] <= count <= pins["cnt_max_b"] for count in b_counts):
+            wrong.append(("balanced", f"{where(row)}: a balanced count outside [{pins['cnt_min_b']}, {pins['cnt_max_b']}]"))
+        if point(row) == NOMINAL:
+            speed = [b for b in b_counts if speed_code(b, pins["thr_slow"], pins["thr_fast"]) != SPEED_CLASS[row["process"]]]
+            if speed:
+                wrong.append(("balanced", f"{where(row)}: speed wrong with count {speed[0]}"))
     return wrong
 
 
+def class_gap(grid):
+    r = {cls: [row["r"] for row in grid if SKEW_CLASS[row["process"]] == cls] for cls in (SF, TT, FS)}
+    return min(min(r[TT]) / max(r[SF]), min(r[FS]) / max(r[TT]))
+
+
 def header(chosen, source):
-    widths = {"win_w": 16, "win_b": 16, "thr_lo": 12, "thr_hi": 12, "thr_slow": 16, "thr_fast": 16, "cnt_min": 16, "cnt_max": 16}
-    lines = ["// Generated by model/thresholds.py from " + source + "; do not edit.",
-             "// Windows in 250 MHz reference cycles, skew thresholds in Q2.10, counts of the ring divided by 4.",
-             f"// thr_lo = {chosen['thr_lo'] / 1024:.4f}, thr_hi = {chosen['thr_hi'] / 1024:.4f}",
+    lines = [f"// Generated by model/thresholds.py from {source}; do not edit.",
+             "// Windows in 250 MHz reference cycles; counts are both edges of the ring divided by 4; R in Q2.10.",
              "`ifndef SKEWRING_THRESHOLDS_SVH", "`define SKEWRING_THRESHOLDS_SVH"]
-    for key, width in widths.items():
-        if not 0 <= chosen[key] < 2 ** width:
-            raise SystemExit(f"error: {key} = {chosen[key]} does not fit {width} bits")
-        lines.append(f"`define SKEWRING_{key.upper()} {width}'d{chosen[key]}")
+    first = next(iter(chosen.values()))
+    names = [(key, key, first[key]) for key in SHARED]
+    names += [(f"{mode}_{key}", key, pins[key]) for mode, pins in chosen.items() for key in WIDTHS if key not in SHARED]
+    for name, key, value in names:
+        if not 0 <= value < 2 ** WIDTHS[key]:
+            raise SystemExit(f"error: {name} = {value} does not fit {WIDTHS[key]} bits")
+        lines.append(f"`define SKEWRING_{name.upper()} {WIDTHS[key]}'d{value}")
     return "\n".join(lines + ["`endif", ""])
 
 
@@ -112,21 +181,32 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if the written header differs from what the grid gives")
     args = parser.parse_args(argv)
     grid = read_grid(args.grid)
-    if len({row["process"] for row in grid}) < 5 or not any((row["vdd"], row["temp"]) == NOMINAL for row in grid):
-        raise SystemExit("error: the grid table lacks a process or the 1.80 V 27 C point")
-    chosen = choose(grid)
-    for key, value in chosen.items():
+    shared = choose_shared(grid)
+    for key, value in shared.items():
         print(f"{key} = {value}")
-    n_min = min(count(min(row["f_n"], row["f_p"]), chosen["win_w"] * T_REF) for row in grid)
-    gap = min(min(row["r"] for row in grid if SKEW_CLASS[row["process"]] == hi) / max(row["r"] for row in grid if SKEW_CLASS[row["process"]] == lo)
-              for lo, hi in ((1, 2), (2, 3)))
-    # DR-6 margin line, less the model's error (no model yet): sqrt(gap) - 1 against 2/n + 2^-11.
-    print(f"margin_half_gap_pct = {(math.sqrt(gap) - 1) * 100:.3f}")
-    print(f"margin_quantization_pct = {(2 / n_min + 2 ** -11) * 100:.3f}")
-    wrong = misclassified(grid, chosen)
+    half_gap = math.sqrt(class_gap(grid)) - 1
+    chosen, wrong = {}, []
+    for mode, targets in MODES.items():
+        pins, least = choose_mode(grid, shared, targets)
+        chosen[mode] = pins
+        for key in least:
+            print(f"{mode}_{key}_least = {least[key]}")
+        for key, value in pins.items():
+            if key not in SHARED:
+                print(f"{mode}_{key} = {value}")
+        counts = {key: min(sums(row[key], pins["win_b" if key == "f_b" else "win_w"])[0] for row in grid)
+                  for key in ("f_n", "f_p", "f_b")}
+        for key, value in counts.items():
+            print(f"{mode}_count_{key[-1]}_min = {value}")
+        # margin line, with no model error term until the model exists
+        print(f"{mode}_margin_half_gap_pct = {half_gap * 100:.3f}")
+        print(f"{mode}_margin_quantization_pct = {(1 / counts['f_n'] + 1 / counts['f_p'] + 2 ** -11) * 100:.3f}")
+        failed = failures(grid, pins)
+        wrong += [f"{mode}: {text}" for _, text in failed]
+        print(f"{mode}_failed_points = {len(failed)}")
+    print("margin line: model error term not included (no model yet)")
     for line in wrong:
-        print(f"misclassified: {line}")
-    print(f"misclassified_points = {len(wrong)}")
+        print(f"failed: {line}")
     if wrong:
         return 1
     text = header(chosen, Path(args.grid).as_posix())

@@ -1,49 +1,25 @@
-// skewring_ctrl: measurement sequence, ring counter and class codes of the skew monitor.
-//
-// start: a measurement begins on a rising edge of start (two-flop synchroniser, so a pulse must
-// last at least one clk_ref cycle, and start is seen from two cycles after the reset release);
-// start held high runs one measurement; a start edge during a measurement is ignored. done,
-// err, the counts and the codes hold until the next start edge.
-//
-// Each ring (N, then P, then B): select; enable and release HOLD; wait SETTLE cycles and until
-// the ring_clk domain is out of reset and idle; toggle open (clears the counter, opens its
-// gate); win cycles later toggle close; keep the ring running until the close is acknowledged
-// through two clk_ref flops (DR-2); disable; wait LAP cycles; raise HOLD and deselect; take the
-// static count. Watchdog (DR-3): the window must open within SETTLE + 24 cycles of the enable
-// and the close be acknowledged within 40 cycles, so a ring ends within SETTLE + win + 64
-// cycles; a timed-out ring's count reads 0, err is set, and the next ring still runs.
-//
-// After the last ring, two bit-serial passes (one bit a cycle, DR-4): 16 cycles compare each
-// count with cnt_min and cnt_max (err if outside) and cnt_b with thr_slow and thr_fast; 28
-// cycles form thr_lo * cnt_p and thr_hi * cnt_p in carry-save serial multipliers and compare
-// them with 1024 * cnt_n, LSB first. skew: 1 sf if 1024 cnt_n < thr_lo cnt_p, 3 fs if
-// 1024 cnt_n > thr_hi cnt_p, else 2 tt. speed: 1 slow if cnt_b < thr_slow, 3 fast if
-// cnt_b > thr_fast, else 2. Both 0 when err. The count registers rotate during these passes
-// (back in place when done rises).
-//
-// No single-cycle path holds a carry chain longer than 8 bits (counter bytes, 6-bit timers,
-// a window timer in 4-bit nibbles). ring_clk to clk_ref: the acknowledge and ready bits
-// (two-flop synchronisers) and the counter, static when taken.
-// Requires win_w, win_b >= 1.
-
 `timescale 1ns / 1ps
 
 module skewring_ctrl #(
-  parameter int SETTLE = 16,  // cycles enable to open, 1..39: 64 ns >= 2 x 20 ns start-up limit
-  parameter int LAP    = 4    // cycles disable to HOLD, 1..63: 16 ns > one lap of the slowest ring
+  parameter int SETTLE = 10,  // cycles from enable to open: 40 ns, twice the start-up limit
+  parameter int LAP    = 1    // cycles from disable to HOLD: one lap of the slowest ring
 ) (
-  input  logic        clk_ref,   // 250 MHz reference
-  input  logic        rst_n,     // asynchronous assert, synchronised release in each domain
-  input  logic        start,     // rising edge starts a measurement
-  input  logic        ring_clk,  // DIV, the selected ring / 4, asynchronous to clk_ref
-  input  logic [15:0] win_w,     // window of the weighted rings, clk_ref cycles
-  input  logic [15:0] win_b,     // window of the balanced ring, clk_ref cycles
-  input  logic [11:0] thr_lo,    // sf/tt threshold on cnt_n/cnt_p, Q2.10
-  input  logic [11:0] thr_hi,    // tt/fs threshold on cnt_n/cnt_p, Q2.10
-  input  logic [15:0] thr_slow,  // cnt_b below: slow
-  input  logic [15:0] thr_fast,  // cnt_b above: fast
-  input  logic [15:0] cnt_min,   // least valid count
-  input  logic [15:0] cnt_max,   // largest valid count
+  input  logic        clk_ref,    // reference, 250 MHz
+  input  logic        rst_n,      // asynchronous assert, synchronous release in each domain
+  input  logic        start,      // rising edge starts a measurement
+  input  logic        ring_clk,   // DIV, the selected ring divided by 4
+  input  logic [15:0] win_w,      // weighted window, reference cycles
+  input  logic [15:0] win_b,      // balanced window, reference cycles
+  input  logic [11:0] thr_lo,     // sf/tt threshold on R, Q2.10
+  input  logic [11:0] thr_hi,     // tt/fs threshold on R, Q2.10
+  input  logic [15:0] thr_slow,   // cnt_b below: slow
+  input  logic [15:0] thr_fast,   // cnt_b above: fast
+  input  logic [15:0] cnt_min_w,  // weighted count bounds
+  input  logic [15:0] cnt_max_w,
+  input  logic [15:0] cnt_min_b,  // balanced count bounds
+  input  logic [15:0] cnt_max_b,
+  input  logic [11:0] r_min,      // bounds on R, Q2.10
+  input  logic [11:0] r_max,
   output logic        en_n,
   output logic        en_p,
   output logic        en_b,
@@ -60,406 +36,480 @@ module skewring_ctrl #(
   output logic        err
 );
 
-  // The settle, lap and watchdog timers are 6 bits wide.
-  if (SETTLE < 1 || SETTLE > 39 || LAP < 1 || LAP > 63) begin : g_param_range
+  if (SETTLE < 1 || SETTLE > 39 || LAP < 1 || LAP > 63) begin : parameter_range
     $error("skewring_ctrl: SETTLE must be 1..39 and LAP 1..63");
   end
 
-  // Watchdog limits, clk_ref cycles. Enable to open: 20 ns start-up, 4 DIV periods at 40 MHz
-  // (reset release or catching up) and 2 flops need 32. Close to acknowledge: 4 DIV periods
-  // at 40 MHz and 3 flops need 28.
-  localparam int WD_OPEN = SETTLE + 24;
-  localparam int WD_ACK  = 40;
+  // the window must open within WATCHDOG_OPEN cycles of the enable and the close be
+  // acknowledged within WATCHDOG_CLOSE cycles, so a ring ends within SETTLE + window + 64
+  localparam int WATCHDOG_OPEN  = SETTLE + 24;
+  localparam int WATCHDOG_CLOSE = 40;
 
-  // ---------------------------------------------------------------- resets
-  logic crst_q, crst_n, rrst_q, rrst_n;
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) {crst_n, crst_q} <= 2'b00;
-    else        {crst_n, crst_q} <= {crst_q, 1'b1};
-
-  always_ff @(posedge ring_clk or negedge rst_n)
-    if (!rst_n) {rrst_n, rrst_q} <= 2'b00;
-    else        {rrst_n, rrst_q} <= {rrst_q, 1'b1};
-
-  // ---------------------------------------------------------------- ring_clk domain
-  // Counter in two bytes; the carry into the high byte is registered and settles one edge
-  // after the close, so the acknowledge leaves one edge after the close too.
-  logic        t_open, t_close;          // request toggles, clk_ref domain
-  logic        o_s1, o_s2, o_d;          // open toggle: synchroniser and last seen
-  logic        c_s1, c_s2, c_d, c_a;     // close toggle: synchroniser, last seen, acknowledge
-  logic        gate;                     // window open
-  logic        rdy;                      // out of reset
-  logic [7:0]  r_lo, r_hi;               // count
-  logic        r_cy;                     // carry into r_hi, pending
-  logic        r_ovf;                    // count passed 65535: reads 65535
-  logic        open_ev, close_ev;
-
-  assign open_ev  = o_s2 ^ o_d;
-  assign close_ev = c_s2 ^ c_d;
-
-  always_ff @(posedge ring_clk or negedge rrst_n)
-    if (!rrst_n) begin
-      {o_s1, o_s2, o_d} <= 3'b000;
-      {c_s1, c_s2, c_d, c_a} <= 4'b0000;
-      gate  <= 1'b0;
-      rdy   <= 1'b0;
-      r_lo  <= 8'd0;
-      r_hi  <= 8'd0;
-      r_cy  <= 1'b0;
-      r_ovf <= 1'b0;
-    end else begin
-      {o_s1, o_s2, o_d} <= {t_open, o_s1, o_s2};
-      {c_s1, c_s2, c_d, c_a} <= {t_close, c_s1, c_s2, c_d};
-      rdy <= 1'b1;
-      if (close_ev)     gate <= 1'b0;
-      else if (open_ev) gate <= 1'b1;
-      // The close edge is counted and the open edge is not: count = close edge - open edge.
-      if (open_ev) begin
-        r_lo  <= 8'd0;
-        r_hi  <= 8'd0;
-        r_cy  <= 1'b0;
-        r_ovf <= 1'b0;
-      end else begin
-        if (gate) r_lo <= r_lo + 8'd1;
-        r_cy <= gate && r_lo == 8'hff;
-        if (r_cy) begin
-          r_hi <= r_hi + 8'd1;
-          if (r_hi == 8'hff) r_ovf <= 1'b1;
-        end
-      end
-    end
-
-  // ---------------------------------------------------------------- synchronisers into clk_ref
-  logic st_s1, st_s2, st_d;              // start
-  logic a_s1, a_s2;                      // close acknowledge
-  logic y_s1, y_s2;                      // ring_clk domain ready
-  always_ff @(posedge clk_ref or negedge crst_n)
-    if (!crst_n) begin
-      {st_s1, st_s2, st_d} <= 3'b000;
-      {a_s1, a_s2} <= 2'b00;
-      {y_s1, y_s2} <= 2'b00;
-    end else begin
-      {st_s1, st_s2, st_d} <= {start, st_s1, st_s2};
-      {a_s1, a_s2} <= {c_a, a_s1};
-      {y_s1, y_s2} <= {rdy, y_s1};
-    end
-
-  logic start_rise;
-  assign start_rise = st_s2 & ~st_d;
-
-  // ---------------------------------------------------------------- sequence
-  typedef enum logic [3:0] {
-    S_IDLE, S_SEL, S_SETTLE, S_WIN, S_ACK, S_LAP, S_TAKE, S_RANGE, S_MUL, S_CODE
+  typedef enum logic [2:0] {
+    IDLE, ENABLING, SETTLING, COUNTING, CLOSING, STOPPING, FINISHING
   } state_t;
 
-  state_t      st;
-  logic [1:0]  ring;                     // 0 N, 1 P, 2 B
-  logic [2:0]  en_q, sel_q;              // {B, P, N}
-  logic [5:0]  tq;                       // settle and lap timer, counts down
-  logic        tq_z;                     // tq == 0
-  logic [15:0] tm;                       // window timer, counts down to 1, a nibble at a time
-  logic [3:0]  tm_z;                     // nibble k of tm == 0
-  logic        tm_1;                     // tm[3:0] == 1
-  logic [5:0]  wd;                       // watchdog, counts down
-  logic        wd_z;                     // wd == 0
-  logic        tmo;                      // this ring timed out
-  logic        acked;                    // the ring_clk domain has acknowledged every close
-  logic [4:0]  bit_t;                    // serial pass: bit index
-  logic        rot_n, rot_p, rot_b;      // the count register rotates this cycle
-  logic        rot_s;                    // the bound copies rotate this cycle
-  logic        mul_on;                   // the multipliers step this cycle, else clear
-  logic [15:0] sr_min, sr_max, sr_slow, sr_fast;  // rotating copies of the bounds
-  logic        lt_min_n, lt_min_p, lt_min_b, gt_max_n, gt_max_p, gt_max_b;
-  logic        lt_slow, gt_fast;
-  logic [11:0] ml_s, ml_c, mh_s, mh_c;   // carry-save multipliers, thr_lo and thr_hi
-  logic        gt_lo, lt_hi;             // thr_lo cnt_p > 1024 cnt_n, thr_hi cnt_p < 1024 cnt_n
-  logic [15:0] win;
+  // reset
+  logic reset_sync, reset_n;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) {reset_n, reset_sync} <= 2'b00;
+    else        {reset_n, reset_sync} <= {reset_sync, 1'b1};
 
-  assign win = (ring == 2'd2) ? win_b : win_w;
+  // edge counters
+  logic        open_toggle, close_toggle;
+  logic        rise_ready, fall_ready, rise_closed, fall_closed;
+  logic        rise_saturated, fall_saturated;
+  logic [15:0] rise_count, fall_count;
 
-  // Serial compare, LSB first: the flag of a higher bit overrides the lower ones.
-  function automatic logic lt_step(input logic a, input logic b, input logic lt);
-    return (~a & b) | (~(a ^ b) & lt);
-  endfunction
+  skewring_edge_counter rise_counter (
+    .clock        (ring_clk),
+    .rst_n,
+    .open_toggle,
+    .close_toggle,
+    .ready        (rise_ready),
+    .closed       (rise_closed),
+    .count        (rise_count),
+    .saturated    (rise_saturated)
+  );
 
-  // One multiplier step: add x * thr to the carry-save sum, emit its LSB, shift right.
-  logic        x_t, n_t, pl_t, ph_t;
-  logic [11:0] ml_pp, mh_pp, ml_sum, ml_cout, mh_sum, mh_cout;
-  assign x_t     = rot_p & cnt_p[0];    // S_MUL: cnt_p rotates at t = 0..15
-  assign n_t     = rot_n & cnt_n[0];    // S_MUL: cnt_n rotates at t = 10..25
-  assign ml_pp   = thr_lo & {12{x_t}};
-  assign mh_pp   = thr_hi & {12{x_t}};
-  assign ml_sum  = ml_s ^ ml_c ^ ml_pp;
-  assign ml_cout = (ml_s & ml_c) | (ml_s & ml_pp) | (ml_c & ml_pp);
-  assign mh_sum  = mh_s ^ mh_c ^ mh_pp;
-  assign mh_cout = (mh_s & mh_c) | (mh_s & mh_pp) | (mh_c & mh_pp);
-  assign pl_t    = ml_sum[0];
-  assign ph_t    = mh_sum[0];
+  skewring_edge_counter fall_counter (
+    .clock        (~ring_clk),
+    .rst_n,
+    .open_toggle,
+    .close_toggle,
+    .ready        (fall_ready),
+    .closed       (fall_closed),
+    .count        (fall_count),
+    .saturated    (fall_saturated)
+  );
 
-  always_ff @(posedge clk_ref or negedge crst_n)
-    if (!crst_n) begin
-      st       <= S_IDLE;
-      ring     <= 2'd0;
-      en_q     <= 3'b000;
-      sel_q    <= 3'b000;
-      hold     <= 1'b1;
-      tq       <= 6'd0;
-      tq_z     <= 1'b0;
-      tm       <= 16'd0;
-      tm_z     <= 4'b0000;
-      tm_1     <= 1'b0;
-      wd       <= 6'd0;
-      wd_z     <= 1'b0;
-      tmo      <= 1'b0;
-      acked    <= 1'b1;
-      t_open   <= 1'b0;
-      t_close  <= 1'b0;
-      cnt_n    <= 16'd0;
-      cnt_p    <= 16'd0;
-      cnt_b    <= 16'd0;
-      bit_t    <= 5'd0;
-      rot_n    <= 1'b0;
-      rot_p    <= 1'b0;
-      rot_b    <= 1'b0;
-      rot_s    <= 1'b0;
-      mul_on   <= 1'b0;
-      sr_min   <= 16'd0;
-      sr_max   <= 16'd0;
-      sr_slow  <= 16'd0;
-      sr_fast  <= 16'd0;
-      lt_min_n <= 1'b0;
-      lt_min_p <= 1'b0;
-      lt_min_b <= 1'b0;
-      gt_max_n <= 1'b0;
-      gt_max_p <= 1'b0;
-      gt_max_b <= 1'b0;
-      lt_slow  <= 1'b0;
-      gt_fast  <= 1'b0;
-      ml_s     <= 12'd0;
-      ml_c     <= 12'd0;
-      mh_s     <= 12'd0;
-      mh_c     <= 12'd0;
-      gt_lo    <= 1'b0;
-      lt_hi    <= 1'b0;
-      skew     <= 2'd0;
-      speed    <= 2'd0;
-      done     <= 1'b0;
-      err      <= 1'b0;
+  // synchronisers into clk_ref
+  logic start_meta, start_sync, start_last;
+  logic [1:0] ready_meta, ready_sync, closed_meta, closed_sync;
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      {start_meta, start_sync, start_last} <= 3'b000;
+      {ready_meta, ready_sync} <= 4'b0000;
+      {closed_meta, closed_sync} <= 4'b0000;
     end else begin
-      acked <= (a_s2 == t_close);          // cleared below when close toggles
+      {start_meta, start_sync, start_last} <= {start, start_meta, start_sync};
+      ready_meta  <= {rise_ready, fall_ready};
+      ready_sync  <= ready_meta;
+      closed_meta <= {rise_closed, fall_closed};
+      closed_sync <= closed_meta;
+    end
 
-      // Timers count down in every state; the states below load them and read their flags.
-      if (!tq_z) begin
-        tq   <= tq - 6'd1;
-        tq_z <= (tq == 6'd1);
+  logic start_rise, counters_ready, acknowledged;
+  assign start_rise     = start_sync & ~start_last;
+  assign counters_ready = &ready_sync;
+  assign acknowledged   = closed_sync == {2{close_toggle}};
+
+  // sequence
+  state_t      state;
+  logic [1:0]  ring;                   // 0 N, 1 P, 2 B
+  logic [2:0]  enable, select;         // {B, P, N}
+  logic [5:0]  timer, watchdog;
+  logic        timer_zero, watchdog_zero;
+  logic [15:0] window_timer, window_length;
+  logic [2:0]  window_full;            // nibble k of window_timer reads 1111
+  logic        window_end, stop, stop_timed_out;
+
+  // the ring stops on the acknowledge or on the watchdog
+  assign stop = (state == SETTLING && !(timer_zero && counters_ready && acknowledged) && watchdog_zero)
+             || (state == CLOSING && (acknowledged || watchdog_zero));
+  assign stop_timed_out = (state == SETTLING) || !acknowledged;
+
+  logic [5:0] check_step;              // count check, one-hot: add nibble 0..3, compare 0..3 a step later, finish
+  logic fault, check_idle, multiply_busy, result_fault, result_slow, result_fast;
+  logic product_greater_lo, product_less_hi, product_greater_min, product_less_max;
+  logic slow, fast;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      state         <= IDLE;
+      ring          <= 2'd0;
+      enable        <= 3'b000;
+      select        <= 3'b000;
+      hold          <= 1'b1;
+      timer         <= 6'd0;
+      timer_zero    <= 1'b1;
+      watchdog      <= 6'd0;
+      watchdog_zero <= 1'b1;
+      window_timer  <= 16'd0;
+      window_length <= 16'd0;
+      window_full   <= 3'b000;
+      window_end    <= 1'b0;
+      open_toggle   <= 1'b0;
+      close_toggle  <= 1'b0;
+      skew          <= 2'd0;
+      speed         <= 2'd0;
+      done          <= 1'b0;
+      err           <= 1'b0;
+    end else begin
+      if (!timer_zero) begin
+        timer      <= timer - 6'd1;
+        timer_zero <= timer == 6'd1;
       end
-      if (!wd_z) begin
-        wd   <= wd - 6'd1;
-        wd_z <= (wd == 6'd1);
-      end
-      // Window timer: tm - 1, a nibble borrowing from the next only when that one is zero.
-      if (!tm_z[0]) begin
-        tm[3:0] <= tm[3:0] - 4'd1;
-        tm_z[0] <= tm_1;
-        tm_1    <= (tm[3:0] == 4'd2);
-      end else begin
-        tm[3:0] <= 4'hf;
-        tm_z[0] <= 1'b0;
-        tm_1    <= 1'b0;
-        if (!tm_z[1]) begin
-          tm[7:4] <= tm[7:4] - 4'd1;
-          tm_z[1] <= (tm[7:4] == 4'd1);
-        end else begin
-          tm[7:4] <= 4'hf;
-          tm_z[1] <= 1'b0;
-          if (!tm_z[2]) begin
-            tm[11:8] <= tm[11:8] - 4'd1;
-            tm_z[2]  <= (tm[11:8] == 4'd1);
-          end else begin
-            tm[11:8]  <= 4'hf;
-            tm_z[2]   <= 1'b0;
-            tm[15:12] <= tm[15:12] - 4'd1;
-            tm_z[3]   <= (tm[15:12] == 4'd1);
-          end
-        end
+      if (!watchdog_zero) begin
+        watchdog      <= watchdog - 6'd1;
+        watchdog_zero <= watchdog == 6'd1;
       end
 
-      // Serial passes: the count registers rotate right, LSB out, when flagged.
-      if (rot_n) cnt_n <= {cnt_n[0], cnt_n[15:1]};
-      if (rot_p) cnt_p <= {cnt_p[0], cnt_p[15:1]};
-      if (rot_b) cnt_b <= {cnt_b[0], cnt_b[15:1]};
-      if (rot_s) begin
-        sr_min  <= {sr_min[0], sr_min[15:1]};
-        sr_max  <= {sr_max[0], sr_max[15:1]};
-        sr_slow <= {sr_slow[0], sr_slow[15:1]};
-        sr_fast <= {sr_fast[0], sr_fast[15:1]};
-      end
-
-      if (mul_on) begin
-        ml_s  <= {1'b0, ml_sum[11:1]};
-        ml_c  <= ml_cout;
-        mh_s  <= {1'b0, mh_sum[11:1]};
-        mh_c  <= mh_cout;
-        gt_lo <= lt_step(n_t, pl_t, gt_lo);
-        lt_hi <= lt_step(ph_t, n_t, lt_hi);
-      end else begin
-        ml_s  <= 12'd0;
-        ml_c  <= 12'd0;
-        mh_s  <= 12'd0;
-        mh_c  <= 12'd0;
-      end
-
-      case (st)
-        S_IDLE: if (start_rise) begin
+      case (state)
+        IDLE: if (start_rise) begin
           done  <= 1'b0;
           err   <= 1'b0;
           skew  <= 2'd0;
           speed <= 2'd0;
-          cnt_n <= 16'd0;
-          cnt_p <= 16'd0;
-          cnt_b <= 16'd0;
           ring  <= 2'd0;
-          sel_q <= 3'b001;
-          st    <= S_SEL;
-        end
-
-        // Select first, then enable and release HOLD.
-        S_SEL: begin
-          en_q <= sel_q;
-          hold <= 1'b0;
-          tq   <= 6'(SETTLE - 1);
-          tq_z <= (SETTLE == 1);
-          wd   <= 6'(WD_OPEN);
-          wd_z <= 1'b0;
-          tmo  <= 1'b0;
-          st   <= S_SETTLE;
-        end
-
-        S_SETTLE: begin
-          if (tq_z && y_s2 && acked) begin
-            t_open <= ~t_open;
-            tm     <= win;
-            tm_z   <= {win[15:12] == 4'd0, win[11:8] == 4'd0, win[7:4] == 4'd0, win[3:0] == 4'd0};
-            tm_1   <= (win[3:0] == 4'd1);
-            st     <= S_WIN;
-          end else if (wd_z) begin
-            tmo   <= 1'b1;
-            en_q  <= 3'b000;
-            tq    <= 6'(LAP - 1);
-            tq_z  <= (LAP == 1);
-            st    <= S_LAP;
-          end
-        end
-
-        // Close win cycles after the open, when tm reaches 1.
-        S_WIN: begin
-          if (tm_1 && tm_z[3:1] == 3'b111) begin
-            t_close <= ~t_close;
-            acked   <= 1'b0;
-            wd      <= 6'(WD_ACK);
-            wd_z    <= 1'b0;
-            st      <= S_ACK;
-          end
-        end
-
-        // The ring runs until the close is acknowledged (DR-2).
-        S_ACK: begin
-          if (acked || wd_z) begin
-            tmo  <= ~acked;
-            en_q <= 3'b000;
-            tq   <= 6'(LAP - 1);
-            tq_z <= (LAP == 1);
-            st   <= S_LAP;
-          end
-        end
-
-        S_LAP: begin
-          if (tq_z) begin
-            hold  <= 1'b1;
-            sel_q <= 3'b000;
-            st    <= S_TAKE;
-          end
-        end
-
-        // One cycle after HOLD: the count has been static since the acknowledge.
-        S_TAKE: begin
-          if (tmo) err <= 1'b1;
-          case (ring)
-            2'd0:    cnt_n <= tmo ? 16'd0 : r_ovf ? 16'hffff : {r_hi, r_lo};
-            2'd1:    cnt_p <= tmo ? 16'd0 : r_ovf ? 16'hffff : {r_hi, r_lo};
-            default: cnt_b <= tmo ? 16'd0 : r_ovf ? 16'hffff : {r_hi, r_lo};
-          endcase
-          if (ring == 2'd2) begin
-            sr_min   <= cnt_min;
-            sr_max   <= cnt_max;
-            sr_slow  <= thr_slow;
-            sr_fast  <= thr_fast;
-            {lt_min_n, lt_min_p, lt_min_b, gt_max_n, gt_max_p, gt_max_b} <= 6'd0;
-            {lt_slow, gt_fast} <= 2'b00;
-            bit_t    <= 5'd0;
-            {rot_n, rot_p, rot_b, rot_s} <= 4'b1111;
-            st       <= S_RANGE;
+          if (win_w == 16'd0 || win_b == 16'd0) begin
+            state <= FINISHING;
           end else begin
-            ring  <= ring + 2'd1;
-            sel_q <= (ring == 2'd0) ? 3'b010 : 3'b100;
-            st    <= S_SEL;
+            select <= 3'b001;
+            state  <= ENABLING;
           end
         end
 
-        // Bounds and speed, 16 cycles; every vector rotates once round.
-        S_RANGE: begin
-          lt_min_n <= lt_step(cnt_n[0], sr_min[0], lt_min_n);
-          lt_min_p <= lt_step(cnt_p[0], sr_min[0], lt_min_p);
-          lt_min_b <= lt_step(cnt_b[0], sr_min[0], lt_min_b);
-          gt_max_n <= lt_step(sr_max[0], cnt_n[0], gt_max_n);
-          gt_max_p <= lt_step(sr_max[0], cnt_p[0], gt_max_p);
-          gt_max_b <= lt_step(sr_max[0], cnt_b[0], gt_max_b);
-          lt_slow  <= lt_step(cnt_b[0], sr_slow[0], lt_slow);
-          gt_fast  <= lt_step(sr_fast[0], cnt_b[0], gt_fast);
-          if (bit_t == 5'd15) begin
-            bit_t  <= 5'd0;
-            gt_lo  <= 1'b0;
-            lt_hi  <= 1'b0;
-            mul_on <= 1'b1;
-            {rot_n, rot_p, rot_b, rot_s} <= 4'b0100;
-            st    <= S_MUL;
-          end else begin
-            bit_t <= bit_t + 5'd1;
+        ENABLING: begin
+          enable        <= select;
+          window_length <= (ring == 2'd2) ? win_b : win_w;
+          hold          <= 1'b0;
+          timer         <= 6'(SETTLE - 1);
+          timer_zero    <= SETTLE == 1;
+          watchdog      <= 6'(WATCHDOG_OPEN);
+          watchdog_zero <= 1'b0;
+          state         <= SETTLING;
+        end
+
+        // open once settled, with both counters out of reset and every close acknowledged
+        SETTLING: begin
+          window_timer <= 16'd2;
+          window_full  <= 3'b000;
+          window_end   <= window_length == 16'd1;
+          if (timer_zero && counters_ready && acknowledged) begin
+            open_toggle <= ~open_toggle;
+            state       <= COUNTING;
           end
         end
 
-        // Product bit t of thr * cnt_p against bit t of 1024 * cnt_n, 28 cycles;
-        // cnt_p rotates at t = 0..15 and cnt_n at t = 10..25.
-        S_MUL: begin
-          if (bit_t == 5'd15) rot_p <= 1'b0;
-          if (bit_t == 5'd9)  rot_n <= 1'b1;
-          if (bit_t == 5'd25) rot_n <= 1'b0;
-          if (bit_t == 5'd27) begin
-            mul_on <= 1'b0;
-            st     <= S_CODE;
-          end else begin
-            bit_t <= bit_t + 5'd1;
+        // window_end is registered: the timer runs one cycle ahead
+        COUNTING: begin
+          if (window_end) begin
+            close_toggle  <= ~close_toggle;
+            watchdog      <= 6'(WATCHDOG_CLOSE);
+            watchdog_zero <= 1'b0;
+            state         <= CLOSING;
+          end
+          window_end <= window_timer == window_length;
+          window_timer[3:0] <= window_timer[3:0] + 4'd1;
+          window_full[0]    <= window_timer[3:0] == 4'he;
+          if (window_full[0]) begin
+            window_timer[7:4] <= window_timer[7:4] + 4'd1;
+            window_full[1]    <= window_timer[7:4] == 4'he;
+          end
+          if (&window_full[1:0]) begin
+            window_timer[11:8] <= window_timer[11:8] + 4'd1;
+            window_full[2]     <= window_timer[11:8] == 4'he;
+          end
+          if (&window_full) window_timer[15:12] <= window_timer[15:12] + 4'd1;
+        end
+
+        CLOSING: ;
+
+        STOPPING: begin
+          if (timer_zero) begin
+            hold <= 1'b1;
+            if (ring == 2'd2) begin
+              select <= 3'b000;
+              state  <= FINISHING;
+            end else begin
+              select <= {select[1:0], 1'b0};
+              ring   <= ring + 2'd1;
+              state  <= ENABLING;
+            end
           end
         end
 
-        S_CODE: begin
-          if (err || lt_min_n || lt_min_p || lt_min_b || gt_max_n || gt_max_p || gt_max_b) begin
-            err   <= 1'b1;
-            skew  <= 2'd0;
-            speed <= 2'd0;
-          end else begin
-            skew  <= gt_lo ? 2'd1 : lt_hi ? 2'd3 : 2'd2;
-            speed <= lt_slow ? 2'd1 : gt_fast ? 2'd3 : 2'd2;
+        // the last ring's check may finish in this cycle
+        FINISHING: begin
+          if ((check_idle || check_step[5]) && !multiply_busy) begin
+            if (result_fault || product_greater_min || product_less_max) begin
+              err   <= 1'b1;
+              skew  <= 2'd0;
+              speed <= 2'd0;
+            end else begin
+              skew  <= product_greater_lo ? 2'd1 : product_less_hi ? 2'd3 : 2'd2;
+              speed <= result_slow ? 2'd1 : result_fast ? 2'd3 : 2'd2;
+            end
+            done  <= 1'b1;
+            state <= IDLE;
           end
-          done <= 1'b1;
-          st   <= S_IDLE;
         end
 
-        default: st <= S_IDLE;
+        default: state <= IDLE;
       endcase
+
+      // the ring runs until its close is acknowledged
+      if (stop) begin
+        enable     <= 3'b000;
+        timer      <= 6'(LAP - 1);
+        timer_zero <= LAP == 1;
+        state      <= STOPPING;
+      end
     end
 
-  assign {en_b, en_p, en_n}    = en_q;
-  assign {sel_b, sel_p, sel_n} = sel_q;
+  assign {en_b, en_p, en_n}    = enable;
+  assign {sel_b, sel_p, sel_n} = select;
+
+  // count check: the static counters are taken at the stop, then added and subtracted a nibble
+  // a cycle, LSB first, and the sum compared with its bounds a cycle behind
+  logic [1:0]  check_ring;
+  logic        check_timed_out, check_saturated;
+  logic [15:0] rise_value, fall_value, check_count;
+  logic        sum_carry, difference_borrow, difference_zero, difference_ones;
+  logic        below, above, below_slow, above_fast;
+  logic [4:0]  sum_nibble, difference_nibble;
+  logic [15:0] count_min, count_max;
+  logic [3:0]  nibble, min_nibble, max_nibble, slow_nibble, fast_nibble;
+  logic        saturated, counts_close, check_fault, adding, comparing;
+
+  function automatic logic [3:0] nibble_of(input logic [15:0] value, input logic [3:0] which);
+    return (value[3:0] & {4{which[0]}}) | (value[7:4] & {4{which[1]}})
+         | (value[11:8] & {4{which[2]}}) | (value[15:12] & {4{which[3]}});
+  endfunction
+
+  assign sum_nibble        = {1'b0, rise_value[3:0]} + {1'b0, fall_value[3:0]} + {4'd0, sum_carry};
+  assign difference_nibble = {1'b0, rise_value[3:0]} - {1'b0, fall_value[3:0]} - {4'd0, difference_borrow};
+
+  assign count_min   = (check_ring == 2'd2) ? cnt_min_b : cnt_min_w;
+  assign count_max   = (check_ring == 2'd2) ? cnt_max_b : cnt_max_w;
+  assign nibble      = check_count[15:12];
+
+  // rise - fall in -1..1, as a 17-bit two's complement number
+  assign saturated    = check_saturated || sum_carry;
+  assign counts_close = difference_borrow ? difference_ones : difference_zero;
+  assign check_fault  = check_timed_out || saturated || !counts_close || below || above;
+  assign result_fault = fault || (check_step[5] && check_fault);
+  assign result_slow  = (check_step[5] && check_ring == 2'd2) ? below_slow : slow;
+  assign result_fast  = (check_step[5] && check_ring == 2'd2) ? above_fast : fast;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      check_step        <= 6'd0;
+      check_idle        <= 1'b1;
+      adding            <= 1'b0;
+      comparing         <= 1'b0;
+      check_ring        <= 2'd0;
+      check_timed_out   <= 1'b0;
+      check_saturated   <= 1'b0;
+      rise_value        <= 16'd0;
+      fall_value        <= 16'd0;
+      check_count       <= 16'd0;
+      sum_carry         <= 1'b0;
+      difference_borrow <= 1'b0;
+      difference_zero   <= 1'b1;
+      difference_ones   <= 1'b1;
+      {below, above, below_slow, above_fast} <= 4'b0000;
+      {min_nibble, max_nibble, slow_nibble, fast_nibble} <= 16'd0;
+      fault             <= 1'b0;
+      slow              <= 1'b0;
+      fast              <= 1'b0;
+      cnt_n             <= 16'd0;
+      cnt_p             <= 16'd0;
+      cnt_b             <= 16'd0;
+    end else begin
+      check_step <= {check_step[4:0], stop};
+      check_idle <= {check_step[4:0], stop} == 6'd0;
+      adding     <= {check_step[2:0], stop} != 4'd0;
+      comparing  <= check_step[3:0] != 4'd0;
+
+      if (state == IDLE && start_rise) begin
+        fault <= win_w == 16'd0 || win_b == 16'd0;
+        slow  <= 1'b0;
+        fast  <= 1'b0;
+        cnt_n <= 16'd0;
+        cnt_p <= 16'd0;
+        cnt_b <= 16'd0;
+      end
+
+      // a timed-out ring's counters may still move and are not read
+      if (stop) begin
+        check_ring        <= ring;
+        check_timed_out   <= stop_timed_out;
+        check_saturated   <= !stop_timed_out && (rise_saturated || fall_saturated);
+        rise_value        <= stop_timed_out ? 16'd0 : rise_count;
+        fall_value        <= stop_timed_out ? 16'd0 : fall_count;
+        sum_carry         <= 1'b0;
+        difference_borrow <= 1'b0;
+        difference_zero   <= 1'b1;
+        difference_ones   <= 1'b1;
+        {below, above, below_slow, above_fast} <= 4'b0000;
+      end
+
+      if (adding) begin
+        rise_value        <= {4'd0, rise_value[15:4]};
+        fall_value        <= {4'd0, fall_value[15:4]};
+        check_count       <= {sum_nibble[3:0], check_count[15:4]};
+        sum_carry         <= sum_nibble[4];
+        difference_borrow <= difference_nibble[4];
+        difference_zero   <= difference_zero && difference_nibble[3:1] == 3'd0 && (check_step[0] || !difference_nibble[0]);
+        difference_ones   <= difference_ones && difference_nibble[3:0] == 4'hf;
+        min_nibble        <= nibble_of(count_min, check_step[3:0]);
+        max_nibble        <= nibble_of(count_max, check_step[3:0]);
+        slow_nibble       <= nibble_of(thr_slow, check_step[3:0]);
+        fast_nibble       <= nibble_of(thr_fast, check_step[3:0]);
+      end
+
+      // a higher nibble decides, a lower one only where the higher are equal
+      if (comparing) begin
+        below      <= nibble < min_nibble  || (nibble == min_nibble  && below);
+        above      <= nibble > max_nibble  || (nibble == max_nibble  && above);
+        below_slow <= nibble < slow_nibble || (nibble == slow_nibble && below_slow);
+        above_fast <= nibble > fast_nibble || (nibble == fast_nibble && above_fast);
+      end
+
+      if (check_step[5]) begin
+        if (check_fault) fault <= 1'b1;
+        case (check_ring)
+          2'd0:    cnt_n <= saturated ? 16'hffff : check_count;
+          2'd1:    cnt_p <= saturated ? 16'hffff : check_count;
+          default: begin
+            cnt_b <= saturated ? 16'hffff : check_count;
+            slow  <= below_slow;
+            fast  <= above_fast;
+          end
+        endcase
+      end
+    end
+
+  // thr * cnt_p against 1024 * cnt_n, one product bit a cycle, LSB first, in carry-save
+  // serial multipliers for thr_lo, thr_hi, r_min and r_max; runs while B is measured
+  logic [4:0]  product_bit;
+  logic [14:0] shift_p;
+  logic [15:0] shift_n;
+  logic [3:0]  count_p_bit;            // a copy of the operand bit for each multiplier
+  logic        count_n_bit;
+  logic [11:0] factor [4];
+  logic [11:0] partial_sum [4], partial_carry [4];
+  logic [11:0] next_sum [4], next_carry [4], addend [4];
+  logic [3:0]  greater, less;
+
+  assign factor[0] = thr_lo;
+  assign factor[1] = thr_hi;
+  assign factor[2] = r_min;
+  assign factor[3] = r_max;
+
+  // bit t of 1024 * cnt_n is bit t - 10 of cnt_n
+  assign count_n_bit = product_bit >= 5'd10 && shift_n[0];
+
+  for (genvar k = 0; k < 4; k++) begin : multiplier
+    assign addend[k]     = factor[k] & {12{count_p_bit[k]}};
+    assign next_sum[k]   = partial_sum[k] ^ partial_carry[k] ^ addend[k];
+    assign next_carry[k] = (partial_sum[k] & partial_carry[k]) | (partial_sum[k] & addend[k])
+                         | (partial_carry[k] & addend[k]);
+  end
+
+  assign product_greater_lo  = greater[0];
+  assign product_less_hi     = less[1];
+  assign product_greater_min = greater[2];
+  assign product_less_max    = less[3];
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      multiply_busy <= 1'b0;
+      product_bit   <= 5'd0;
+      shift_p       <= 15'd0;
+      shift_n       <= 16'd0;
+      count_p_bit   <= 4'b0000;
+      greater       <= 4'b0000;
+      less          <= 4'b0000;
+      for (int k = 0; k < 4; k++) begin
+        partial_sum[k]   <= 12'd0;
+        partial_carry[k] <= 12'd0;
+      end
+    end else if (check_step[5] && check_ring == 2'd1 || state == IDLE && start_rise) begin
+      multiply_busy <= check_step[5];
+      product_bit   <= 5'd0;
+      shift_p       <= saturated ? 15'h7fff : check_count[15:1];
+      count_p_bit   <= {4{saturated || check_count[0]}};
+      shift_n       <= cnt_n;
+      greater       <= 4'b0000;
+      less          <= 4'b0000;
+      for (int k = 0; k < 4; k++) begin
+        partial_sum[k]   <= 12'd0;
+        partial_carry[k] <= 12'd0;
+      end
+    end else if (multiply_busy) begin
+      for (int k = 0; k < 4; k++) begin
+        partial_sum[k]   <= {1'b0, next_sum[k][11:1]};
+        partial_carry[k] <= next_carry[k];
+        greater[k] <= (next_sum[k][0] & ~count_n_bit) | (~(next_sum[k][0] ^ count_n_bit) & greater[k]);
+        less[k]    <= (~next_sum[k][0] & count_n_bit) | (~(next_sum[k][0] ^ count_n_bit) & less[k]);
+      end
+      shift_p <= {1'b0, shift_p[14:1]};
+      count_p_bit <= {4{shift_p[0]}};
+      if (product_bit >= 5'd10) shift_n <= {1'b0, shift_n[15:1]};
+      product_bit <= product_bit + 5'd1;
+      if (product_bit == 5'd27) multiply_busy <= 1'b0;
+    end
+
+endmodule
+
+// one edge of DIV: a counter with its own reset synchroniser and its own two-flop
+// synchronisers of the open and close toggles; the open clears the counter
+module skewring_edge_counter (
+  input  logic        clock,
+  input  logic        rst_n,
+  input  logic        open_toggle,
+  input  logic        close_toggle,
+  output logic        ready,         // out of reset
+  output logic        closed,        // acknowledge: follows close_toggle once counting has stopped
+  output logic [15:0] count,
+  output logic        saturated
+);
+
+  logic reset_sync;
+  always_ff @(posedge clock or negedge rst_n)
+    if (!rst_n) {ready, reset_sync} <= 2'b00;
+    else        {ready, reset_sync} <= {reset_sync, 1'b1};
+
+  logic open_meta, open_seen, open_last, close_meta, window;
+  logic [3:0] full;                    // nibble k of count reads 1111
+  assign window = open_seen ^ closed;
+
+  // count every edge with the window open; the edge that closes it is the last
+  always_ff @(posedge clock or negedge ready)
+    if (!ready) begin
+      {open_meta, open_seen, open_last} <= 3'b000;
+      {close_meta, closed} <= 2'b00;
+      count     <= 16'd0;
+      full      <= 4'b0000;
+      saturated <= 1'b0;
+    end else begin
+      {open_meta, open_seen, open_last} <= {open_toggle, open_meta, open_seen};
+      {close_meta, closed} <= {close_toggle, close_meta};
+      if (open_seen != open_last) begin
+        count     <= {15'd0, window};
+        full      <= 4'b0000;
+        saturated <= 1'b0;
+      end else if (window) begin
+        // past 65535 the count wraps and reads as saturated
+        count[3:0] <= count[3:0] + 4'd1;
+        full[0]    <= count[3:0] == 4'he;
+        if (full[0]) begin
+          count[7:4] <= count[7:4] + 4'd1;
+          full[1]    <= count[7:4] == 4'he;
+        end
+        if (&full[1:0]) begin
+          count[11:8] <= count[11:8] + 4'd1;
+          full[2]     <= count[11:8] == 4'he;
+        end
+        if (&full[2:0]) begin
+          count[15:12] <= count[15:12] + 4'd1;
+          full[3]      <= count[15:12] == 4'he;
+        end
+        if (&full) saturated <= 1'b1;
+      end
+    end
 
 endmodule

@@ -1,14 +1,9 @@
-// d_cosim wrapper of skewring_ctrl for ngspice, compiled by Verilator (ngspice vlnggen).
-// One input vector and one output vector, since vlnggen orders the ports its own way.
-// An ngspice instance lists a vector's bits MSB first:
-//   acos [clk_ref rst_n start div] [en_n en_p en_b sel_n sel_p sel_b hold done err] model
-// Windows, thresholds and bounds are the committed values in skewring_thresholds.svh.
-// When done first rises, prints the counts, the codes, err and the time (ns) as
-// `name = number` lines. Build with --timing.
-
 `timescale 1ns / 1ps
 `include "skewring_thresholds.svh"
 
+// The ports of a d_cosim model built by vlnggen come out reordered, so there is one input vector
+// and one output vector. An ngspice instance lists a vector's bits MSB first:
+//   acos [clk_ref rst_n start div] [en_n en_p en_b sel_n sel_p sel_b hold done err] model
 module skewring_cosim (
   input  logic [3:0] i,  // {clk_ref, rst_n, start, div}
   output logic [8:0] o   // {en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, done, err}
@@ -18,27 +13,32 @@ module skewring_cosim (
   logic [1:0]  skew, speed;
   logic [15:0] cnt_n, cnt_p, cnt_b;
 
-  skewring_ctrl u_ctrl (
-    .clk_ref  (i[3]),
-    .rst_n    (i[2]),
-    .start    (i[1]),
-    .ring_clk (i[0]),
-    .win_w    (16'(`SKEWRING_WIN_W)),
-    .win_b    (16'(`SKEWRING_WIN_B)),
-    .thr_lo   (12'(`SKEWRING_THR_LO)),
-    .thr_hi   (12'(`SKEWRING_THR_HI)),
-    .thr_slow (16'(`SKEWRING_THR_SLOW)),
-    .thr_fast (16'(`SKEWRING_THR_FAST)),
-    .cnt_min  (16'(`SKEWRING_CNT_MIN)),
-    .cnt_max  (16'(`SKEWRING_CNT_MAX)),
+  // fast mode
+  skewring_ctrl ctrl (
+    .clk_ref   (i[3]),
+    .rst_n     (i[2]),
+    .start     (i[1]),
+    .ring_clk  (i[0]),
+    .win_w     (`SKEWRING_FAST_WIN_W),
+    .win_b     (`SKEWRING_FAST_WIN_B),
+    .thr_lo    (`SKEWRING_THR_LO),
+    .thr_hi    (`SKEWRING_THR_HI),
+    .thr_slow  (`SKEWRING_FAST_THR_SLOW),
+    .thr_fast  (`SKEWRING_FAST_THR_FAST),
+    .cnt_min_w (`SKEWRING_FAST_CNT_MIN_W),
+    .cnt_max_w (`SKEWRING_FAST_CNT_MAX_W),
+    .cnt_min_b (`SKEWRING_FAST_CNT_MIN_B),
+    .cnt_max_b (`SKEWRING_FAST_CNT_MAX_B),
+    .r_min     (`SKEWRING_R_MIN),
+    .r_max     (`SKEWRING_R_MAX),
     .en_n, .en_p, .en_b, .sel_n, .sel_p, .sel_b, .hold,
     .skew, .speed, .cnt_n, .cnt_p, .cnt_b, .done, .err
   );
 
   assign o = {en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, done, err};
 
-  // Once, at the first rising edge of done. An event control in an initial block needs the
-  // timing scheduler (--timing), which also keeps $realtime on ngspice's time.
+  // An event control in an initial block needs the timing scheduler (--timing), which also
+  // keeps $realtime on ngspice's time.
   initial begin
     @(posedge done);
     $display("cnt_n = %0d", cnt_n);

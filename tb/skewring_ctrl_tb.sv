@@ -1,35 +1,21 @@
-// Directed test of skewring_ctrl (Icarus Verilog, -g2012).
-//
-// The ring model plays DIV (the selected ring / 4) while a ring is enabled and selected with
-// HOLD low: start-up delay, then a square wave with 0.5 % period jitter; it stops within half a
-// period of the disable, and HOLD forces it low. Faults per ring: stuck low, stuck high, stopped
-// after a time, late start. Each run checks done, err, the codes (against the class of the
-// frequencies and against the exact compare on the reported counts), each count within +-1 of
-// f * window (0 for a dead ring), the time to done, the watchdog's length on a dead ring, and
-// the sequence: enables only on the selected ring, one select at a time, HOLD low only with a
-// select, SETTLE cycles from enable to open, win cycles from open to close, the counter gate
-// closed before the disable (DR-2), HOLD at least LAP cycles after the disable, each ring
-// enabled at most SETTLE + win + 64 cycles (DR-3). Also: no X/Z output during and after reset
-// (printed as unknown_outputs), start held high, start during a measurement, reset during a
-// measurement. Prints "N passed, N failed" last; exits 1 on a failure.
-
 `timescale 1ns / 1ps
+`include "skewring_thresholds.svh"
 
 module skewring_ctrl_tb;
 
-  localparam int  SETTLE  = 16;
-  localparam int  LAP     = 4;
+  localparam int  SETTLE  = 10;
+  localparam int  LAP     = 1;
   localparam real T_REF   = 4.0;        // ns
-  localparam real T_START = 10.0;       // ns from enable to the first DIV edge, plus a random phase
+  localparam real T_START = 10.0;       // ns from enable to the ring's first DIV edge, before the random phase
   localparam int  F_NONE = 0, F_LOW = 1, F_HIGH = 2, F_STOP = 3, F_LATE = 4;
-  localparam real LIMIT_NS = 2.0e6;     // whole test
+  localparam real LIMIT_NS = 2.0e7;     // whole test
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
   logic        start = 1'b0;
   logic        ring_clk;
-  logic [15:0] win_w, win_b, thr_slow, thr_fast, cnt_min, cnt_max;
-  logic [11:0] thr_lo, thr_hi;
+  logic [15:0] win_w, win_b, thr_slow, thr_fast, cnt_min_w, cnt_max_w, cnt_min_b, cnt_max_b;
+  logic [11:0] thr_lo, thr_hi, r_min, r_max;
   logic        en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, done, err;
   logic [1:0]  skew, speed;
   logic [15:0] cnt_n, cnt_p, cnt_b;
@@ -49,11 +35,13 @@ module skewring_ctrl_tb;
     end
   endtask
 
-  // ------------------------------------------------------------------ ring model
-  real f_mhz [3];                       // DIV frequency of N, P, B
+  // ring model: DIV of the enabled and selected ring while HOLD is low
+  real div_mhz [3];                     // N, P, B
   int  fault [3];
   real t_stop;                          // F_STOP: ns after the enable
   real t_start [3];                     // first DIV edge after the enable, before the random phase
+  real jitter = 0.01;                   // peak-to-peak, relative to a half period
+  bit  random_phase = 1'b1;
   wire [2:0] en  = {en_b, en_p, en_n};
   wire [2:0] sel = {sel_b, sel_p, sel_n};
   wire [2:0] act = en & sel;
@@ -74,36 +62,39 @@ module skewring_ctrl_tb;
         F_LOW:  ring_clk = 1'b0;
         F_HIGH: ring_clk = 1'b1;
         default: begin
-          half = 500.0 / f_mhz[k];
-          t1 = $realtime + t_start[k] + 2.0 * half * urand();
-          while ($realtime < t1 && act[k] === 1'b1) #0.1;   // a ring disabled before it starts stays still
+          half = 500.0 / div_mhz[k];
+          t1 = $realtime + t_start[k] + (random_phase ? 2.0 * half * urand() : 0.0);
+          while ($realtime < t1 && act[k] === 1'b1) #0.01;
           while (act[k] === 1'b1 && !(fault[k] == F_STOP && $realtime - t0 >= t_stop)) begin
             ring_clk = ~ring_clk;
-            #(half * (1.0 + 0.01 * (urand() - 0.5)));
+            #(half * (1.0 + jitter * (urand() - 0.5)));
           end
         end
       endcase
-      wait (hold === 1'b1);
-      ring_clk = 1'b0;
+      wait (act[k] !== 1'b1);
     end
   end
 
-  // ------------------------------------------------------------------ sequence monitor
+  // HOLD forces DIV low; it is high for a single cycle between two rings
+  always @(posedge hold) ring_clk = 1'b0;
+
+  // sequence monitor
   int  violations = 0;
   int  en_rises = 0;
   int  cyc_since_dis = 0;
   bit  dis_seen = 1'b0;
   logic [2:0] en_q = 3'b000;
   logic hold_q = 1'b1;
-  logic to_q = 1'b0, tc_q = 1'b0, to_q_at_en = 1'b0;
+  logic open_q = 1'b0, close_q = 1'b0, open_at_en = 1'b0;
   int  cyc_since_en = 0, cyc_since_open = 0;
   int  en_cycles [3];                   // cycles each ring was last enabled
+  int  settle_cycles [3];               // cycles from its enable to its open
   bit  opened [3];                      // its window opened
 
   always @(posedge clk_ref) if (!rst_n) begin
     dis_seen = 1'b0;
-    to_q = 1'b0;
-    tc_q = 1'b0;
+    open_q = 1'b0;
+    close_q = 1'b0;
     en_q   <= en;
     hold_q <= hold;
   end else begin
@@ -116,9 +107,11 @@ module skewring_ctrl_tb;
       if (en[k] && !en_q[k]) en_rises++;
       if (!en[k] && en_q[k]) begin
         en_cycles[k] = cyc_since_en;
-        opened[k] = (dut.t_open !== to_q_at_en);
-        // DR-2: the ring is disabled only after the counter's gate closed (unless timed out)
-        if (!dut.tmo && dut.gate !== 1'b0) begin violations++; $display("VIOLATION at %0t: disabled with the gate open", $time); end
+        opened[k] = (dut.open_toggle !== open_at_en);
+        // disabled only once both counters have closed, unless the ring timed out
+        if (!dut.check_timed_out && (dut.rise_counter.window !== 1'b0 || dut.fall_counter.window !== 1'b0)) begin
+          violations++; $display("VIOLATION at %0t: disabled with a counter open", $time);
+        end
         dis_seen = 1'b1;
         cyc_since_dis = 0;
       end
@@ -128,18 +121,18 @@ module skewring_ctrl_tb;
     cyc_since_open++;
     if (en != 3'b000 && en_q == 3'b000) begin
       cyc_since_en = 0;
-      to_q_at_en = dut.t_open;
+      open_at_en = dut.open_toggle;
     end
-    // settle time from the enable to the open toggle; the window from open to close toggle
-    if (dut.t_open !== to_q) begin
+    if (dut.open_toggle !== open_q) begin
       if (cyc_since_en < SETTLE) begin violations++; $display("VIOLATION at %0t: window opened %0d cycles after the enable", $time, cyc_since_en); end
+      for (int k = 0; k < 3; k++) if (sel[k]) settle_cycles[k] = cyc_since_en;
       cyc_since_open = 0;
     end
-    if (dut.t_close !== tc_q && cyc_since_open != (sel[2] ? win_b : win_w)) begin
+    if (dut.close_toggle !== close_q && cyc_since_open != (sel[2] ? win_b : win_w)) begin
       violations++; $display("VIOLATION at %0t: window of %0d cycles", $time, cyc_since_open);
     end
-    to_q = dut.t_open;
-    tc_q = dut.t_close;
+    open_q = dut.open_toggle;
+    close_q = dut.close_toggle;
     if (hold === 1'b1 && hold_q === 1'b0) begin
       if (cyc_since_dis < LAP) begin violations++; $display("VIOLATION at %0t: HOLD %0d cycles after the disable", $time, cyc_since_dis); end
       dis_seen = 1'b0;
@@ -148,14 +141,14 @@ module skewring_ctrl_tb;
     hold_q <= hold;
   end
 
-  // ------------------------------------------------------------------ helpers
+  // helpers
   wire [60:0] outs = {en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, skew, speed, cnt_n, cnt_p, cnt_b, done, err};
 
   function automatic bit outputs_known();
     return (^outs) !== 1'bx;
   endfunction
 
-  // Output bits that are X or Z, worst seen after a reset.
+  // output bits that are X or Z, worst seen after a reset
   int unknown_outputs = 0;
   task automatic count_unknown();
     int n = 0;
@@ -179,99 +172,217 @@ module skewring_ctrl_tb;
     return 2;
   endfunction
 
-  // Longest time from start to done: three rings at the watchdog limit.
-  function automatic int bound_cycles();
-    return 3 * (SETTLE + 64 + LAP + 8) + 2 * win_w + win_b + 80;
+  function automatic bit counts_in_bounds(input longint n, input longint p, input longint b);
+    return n >= cnt_min_w && n <= cnt_max_w && p >= cnt_min_w && p <= cnt_max_w && b >= cnt_min_b && b <= cnt_max_b
+        && 1024 * n >= r_min * p && 1024 * n <= r_max * p;
   endfunction
 
-  // Longest time from start to done with every ring running: acknowledge within 4 DIV periods.
-  function automatic real normal_ns();
-    real t = 16.0 * T_REF;
-    for (int k = 0; k < 3; k++)
-      t += T_REF * (SETTLE + (k == 2 ? win_b : win_w) + LAP + 12) + 4.0 * 1000.0 / f_mhz[k];
-    return t + 52.0 * T_REF + t_start[0] + 2000.0 / f_mhz[0];
+  function automatic int window_of(input int k);
+    return k == 2 ? win_b : win_w;
+  endfunction
+
+  // cycles from the first clk_ref edge after start to done, whatever the rings do: each ring
+  // is stopped by the watchdog at most SETTLE + window + 64 cycles after its enable, and the
+  // last ring's count check ends 6 cycles after its stop.
+  function automatic int bound_cycles();
+    return 4 + 3 * (SETTLE + 64) + 2 * win_w + win_b + 2 * (LAP + 1) + 6;
+  endfunction
+
+  // the same with every ring running: the close is acknowledged when both counters have seen it
+  // on their second edge, at most 2 DIV periods, then through two flops and one more edge.
+  function automatic int acknowledge_cycles(input int k);
+    return $floor(2.0 * 1000.0 / div_mhz[k] * (1.0 + jitter / 2.0) / T_REF) + 3;
+  endfunction
+
+  function automatic int normal_cycles();
+    int cycles = 4 + 3 * SETTLE + 2 * win_w + win_b + 2 * (LAP + 1) + 6;
+    for (int k = 0; k < 3; k++) cycles += acknowledge_cycles(k);
+    return cycles;
   endfunction
 
   task automatic set_rings(input real fn, input real fp, input real fb);
-    f_mhz[0] = fn; f_mhz[1] = fp; f_mhz[2] = fb;
+    div_mhz[0] = fn; div_mhz[1] = fp; div_mhz[2] = fb;
     fault[0] = F_NONE; fault[1] = F_NONE; fault[2] = F_NONE;
     t_start[0] = T_START; t_start[1] = T_START; t_start[2] = T_START;
   endtask
 
-  task automatic set_config(input int ww, input int wb, input int lo, input int hi,
-                            input int slow, input int fast, input int cmin, input int cmax);
-    win_w = 16'(ww); win_b = 16'(wb); thr_lo = 12'(lo); thr_hi = 12'(hi);
-    thr_slow = 16'(slow); thr_fast = 16'(fast); cnt_min = 16'(cmin); cnt_max = 16'(cmax);
+  // ring frequencies in Hz, as in the grid table
+  task automatic set_point(input real f_n, input real f_p, input real f_b);
+    set_rings(f_n / 4.0e6, f_p / 4.0e6, f_b / 4.0e6);
   endtask
 
-  // Start a measurement with a pulse, wait for done, check everything.
-  // exp_skew/exp_speed: the class of the frequencies, or -1 to judge by the counts alone.
+  // windows, thresholds and bounds wide open
+  task automatic set_config(input int ww, input int wb, input int lo, input int hi, input int slow, input int fast);
+    win_w = 16'(ww); win_b = 16'(wb); thr_lo = 12'(lo); thr_hi = 12'(hi);
+    thr_slow = 16'(slow); thr_fast = 16'(fast);
+    cnt_min_w = 16'd1; cnt_max_w = 16'hffff; cnt_min_b = 16'd1; cnt_max_b = 16'hffff;
+    r_min = 12'd1; r_max = 12'hfff;
+  endtask
+
+  task automatic set_bounds(input int min_w, input int max_w, input int min_b, input int max_b, input int rmin, input int rmax);
+    cnt_min_w = 16'(min_w); cnt_max_w = 16'(max_w); cnt_min_b = 16'(min_b); cnt_max_b = 16'(max_b);
+    r_min = 12'(rmin); r_max = 12'(rmax);
+  endtask
+
+  task automatic set_fast_mode();
+    win_w = `SKEWRING_FAST_WIN_W; win_b = `SKEWRING_FAST_WIN_B;
+    thr_lo = `SKEWRING_THR_LO; thr_hi = `SKEWRING_THR_HI;
+    thr_slow = `SKEWRING_FAST_THR_SLOW; thr_fast = `SKEWRING_FAST_THR_FAST;
+    set_bounds(`SKEWRING_FAST_CNT_MIN_W, `SKEWRING_FAST_CNT_MAX_W, `SKEWRING_FAST_CNT_MIN_B,
+               `SKEWRING_FAST_CNT_MAX_B, `SKEWRING_R_MIN, `SKEWRING_R_MAX);
+  endtask
+
+  task automatic set_production_mode();
+    win_w = `SKEWRING_PRODUCTION_WIN_W; win_b = `SKEWRING_PRODUCTION_WIN_B;
+    thr_lo = `SKEWRING_THR_LO; thr_hi = `SKEWRING_THR_HI;
+    thr_slow = `SKEWRING_PRODUCTION_THR_SLOW; thr_fast = `SKEWRING_PRODUCTION_THR_FAST;
+    set_bounds(`SKEWRING_PRODUCTION_CNT_MIN_W, `SKEWRING_PRODUCTION_CNT_MAX_W, `SKEWRING_PRODUCTION_CNT_MIN_B,
+               `SKEWRING_PRODUCTION_CNT_MAX_B, `SKEWRING_R_MIN, `SKEWRING_R_MAX);
+  endtask
+
+  // start a measurement with a pulse, wait for done, check everything;
+  // exp_skew, exp_speed: the class of the frequencies, or -1 to judge by the counts alone.
+  // after_reset: the first measurement after a reset, whose first window waits for the
+  // counters' reset release as well.
+  int  worst_normal_slack = 1 << 30;
+  int  last_cycles;
+  bit  after_reset = 1'b0;
+  bit  judge_counts = 1'b1;             // off where a count is forced
+
   task automatic measure(input string name, input bit exp_err, input int exp_skew, input int exp_speed);
-    realtime t0, t_done;
-    int      n0, v0, cyc;
-    real     expect_cnt [3];
-    int      got [3];
-    bit      ok;
+    int  n0, v0, cyc, limit;
+    real expect_cnt [3];
+    real tolerance;
+    int  got [3];
+    bit  ok;
     n0 = en_rises;
     v0 = violations;
     @(negedge clk_ref) start = 1'b1;
-    repeat (2) @(negedge clk_ref);
-    start = 1'b0;
     cyc = 0;
     while (done !== 1'b0 && cyc < 8) begin
       @(posedge clk_ref);
+      #0.1;
       cyc++;
+      if (cyc == 2) start = 1'b0;
     end
     check(done === 1'b0, {name, ": done falls on start"});
-    t0 = $realtime;
-    cyc = 0;
     while (done !== 1'b1 && cyc < bound_cycles() + 100) begin
       @(posedge clk_ref);
+      #0.1;
       cyc++;
+      if (cyc == 2) start = 1'b0;
     end
-    t_done = $realtime;
+    start = 1'b0;
+    last_cycles = cyc;
     check(done === 1'b1, {name, ": done rises"});
     check(cyc <= bound_cycles(), $sformatf("%s: done after %0d cycles, bound %0d", name, cyc, bound_cycles()));
     if (done !== 1'b1) return;
-    check(outputs_known() && outputs_idle(), $sformatf("%s: outputs known and idle at done (%b%b%b %b%b%b %b %b %b %b %b %b)",
-          name, en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, outputs_known(), outputs_idle(), skew, speed, {cnt_n, cnt_p, cnt_b, done, err}));
+    check(outputs_known() && outputs_idle(), $sformatf("%s: outputs known and idle at done", name));
     check(err === exp_err, $sformatf("%s: err %b, expected %b", name, err, exp_err));
     got[0] = cnt_n; got[1] = cnt_p; got[2] = cnt_b;
-    for (int k = 0; k < 3; k++) begin
-      expect_cnt[k] = f_mhz[k] * T_REF * (k == 2 ? win_b : win_w) / 1000.0;
-      if (expect_cnt[k] > 65535.0) expect_cnt[k] = 65535.0;
-      if (fault[k] == F_NONE || (fault[k] == F_LATE && t_start[k] < 200.0))
-        ok = (got[k] >= expect_cnt[k] - 1.0) && (got[k] <= expect_cnt[k] + 1.0);
-      else if (fault[k] == F_STOP)
-        ok = 1'b1;                      // its count, if any, is judged by err
+    for (int k = 0; k < 3 && win_w != 0 && win_b != 0; k++) begin
+      expect_cnt[k] = 2.0 * div_mhz[k] * T_REF * window_of(k) / 1000.0;
+      tolerance = 1.0 + 4.0 * jitter / 3.46 * $sqrt(expect_cnt[k]);
+      if (expect_cnt[k] > 65535.0) begin
+        ok = got[k] == 65535;
+        tolerance = 0.0;
+        expect_cnt[k] = 65535.0;
+      end else if (fault[k] == F_STOP || !judge_counts)
+        ok = 1'b1;                      // judged by err
+      else if (fault[k] == F_NONE || (fault[k] == F_LATE && t_start[k] < 200.0))
+        ok = (got[k] >= expect_cnt[k] - tolerance) && (got[k] <= expect_cnt[k] + tolerance);
       else
         ok = (got[k] == 0);
-      check(ok, $sformatf("%s: ring %0d count %0d, expected %0.2f +-1", name, k, got[k], expect_cnt[k]));
+      check(ok, $sformatf("%s: ring %0d count %0d, expected %0.2f +-%0.1f", name, k, got[k], expect_cnt[k], tolerance));
       // watchdog: a dead ring is disabled SETTLE + 24 cycles after its enable if its window
-      // never opened, or 40 cycles after the close, so at most SETTLE + win + 64 cycles
+      // never opened, or 40 cycles after the close, so at most SETTLE + window + 64 cycles
       if (fault[k] == F_LOW || fault[k] == F_HIGH)
-        check(en_cycles[k] == (opened[k] ? SETTLE + (k == 2 ? win_b : win_w) + 40 : SETTLE + 24),
+        check(en_cycles[k] == (opened[k] ? SETTLE + window_of(k) + 40 : SETTLE + 24),
               $sformatf("%s: dead ring %0d enabled %0d cycles (window %s)", name, k, en_cycles[k], opened[k] ? "opened" : "not opened"));
-      check(en_cycles[k] <= SETTLE + (k == 2 ? win_b : win_w) + 64,
-            $sformatf("%s: ring %0d enabled %0d cycles", name, k, en_cycles[k]));
+      check(en_cycles[k] <= SETTLE + window_of(k) + 64, $sformatf("%s: ring %0d enabled %0d cycles", name, k, en_cycles[k]));
     end
     if (exp_err) begin
       check(skew == 2'd0 && speed == 2'd0, $sformatf("%s: codes %0d %0d with err, expected 0 0", name, skew, speed));
     end else begin
+      check(counts_in_bounds(cnt_n, cnt_p, cnt_b), $sformatf("%s: no err, but a count or R outside its bounds", name));
       check(skew == 2'(skew_of(cnt_n, cnt_p)), $sformatf("%s: skew %0d, compare on the counts gives %0d", name, skew, skew_of(cnt_n, cnt_p)));
       check(speed == 2'(speed_of(cnt_b)), $sformatf("%s: speed %0d, compare on the count gives %0d", name, speed, speed_of(cnt_b)));
       if (exp_skew >= 0)  check(skew == 2'(exp_skew), $sformatf("%s: skew %0d, expected %0d", name, skew, exp_skew));
       if (exp_speed >= 0) check(speed == 2'(exp_speed), $sformatf("%s: speed %0d, expected %0d", name, speed, exp_speed));
-      check(t_done - t0 <= normal_ns(), $sformatf("%s: done after %0.1f ns, expected <= %0.1f", name, t_done - t0, normal_ns()));
+      limit = normal_cycles() + (after_reset ? settle_cycles[0] - SETTLE : 0);
+      check(cyc <= limit, $sformatf("%s: done after %0d cycles, expected <= %0d", name, cyc, limit));
+      if (!after_reset && limit - cyc < worst_normal_slack) worst_normal_slack = limit - cyc;
     end
-    check(en_rises - n0 == 3, $sformatf("%s: %0d ring enables, expected 3", name, en_rises - n0));
+    check(en_rises - n0 == 3 || win_w == 0 || win_b == 0, $sformatf("%s: %0d ring enables, expected 3", name, en_rises - n0));
     check(violations == v0, $sformatf("%s: %0d sequence violations", name, violations - v0));
+    after_reset = 1'b0;
     // done and the results hold until the next start
-    repeat (50) @(posedge clk_ref);
+    repeat (20) @(posedge clk_ref);
     check(done === 1'b1 && cnt_n == 16'(got[0]) && cnt_b == 16'(got[2]), {name, ": done and counts held"});
-    $display("%-28s cnt_n %5d cnt_p %5d cnt_b %5d skew %0d speed %0d err %0d  %0.0f ns",
-             name, cnt_n, cnt_p, cnt_b, skew, speed, err, t_done - t0);
+    $display("%-40s cnt_n %5d cnt_p %5d cnt_b %5d skew %0d speed %0d err %0d  %0d cycles",
+             name, cnt_n, cnt_p, cnt_b, skew, speed, err, cyc);
   endtask
+
+  task automatic reset_pulse();
+    rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    repeat (4) @(posedge clk_ref);      // start is seen 2 cycles after the release
+    after_reset = 1'b1;
+  endtask
+
+  // grid table: five processes at five supply-temperature points
+  string grid_path = "model/grid.csv";
+  string grid_process [$];
+  real   grid_vdd [$], grid_temp [$], grid_f_n [$], grid_f_p [$], grid_f_b [$];
+
+  function automatic int skew_class(input string process);
+    return process == "sf" ? 1 : process == "fs" ? 3 : 2;
+  endfunction
+
+  function automatic int speed_class(input string process);
+    return process == "ss" ? 1 : process == "ff" ? 3 : 2;
+  endfunction
+
+  task automatic read_grid();
+    int    file, fields;
+    string line, process;
+    real   vdd, temp, f_n, f_p, f_b, r;
+    void'($value$plusargs("grid=%s", grid_path));
+    file = $fopen(grid_path, "r");
+    check(file != 0, {"grid table ", grid_path, " opens"});
+    if (file == 0) return;
+    while ($fgets(line, file) != 0) begin
+      if (line.len() < 2 || line[0] == "#" || line.substr(0, 6) == "process") continue;
+      for (int i = 0; i < line.len(); i++) if (line[i] == ",") line[i] = " ";
+      fields = $sscanf(line, "%s %f %f %f %f %f %f", process, vdd, temp, f_n, f_p, f_b, r);
+      check(fields == 7, {"grid row read: ", line});
+      if (fields != 7) continue;
+      grid_process.push_back(process);
+      grid_vdd.push_back(vdd); grid_temp.push_back(temp);
+      grid_f_n.push_back(f_n); grid_f_p.push_back(f_p); grid_f_b.push_back(f_b);
+    end
+    $fclose(file);
+    check(grid_process.size() == 25, $sformatf("grid table has %0d points, expected 25", grid_process.size()));
+  endtask
+
+  // the grid point with the lowest or highest weighted frequency
+  function automatic int grid_extreme(input bit fastest);
+    int  best = 0;
+    real value, best_value = fastest ? 0.0 : 1.0e12;
+    for (int i = 0; i < grid_process.size(); i++) begin
+      value = fastest ? (grid_f_n[i] > grid_f_p[i] ? grid_f_n[i] : grid_f_p[i])
+                      : (grid_f_n[i] < grid_f_p[i] ? grid_f_n[i] : grid_f_p[i]);
+      if (fastest ? value > best_value : value < best_value) begin
+        best = i;
+        best_value = value;
+      end
+    end
+    return best;
+  endfunction
+
+  function automatic string point_name(input int i);
+    return $sformatf("%s %0.2f V %0.0f C", grid_process[i], grid_vdd[i], grid_temp[i]);
+  endfunction
 
   initial begin : time_limit
     #(LIMIT_NS);
@@ -280,14 +391,17 @@ module skewring_ctrl_tb;
     $fatal(1, "skewring_ctrl_tb: hung");
   end
 
-  // ------------------------------------------------------------------ tests
+  // tests
   initial begin
-    int  nw, np, w;
-    real fp, fn, r;
+    int  nw, np, w, i, i_slow, i_fast, odd, even, low_sum, difference;
+    logic [15:0] forced;
+    real fp, fn, r, x;
     $timeformat(-9, 1, " ns", 0);
+    read_grid();
     set_rings(150.0, 150.0, 120.0);
-    set_config(350, 400, 922, 1126, 150, 250, 20, 1000);
-    // 1 reset: no unknown output while reset and after its release
+    set_config(175, 200, 922, 1126, 150, 250);
+
+    // reset: no unknown output while reset and after its release
     #1 rst_n = 1'b0;
     #3;
     count_unknown();
@@ -304,32 +418,150 @@ module skewring_ctrl_tb;
     count_unknown();
     check(outputs_known(), "outputs known after reset");
     check(outputs_idle() && done === 1'b0 && err === 1'b0, "outputs idle after reset");
+    after_reset = 1'b1;
 
-    // 2 first run after reset with N stuck low: the ring_clk domain leaves reset on P
+    // first run after reset with N stuck low: the counters leave reset on P
     fault[0] = F_LOW;
     measure("stuck low N, first", 1'b1, 0, 0);
 
-    // 3 slowest and fastest grid frequencies
-    set_rings(110.0, 110.0, 45.0);
-    measure("slowest 110/110/45 MHz", 1'b0, 2, 1);
-    set_rings(250.0, 250.0, 250.0);
-    measure("fastest 250 MHz", 1'b0, 2, 3);
-    set_rings(110.0, 250.0, 45.0);
-    measure("N slowest, P fastest", 1'b0, 1, 1);
-    set_rings(250.0, 110.0, 250.0);
-    measure("N fastest, P slowest", 1'b0, 3, 3);
+    // each mode at every grid point
+    set_fast_mode();
+    for (int i = 0; i < grid_process.size(); i++) begin
+      set_point(grid_f_n[i], grid_f_p[i], grid_f_b[i]);
+      measure({"fast mode ", point_name(i)}, 1'b0, skew_class(grid_process[i]),
+              grid_vdd[i] == 1.8 && grid_temp[i] == 27.0 ? speed_class(grid_process[i]) : -1);
+    end
+    set_production_mode();
+    for (int i = 0; i < grid_process.size(); i++) begin
+      set_point(grid_f_n[i], grid_f_p[i], grid_f_b[i]);
+      measure({"production mode ", point_name(i)}, 1'b0, skew_class(grid_process[i]),
+              grid_vdd[i] == 1.8 && grid_temp[i] == 27.0 ? speed_class(grid_process[i]) : -1);
+    end
 
-    // 4 each skew and speed class (R = 0.8, 1.0, 1.2; B 60, 120, 200 MHz)
-    set_rings(150.0, 187.5, 120.0);   measure("sf typical", 1'b0, 1, 2);
-    set_rings(180.0, 180.0, 120.0);   measure("tt typical", 1'b0, 2, 2);
-    set_rings(200.0, 500.0/3.0, 120.0); measure("fs typical", 1'b0, 3, 2);
-    set_rings(180.0, 180.0, 60.0);    measure("tt slow", 1'b0, 2, 1);
-    set_rings(180.0, 180.0, 200.0);   measure("tt fast", 1'b0, 2, 3);
+    // one ring at half rate at the slowest and the fastest grid point: R leaves [r_min, r_max]
+    set_fast_mode();
+    i_slow = grid_extreme(1'b0);
+    i_fast = grid_extreme(1'b1);
+    for (int j = 0; j < 2; j++) begin
+      i = j == 0 ? i_slow : i_fast;
+      set_point(grid_f_n[i] / 2.0, grid_f_p[i], grid_f_b[i]);
+      measure({"N at half rate, ", point_name(i)}, 1'b1, 0, 0);
+      set_point(grid_f_n[i], grid_f_p[i] / 2.0, grid_f_b[i]);
+      measure({"P at half rate, ", point_name(i)}, 1'b1, 0, 0);
+    end
 
-    // 5 faults: stuck high, stopped mid-window, over range, under range
+    // balanced ring divided by 8 at the slowest and the fastest grid point
+    set_point(grid_f_n[i_slow], grid_f_p[i_slow], grid_f_b[i_slow] / 2.0);
+    measure({"B divided by 8, ", point_name(i_slow)}, 1'b1, 0, 0);
+    set_point(grid_f_n[i_fast], grid_f_p[i_fast], grid_f_b[i_fast] / 2.0);
+    measure({"B divided by 8, ", point_name(i_fast)}, 1'b1, 0, 0);
+
+    // window phase swept against DIV: both edges counted, so the sums can be odd
+    set_config(100, 100, 922, 1126, 75, 125);
+    jitter = 0.0;
+    random_phase = 1'b0;
+    x = 2.0 * 93.125 * T_REF * 100 / 1000.0;   // 74.5 edges
+    low_sum = $floor(x);
+    odd = 0;
+    even = 0;
+    for (int j = 0; j < 16; j++) begin
+      set_rings(93.125, 93.125, 93.125);
+      t_start[0] = T_START + j * 1000.0 / 93.125 / 16.0;
+      measure($sformatf("phase sweep %0d", j), 1'b0, 2, -1);
+      check(cnt_n == low_sum || cnt_n == low_sum + 1, $sformatf("phase sweep %0d: cnt_n %0d, expected %0d or %0d", j, cnt_n, low_sum, low_sum + 1));
+      if (cnt_n % 2) odd++;
+      else even++;
+    end
+    check(odd > 0 && even > 0, $sformatf("phase sweep: %0d odd and %0d even sums, expected both", odd, even));
+    jitter = 0.01;
+    random_phase = 1'b1;
+
+    // dead falling-edge counter: every count halved and rise, fall far apart
+    set_fast_mode();
+    set_point(grid_f_n[i_slow], grid_f_p[i_slow], grid_f_b[i_slow]);
+    judge_counts = 1'b0;
+    force dut.fall_counter.count = 16'd0;
+    measure("dead falling-edge counter", 1'b1, 0, 0);
+    release dut.fall_counter.count;
+
+    // rising and falling counts apart by -2, +2 (err) and +1 (no err), set once both have closed
+    for (int j = 0; j < 3; j++) begin
+      difference = j == 0 ? 2 : j == 1 ? -2 : 1;
+      set_config(175, 200, 922, 1126, 150, 250);
+      set_rings(150.0, 150.0, 120.0);
+      fork
+        begin
+          wait (en_p === 1'b1);
+          wait (dut.close_toggle !== dut.rise_counter.closed);
+          wait (dut.close_toggle === dut.rise_counter.closed && dut.close_toggle === dut.fall_counter.closed);
+          #0.1;
+          forced = 16'(int'(dut.rise_counter.count) - difference);
+          force dut.fall_counter.count = forced;
+          wait (en_p === 1'b0);
+          release dut.fall_counter.count;
+        end
+        measure($sformatf("rise - fall = %0d on P", difference), difference != 1, difference != 1 ? 0 : -1, -1);
+      join
+    end
+    judge_counts = 1'b1;
+
+    // saturation: the sum past 65535, and each edge counter past 65535; always err
+    set_config(40000, 1000, 2000, 2100, 100, 4000);
+    set_rings(250.0, 125.0, 250.0);     // N: 40000 edges each, 80000 together
+    measure("sum saturates", 1'b1, 0, 0);
+    check(cnt_n == 16'hffff, "saturated sum reads 65535");
+    set_rings(500.0, 250.0, 250.0);     // N: 80000 edges each
+    measure("edge counter saturates", 1'b1, 0, 0);
+    check(cnt_n == 16'hffff, "saturated edge counters read 65535");
+    set_config(32760, 1000, 2000, 2100, 100, 4000);
+    set_rings(250.0, 125.0, 250.0);     // cnt_n 65520, just short of saturation
+    measure("large counts, cnt_n > 65500", 1'b0, 2, 2);
+
+    // zero window: err at once, no ring enabled
+    set_config(0, 200, 922, 1126, 75, 125);
+    measure("zero weighted window", 1'b1, 0, 0);
+    check(last_cycles <= 6, $sformatf("zero weighted window: done after %0d cycles", last_cycles));
+    set_config(175, 0, 922, 1126, 75, 125);
+    measure("zero balanced window", 1'b1, 0, 0);
+    check(last_cycles <= 6, $sformatf("zero balanced window: done after %0d cycles", last_cycles));
+
+    // each ring's counts against its own bounds
+    set_config(175, 200, 922, 1126, 150, 250);
+    set_rings(150.0, 150.0, 120.0);     // counts 210, 210, 192
+    set_bounds(100, 300, 150, 250, 512, 2048);
+    measure("all counts inside their bounds", 1'b0, 2, 2);
+    set_bounds(100, 205, 150, 250, 512, 2048);
+    measure("weighted counts over cnt_max_w", 1'b1, 0, 0);
+    set_bounds(215, 300, 150, 250, 512, 2048);
+    measure("weighted counts under cnt_min_w", 1'b1, 0, 0);
+    set_bounds(100, 300, 195, 250, 512, 2048);
+    measure("balanced count under cnt_min_b", 1'b1, 0, 0);
+    set_bounds(100, 300, 100, 185, 512, 2048);
+    measure("balanced count over cnt_max_b", 1'b1, 0, 0);
+    set_rings(150.0, 150.0, 175.0);     // cnt_b 280: inside the weighted bounds, over the balanced
+    set_bounds(100, 300, 150, 250, 512, 2048);
+    measure("balanced count in weighted bounds only", 1'b1, 0, 0);
+    set_rings(150.0, 200.0, 120.0);     // cnt_n 210 inside, cnt_p 280 over
+    set_bounds(100, 250, 150, 250, 512, 2048);
+    measure("P over cnt_max_w", 1'b1, 0, 0);
+
+    // cnt_n / cnt_p against [r_min, r_max]
+    set_config(175, 200, 700, 1400, 75, 125);
+    set_rings(120.0, 180.0, 120.0);     // R 0.667
+    set_bounds(1, 65535, 1, 65535, 717, 1400);
+    measure("R under r_min", 1'b1, 0, 0);
+    set_rings(180.0, 120.0, 120.0);     // R 1.5
+    set_bounds(1, 65535, 1, 65535, 700, 1500);
+    measure("R over r_max", 1'b1, 0, 0);
+    set_rings(160.0, 160.0, 120.0);     // cnt_n = cnt_p up to +-1: R within 1.005 of 1
+    set_bounds(1, 65535, 1, 65535, 1019, 1029);
+    measure("R inside tight bounds", 1'b0, 2, -1);
+
+    // dead, stuck and stopped rings
+    set_config(175, 200, 922, 1126, 150, 250);
     set_rings(180.0, 180.0, 120.0); fault[2] = F_HIGH;
     measure("stuck high B", 1'b1, 0, 0);
-    set_rings(180.0, 180.0, 120.0); fault[1] = F_STOP; t_stop = SETTLE * T_REF + 600.0;
+    set_rings(180.0, 180.0, 120.0); fault[1] = F_STOP; t_stop = SETTLE * T_REF + 300.0;
     measure("stopped P mid-window", 1'b1, 0, 0);
     set_rings(180.0, 180.0, 120.0); fault[0] = F_HIGH;
     measure("stuck high N", 1'b1, 0, 0);
@@ -337,77 +569,51 @@ module skewring_ctrl_tb;
     measure("stuck low B", 1'b1, 0, 0);
     set_rings(180.0, 180.0, 120.0); fault[0] = F_STOP; t_stop = SETTLE * T_REF + 100.0;
     measure("stopped N mid-window", 1'b1, 0, 0);
-    set_config(350, 400, 922, 1126, 150, 250, 20, 600);
-    set_rings(360.0, 180.0, 120.0);     // N divided by 2 instead of 4: count 504, in range
-    measure("N at 2x, in range", 1'b0, 3, 2);
-    set_rings(500.0, 180.0, 120.0);     // count 700 > 600
-    measure("over range N", 1'b1, 0, 0);
-    set_config(350, 400, 922, 1126, 150, 250, 100, 1000);
-    set_rings(180.0, 180.0, 45.0);      // cnt_b 72 < 100
-    measure("under range B", 1'b1, 0, 0);
-    set_config(350, 400, 922, 1126, 150, 250, 230, 1000);
-    set_rings(150.0, 200.0, 200.0);     // cnt_n 210 < 230
-    measure("under range N", 1'b1, 0, 0);
-    set_rings(200.0, 150.0, 200.0);     // cnt_p 210 < 230
-    measure("under range P", 1'b1, 0, 0);
-    set_config(350, 400, 922, 1126, 150, 250, 20, 300);
-    set_rings(200.0, 250.0, 150.0);     // cnt_p 350 > 300
-    measure("over range P", 1'b1, 0, 0);
-    set_rings(200.0, 200.0, 200.0);     // cnt_b 320 > 300
-    measure("over range B", 1'b1, 0, 0);
-    set_config(350, 400, 922, 1126, 150, 250, 20, 1000);
     set_rings(180.0, 180.0, 120.0);
     measure("normal after faults", 1'b0, 2, 2);
 
-    // 5a thresholds the wrong way round: sf and slow take precedence
-    set_config(350, 400, 1126, 922, 300, 100, 20, 1000);
+    // thresholds the wrong way round: sf and slow take precedence
+    set_config(175, 200, 1126, 922, 300, 100);
     set_rings(180.0, 180.0, 120.0);
     measure("thr_lo > thr_hi, thr_slow > thr_fast", 1'b0, 1, 1);
-    set_config(350, 400, 922, 1126, 150, 250, 20, 1000);
 
-    // 5b counts near a multiple of 256 at the slowest ring: the counter's byte carry
-    // at the close edge must settle before the acknowledge
-    set_config(1422, 1422, 922, 1126, 150, 250, 20, 1000);
-    for (int i = 0; i < 8; i++) begin
-      set_rings(45.0, 45.0, 45.0);      // 255.96 counts
+    // counters crossing a nibble at the close: every nibble final when acknowledged
+    set_config(1422, 1422, 922, 1126, 75, 125);
+    for (int i = 0; i < 6; i++) begin
+      set_rings(45.0, 45.0, 45.0);      // 255.96 edges each
       measure($sformatf("byte carry at the close %0d", i), 1'b0, 2, -1);
     end
-    // and counts ending on 255 at the fastest ring: no carry once the gate is closed
-    set_config(255, 255, 922, 1126, 150, 250, 20, 1000);
+    set_config(255, 255, 922, 1126, 75, 125);
     for (int i = 0; i < 6; i++) begin
-      set_rings(250.0, 250.0, 250.0);   // 255.0 counts
-      measure($sformatf("count 255 at the close %0d", i), 1'b0, 2, -1);
+      set_rings(250.0, 250.0, 250.0);   // 255 edges each
+      measure($sformatf("255 edges at the close %0d", i), 1'b0, 2, -1);
     end
-    set_config(350, 400, 922, 1126, 150, 250, 20, 1000);
 
-    // 5c late rings: the window opens only once the ring_clk domain is out of reset and has
-    // caught up with every earlier toggle; a ring that starts too late times out before it
-    rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    repeat (4) @(posedge clk_ref);      // start is seen 2 cycles after the release
-    set_rings(45.0, 180.0, 120.0); fault[0] = F_LATE; t_start[0] = 60.0;
+    // late rings: the window opens only once the counters are out of reset and have seen every
+    // earlier close; a ring that starts too late times out before it
+    set_config(175, 200, 922, 1126, 150, 250);
+    reset_pulse();
+    set_rings(45.0, 180.0, 120.0); fault[0] = F_LATE; t_start[0] = 40.0;
     measure("after reset, N late and slow", 1'b0, 1, 2);
     set_rings(180.0, 45.0, 120.0); fault[0] = F_LOW; fault[1] = F_LATE; t_start[1] = 40.0;
     measure("N stuck, P late and slow", 1'b1, 0, 0);
     set_rings(180.0, 180.0, 120.0); fault[0] = F_STOP; t_stop = SETTLE * T_REF + 300.0;
-    fault[1] = F_LATE; t_start[1] = 40.0; f_mhz[1] = 45.0;
+    fault[1] = F_LATE; t_start[1] = 40.0; div_mhz[1] = 45.0;
     measure("N stopped, P late and slow", 1'b1, 0, 0);
-    rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    repeat (4) @(posedge clk_ref);      // start is seen 2 cycles after the release
+    reset_pulse();
     set_rings(180.0, 180.0, 120.0); fault[0] = F_LATE; t_start[0] = 400.0;
     measure("after reset, N far too late", 1'b1, 0, 0);
     set_rings(180.0, 180.0, 120.0);
     measure("normal after late rings", 1'b0, 2, 2);
 
-    // 6 thresholds exactly at the counts' ratio: the compare is strict on both sides
+    // thresholds exactly at the counts' ratio: the compares are strict
     set_rings(200.0, 200.0, 125.0);     // cnt_n = cnt_p = 280, cnt_b = 200 (+-1)
-    set_config(350, 400, 1024, 1024, 200, 200, 20, 1000);
+    set_config(175, 200, 1024, 1024, 200, 200);
     measure("thresholds at the ratio", 1'b0, -1, -1);
 
-    // 7 random frequencies, windows and thresholds: codes against the compare on the counts
+    // random frequencies, windows and thresholds: codes against the compare on the counts
     for (int i = 0; i < 40; i++) begin
-      w  = 100 + $unsigned($random(seed)) % 400;
+      w  = 50 + $unsigned($random(seed)) % 200;
       fp = 110.0 + 140.0 * urand();
       r  = 0.7 + 0.6 * urand();
       fn = fp * r;
@@ -416,32 +622,25 @@ module skewring_ctrl_tb;
       set_rings(fn, fp, 45.0 + 205.0 * urand());
       nw = 700 + $unsigned($random(seed)) % 400;
       np = nw + $unsigned($random(seed)) % 300;
-      set_config(w, 100 + $unsigned($random(seed)) % 300, nw, np,
-                 20 + $unsigned($random(seed)) % 100, 120 + $unsigned($random(seed)) % 200, 1, 65535);
+      set_config(w, 50 + $unsigned($random(seed)) % 150, nw, np,
+                 20 + $unsigned($random(seed)) % 100, 120 + $unsigned($random(seed)) % 200);
       measure($sformatf("random %0d", i), 1'b0, -1, -1);
     end
 
-    // 8 near the thresholds: R within 0.3 % of thr_lo and thr_hi
-    set_config(400, 400, 922, 1126, 150, 250, 20, 1000);
+    // near the thresholds: R within 0.3 % of thr_lo and thr_hi
+    set_config(400, 200, 922, 1126, 150, 250);
     set_rings(200.0 * 922.0 / 1024.0 * 1.003, 200.0, 120.0); measure("just above thr_lo", 1'b0, -1, 2);
     set_rings(200.0 * 922.0 / 1024.0 * 0.997, 200.0, 120.0); measure("just below thr_lo", 1'b0, -1, 2);
     set_rings(200.0 * 1126.0 / 1024.0 * 1.003, 200.0, 120.0); measure("just above thr_hi", 1'b0, -1, 2);
     set_rings(200.0 * 1126.0 / 1024.0 * 0.997, 200.0, 120.0); measure("just below thr_hi", 1'b0, -1, 2);
 
-    // 9 large counts: the products' top bits, and a counter that saturates instead of wrapping
-    set_config(30000, 1000, 2000, 2100, 100, 4000, 20, 65535);
-    set_rings(250.0, 125.0, 250.0);   // R = 2.0: 2048 between 2000 and 2100
+    // large counts: the products' top bits
+    set_config(15000, 500, 2000, 2100, 100, 4000);
+    set_rings(250.0, 125.0, 250.0);     // R = 2.0: 2048 between 2000 and 2100
     measure("large counts, R = 2", 1'b0, 2, 2);
-    set_config(36000, 1000, 2000, 2100, 100, 4000, 20, 65535);
-    set_rings(250.0, 125.0, 250.0);   // cnt_n 36000: its top bit set
-    measure("large counts, cnt_n > 32767", 1'b0, 2, 2);
-    set_config(40000, 1000, 4095, 4095, 100, 4000, 20, 65000);
-    set_rings(500.0, 250.0, 250.0);   // N 80000 edges: saturates at 65535 > cnt_max
-    measure("counter saturates", 1'b1, 0, 0);
-    check(cnt_n == 16'hffff, "saturated count reads 65535");
 
-    // 10 start held high runs once; a start edge during a measurement is ignored
-    set_config(350, 400, 922, 1126, 150, 250, 20, 1000);
+    // start held high runs once; a start edge during a measurement is ignored
+    set_config(175, 200, 922, 1126, 150, 250);
     set_rings(180.0, 180.0, 120.0);
     begin
       int n0;
@@ -464,11 +663,11 @@ module skewring_ctrl_tb;
       check(en_rises - n0 == 3 && done === 1'b1 && err === 1'b0 && skew == 2'd2, "start edge during a measurement ignored");
     end
 
-    // 11 reset during a measurement, then a normal run
+    // reset during a measurement, then a normal run
     @(negedge clk_ref) start = 1'b1;
     @(negedge clk_ref) start = 1'b0;
     wait (en_p === 1'b1);
-    repeat (100) @(posedge clk_ref);
+    repeat (30) @(posedge clk_ref);
     #1 rst_n = 1'b0;
     #1;
     count_unknown();
@@ -478,9 +677,11 @@ module skewring_ctrl_tb;
     repeat (3) @(posedge clk_ref);
     count_unknown();
     check(outputs_known() && outputs_idle(), "reset mid-measurement: known after release");
+    after_reset = 1'b1;
     set_rings(150.0, 187.5, 200.0);
     measure("after reset mid-measurement", 1'b0, 1, 3);
 
+    $display("normal_slack_min = %0d", worst_normal_slack);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "skewring_ctrl_tb: %0d failed", failed);

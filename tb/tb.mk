@@ -1,5 +1,6 @@
 # Logic benches, included by the top Makefile (paths from the project root).
-#   make rtl-check   directed test of rtl/skewring_ctrl.sv in Icarus Verilog; fails on a failure
+#   make rtl-check   directed test of rtl/skewring_ctrl.sv in Icarus Verilog (reads model/grid.csv);
+#                    fails on a failure
 #   make cosim       build/cosim/skewring_cosim.so: the d_cosim library of the logic for ngspice,
 #                    compiled by Verilator through `ngspice vlnggen`
 
@@ -18,9 +19,9 @@ COSIM_DIR       := build/cosim
 rtl-check: build/rtl/skewring_ctrl_tb.vvp
 	$(VVP) -n $<
 
-build/rtl/skewring_ctrl_tb.vvp: $(SKEWRING_RTL) $(SKEWRING_TB)
+build/rtl/skewring_ctrl_tb.vvp: $(SKEWRING_RTL) $(SKEWRING_TB) $(SKEWRING_HEADER)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ $(SKEWRING_RTL) $(SKEWRING_TB)
+	$(IVERILOG) -g2012 -Wall -I $(dir $(SKEWRING_HEADER)) -o $@ $(SKEWRING_RTL) $(SKEWRING_TB)
 
 cosim: $(COSIM_DIR)/skewring_cosim.so
 

@@ -1,4 +1,4 @@
-"""Tests of the ratio and classification code (model/measure.py)."""
+"""Tests of the measurement, count and classification code (model/measure.py)."""
 
 import math
 from pathlib import Path
@@ -33,8 +33,33 @@ def test_known_square_wave_frequency_and_count(tmp_path):
     assert measure.frequency(t, v, 0.9, settle=1e-9) == pytest.approx(100e6, rel=1e-4)
     # Rising edges at 0.3 ns + k * 10 ns: 100 of them lie in [1 ns, 1001 ns).
     assert measure.count_edges(t, v, 0.9, 1e-9, 1001e-9) == 100
-    assert measure.count(100e6, 1e-6, divide=1) == 100
-    assert measure.count(400e6, 1e-6) == 100
+
+
+def test_count_takes_both_edges_of_the_divided_ring():
+    # 400 MHz / 4 over 1 us: 100 rising and 100 falling edges; one edge alone would give 100
+    assert measure.count(400e6, 1e-6) == 200
+    assert measure.edge_counts(400e6, 1e-6) == (100, 100)
+    assert measure.count(100e6, 1e-6, divide=1) == 200
+    # 100.3 periods: the plan's floor(x + phase) + floor(x + phase + 1/2)
+    assert measure.edge_counts(401.2e6, 1e-6, phase=0.3) == (100, 101)
+    assert measure.count(401.2e6, 1e-6, phase=0.3) == math.floor(100.3 + 0.3) + math.floor(100.3 + 0.3 + 0.5)
+    # falling edge first: the roles swap, so a swapped edge shows
+    assert measure.edge_counts(401.2e6, 1e-6, phase=0.8) == (101, 100)
+    assert measure.counts_over_phase(401.2e6, 1e-6) == [(100, 100), (100, 101), (101, 100)]
+
+
+def test_count_matches_the_edges_of_a_divided_wave():
+    # DIV at 100.3 MHz (a 401.2 MHz ring); crossings of 0.9 V lie 25 ps into each 50 ps edge
+    f_div, delay = 100.3e6, 0.3e-9
+    time, volts = square(f_div, 1.3e-6, delay=delay)
+    inverted = [1.8 - v for v in volts]
+    window = 1e-6
+    for start in (1.0e-9, 3.1e-9, 5.7e-9, 8.2e-9, 9.6e-9):
+        rising = measure.count_edges(time, volts, 0.9, start, start + window)
+        falling = measure.count_edges(time, inverted, 0.9, start, start + window)
+        phase = ((start - delay - 25e-12) * f_div) % 1.0
+        assert measure.edge_counts(4 * f_div, window, phase=phase) == (rising, falling)
+        assert measure.count(4 * f_div, window, phase=phase) == rising + falling
 
 
 def test_falling_edges_are_not_counted():

@@ -1,4 +1,4 @@
-"""Tests of the first-cut threshold script (model/thresholds.py) on synthetic grids."""
+"""Tests of model/thresholds.py on synthetic grids."""
 
 import math
 
@@ -6,10 +6,11 @@ import pytest
 
 from model import thresholds
 
-# R and f at 1.80 V 27 C for each process; the other supply-temperature points scale f alike.
+# f_N, f_P, f_B at 1.80 V 27 C for each process; the other supply-temperature points scale f alike
 BASE = {"tt": (400e6, 390e6, 350e6), "ss": (330e6, 320e6, 290e6), "ff": (490e6, 480e6, 420e6),
         "sf": (380e6, 420e6, 345e6), "fs": (430e6, 350e6, 345e6)}
 POINTS = [(1.80, 27.0, 1.00), (1.71, -20.0, 0.92), (1.89, 85.0, 1.05), (1.71, 85.0, 0.90), (1.89, -20.0, 1.10)]
+T_REF = 4e-9
 
 
 def grid(change=None):
@@ -30,20 +31,61 @@ def write(path, rows):
     return path
 
 
-def test_thresholds_sit_between_the_classes(tmp_path):
-    chosen = thresholds.choose(grid())
+def test_shared_thresholds_sit_between_the_classes():
+    shared = thresholds.choose_shared(grid())
     r_sf, r_fs = 380 / 420, 430 / 350
     tt_low, tt_high = min(400 / 390, 330 / 320, 490 / 480), max(400 / 390, 330 / 320, 490 / 480)
-    assert r_sf < chosen["thr_lo"] / 1024 < tt_low <= tt_high < chosen["thr_hi"] / 1024 < r_fs
-    assert chosen["thr_lo"] == round(1024 * math.sqrt(r_sf * tt_low))
-    assert chosen["thr_hi"] == round(1024 * math.sqrt(tt_high * r_fs))
-    # Windows give at least 150 and 45 counts at the slowest point (f_P of ss at 0.90).
-    assert math.floor(320e6 * 0.90 / 4 * chosen["win_w"] * 4e-9) >= 150
-    assert math.floor(290e6 * 0.90 / 4 * chosen["win_b"] * 4e-9) >= 45
-    assert thresholds.misclassified(grid(), chosen) == []
-    out = tmp_path / "t.svh"
-    assert thresholds.main([str(write(tmp_path / "g.csv", grid())), "--out", str(out)]) == 0
-    assert f"`define SKEWRING_THR_LO 12'd{chosen['thr_lo']}" in out.read_text()
+    assert r_sf < shared["thr_lo"] / 1024 < tt_low <= tt_high < shared["thr_hi"] / 1024 < r_fs
+    assert shared["thr_lo"] == round(1024 * math.sqrt(r_sf * tt_low))
+    assert shared["thr_hi"] == round(1024 * math.sqrt(tt_high * r_fs))
+    # the span of R over the grid, 10 % wider each side, in Q2.10
+    assert shared["r_min"] == math.floor(1024 * 0.9 * r_sf)
+    assert shared["r_max"] == math.ceil(1024 * 1.1 * r_fs)
+
+
+def test_windows_count_both_edges():
+    chosen = thresholds.choose(grid())
+    slowest_weighted, slowest_balanced = 320e6 * 0.90, 290e6 * 0.90
+    for mode, weighted, balanced in (("fast", 140, 36), ("production", 4096, 1024)):
+        pins = chosen[mode]
+        # both edges of f/4: f/2 counts a second at the worst start phase
+        assert math.floor(slowest_weighted / 2 * pins["win_w"] * T_REF) >= weighted
+        assert math.floor(slowest_balanced / 2 * pins["win_b"] * T_REF) >= balanced
+        # and no longer than needed: one edge would need twice the window
+        assert pins["win_w"] < 1.2 * weighted * 2 / (slowest_weighted * T_REF)
+        assert pins["win_b"] < 1.2 * balanced * 2 / (slowest_balanced * T_REF)
+        assert thresholds.failures(grid(), pins) == []
+    assert chosen["production"]["win_w"] == math.ceil(4096 * 2 / (slowest_weighted * T_REF))
+
+
+def test_speed_thresholds_and_bounds_belong_to_each_mode():
+    rows = grid()
+    for pins in thresholds.choose(rows).values():
+        count = {p: f_b / 2 * pins["win_b"] * T_REF for p, (_, _, f_b) in BASE.items()}
+        assert pins["thr_slow"] == round((count["ss"] + min(count[p] for p in ("tt", "sf", "fs"))) / 2)
+        assert pins["thr_fast"] == round((max(count[p] for p in ("tt", "sf", "fs")) + count["ff"]) / 2)
+        weighted = [c for row in rows for key in ("f_n", "f_p") for c in thresholds.sums(row[key], pins["win_w"])]
+        balanced = [c for row in rows for c in thresholds.sums(row["f_b"], pins["win_b"])]
+        assert pins["cnt_min_w"] == math.floor(0.85 * min(weighted))
+        assert pins["cnt_max_w"] == math.ceil(1.15 * max(weighted))
+        assert pins["cnt_min_b"] == math.floor(0.85 * min(balanced))
+        assert pins["cnt_max_b"] == math.ceil(1.15 * max(balanced))
+    fast, production = thresholds.choose(rows).values()
+    assert production["thr_slow"] > 20 * fast["thr_slow"]
+    assert production["cnt_min_w"] > fast["cnt_max_w"]
+
+
+def test_a_tight_class_gap_lengthens_the_window():
+    def near_thr_lo(row):
+        if row["process"] == "ss" and row["vdd"] == 1.71 and row["temp"] == 85.0:
+            row["f_n"] = row["f_p"] * 0.947
+    rows = grid(near_thr_lo)
+    shared = thresholds.choose_shared(rows)
+    pins, least = thresholds.choose_mode(rows, shared, thresholds.MODES["fast"])
+    assert pins["win_w"] > least["win_w"]
+    assert thresholds.failures(rows, pins) == []
+    shorter = {**pins, **thresholds.pins_at(rows, least["win_w"], pins["win_b"])}
+    assert {kind for kind, _ in thresholds.failures(rows, shorter)} == {"weighted"}
 
 
 def test_a_point_that_crosses_a_threshold_fails(tmp_path):
@@ -55,6 +97,29 @@ def test_a_point_that_crosses_a_threshold_fails(tmp_path):
     assert not out.exists()
 
 
+def test_rising_and_falling_counts_apart_fail(monkeypatch):
+    pins = thresholds.choose(grid())["fast"]
+    monkeypatch.setattr(thresholds, "counts_over_phase", lambda f, window: [(70, 73)])
+    assert "edges" in {kind for kind, _ in thresholds.failures(grid(), pins)}
+
+
+def test_header_holds_both_modes_and_check_compares_it(tmp_path):
+    source = write(tmp_path / "g.csv", grid())
+    out = tmp_path / "t.svh"
+    assert thresholds.main([str(source), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.startswith("// Generated by model/thresholds.py")
+    chosen = thresholds.choose(grid())
+    for mode in ("fast", "production"):
+        for key in ("win_w", "win_b", "thr_slow", "thr_fast", "cnt_min_w", "cnt_max_w", "cnt_min_b", "cnt_max_b"):
+            assert f"`define SKEWRING_{mode.upper()}_{key.upper()} 16'd{chosen[mode][key]}\n" in text
+    for key in ("thr_lo", "thr_hi", "r_min", "r_max"):
+        assert f"`define SKEWRING_{key.upper()} 12'd{chosen['fast'][key]}\n" in text
+    assert thresholds.main([str(source), "--out", str(out), "--check"]) == 0
+    out.write_text(text.replace("SKEWRING_FAST_WIN_W 16'd", "SKEWRING_FAST_WIN_W 16'd1"))
+    assert thresholds.main([str(source), "--out", str(out), "--check"]) == 1
+
+
 def test_missing_or_garbled_grid_fails(tmp_path):
     with pytest.raises(SystemExit):
         thresholds.read_grid(tmp_path / "absent.csv")
@@ -62,3 +127,7 @@ def test_missing_or_garbled_grid_fails(tmp_path):
     bad.write_text("process,vdd,temp,f_n,f_p,f_b,r\ntt,1.8,27,x,1,1,1\n")
     with pytest.raises(SystemExit):
         thresholds.read_grid(bad)
+    short = tmp_path / "short.csv"
+    short.write_text("process,vdd,temp,f_n,f_p,f_b,r\ntt,1.8,27,1e8,1e8\n")
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(short)
