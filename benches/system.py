@@ -16,8 +16,9 @@ OPTIONS = ".option bypass=1 klu"
 
 # reset released at 10 ns, start at 20 ns
 START = 20e-9
-SETTLE_CYCLES = 16
-OVERHEAD_CYCLES = 60
+
+# start to done with every ring at its watchdog limit, besides the windows (skewring_ctrl)
+WATCHDOG_CYCLES = 236
 
 CIRCUIT = """{header}
 .include "{netlist}"
@@ -99,7 +100,7 @@ def main():
     win_w, win_b = found["WIN_W"], found["WIN_B"]
 
     # the watchdog's bound is the fixed end; a point normally stops at done
-    stop = START + 4e-9 + T_REF * (2 * win_w + win_b + 3 * (SETTLE_CYCLES + OVERHEAD_CYCLES)) + 100e-9
+    stop = START + T_REF * (WATCHDOG_CYCLES + 2 * win_w + win_b + 8)
     points = runs.POINTS[:1] if os.environ.get("SKEWRING_POINTS") == "nominal" else runs.POINTS
     jobs = []
     for vdd, temp in points:
