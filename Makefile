@@ -4,12 +4,14 @@
 #   make demo    the whole circuit with its logic at tt, 1.80 V, 27 C: codes and counts
 #   make thresholds   grid bench at tt, then rtl/skewring_thresholds.svh from it
 #   make tables  gm/ID and stage-delay tables into build/tables
+#   make layout  the matched core's GDS; make extracted  its extraction with the fingers merged
+#   make layout-png   doc/skewring_core_layout.png from the GDS
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check pytest signoff demo thresholds tables clean
+.PHONY: check pytest signoff demo thresholds tables clean layout extracted layout-png
 
 include tb/tb.mk
 
@@ -21,7 +23,7 @@ pytest:
 thresholds-check:
 	$(PYTHON) model/thresholds.py model/grid.csv --check
 
-signoff: cosim
+signoff: cosim layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -38,6 +40,24 @@ thresholds:
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
 	$(PYTHON) tools/stage_delay.py --out build/tables
+
+CORE_GDS := build/gds/skewring_core.gds
+CORE_MERGED := build/merged/skewring_core.spice
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/skewring_core.py
+	$(PYTHON) layout/skewring_core.py $@
+
+# Magic writes every finger as a device; the merged netlist is the one signoff/core.toml names.
+extracted: $(CORE_MERGED)
+
+$(CORE_MERGED): $(CORE_GDS) layout/merge_fingers.py ip/skewring_core.spice signoff/core.toml
+	signoff extract -D merged= --out build/signoff/core.extract signoff/core.toml skewring_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/skewring_core.spice $@
+
+layout-png: $(CORE_GDS)
+	GDS=$(CORE_GDS) PNG=doc/skewring_core_layout.png klayout -zz -r layout/skewring_core_png.py
 
 clean:
 	rm -rf build

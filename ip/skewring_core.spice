@@ -26,8 +26,7 @@
 * out finger by finger, the core held 805 devices and simulated 5.5 times slower with the same
 * f_N and f_P to seven digits (tt, 1.80 V, 27 C, tmax 2 ps).
 * Junction areas: contacted diffusion W*0.29 um^2 and 2*(W+0.29) um; the node inside a stack
-* W*0.21 um^2 and 2*(W+0.21) um. Wire loads at 0.1 fF/um: each ring net spans two stage pitches
-* of a folded row (about 12 um); a stack node joins its fingers (about 1 um per finger).
+* W*0.21 um^2 and 2*(W+0.21) um. The drawn core's wiring comes from its extraction.
 *
 * Measured on this schematic (ring simulations of both rings with the mux-input load, tmax
 * 5 ps, 25 grid points: tt ff ss sf fs x 1.80 V 27 C, 1.71 V -20 C, 1.89 V 85 C, 1.71 V 85 C,
@@ -46,8 +45,6 @@ XP     OUT  IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.2 ad=1.885 pd=13.58 a
 XN1    OUT IN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=8 mult=8
 XN2    X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=8 mult=8
 * ^ stage_delay.csv: N stage 8,0.42,0.15,6.5,0.2 -- eight 0.42/0.15 fingers: skew shift and sigma
-* X joins the 8 fingers, about 8 um of wire
-Cw_x X VSS 0.8f
 .ends skewring_ninv
 
 * N-ring NAND enable: the inverter's devices, with EN on the bottom nfet of each stacked finger
@@ -60,7 +57,6 @@ XPE    OUT  EN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42
 XN1    OUT IN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=8 mult=8
 XN2    X EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=8 mult=8
 * ^ as the inverter's stack; the ring input on the top device
-Cw_x X VSS 0.8f
 .ends skewring_nnand
 
 * P-ring inverter: the pull-up is 10 parallel fingers of two stacked pfet (both gates on IN),
@@ -71,8 +67,6 @@ XN     OUT  IN  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 pd=6.58 as=0
 XP1    X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=10 mult=10
 XP2    OUT IN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=10 mult=10
 * ^ stage_delay.csv: P stage 10,0.42,0.15,3,0.15 -- ten 0.42/0.15 fingers: skew shift at small sigma
-* X joins the 10 fingers, about 10 um of wire
-Cw_x X VSS 1f
 .ends skewring_pinv
 
 * P-ring NAND enable: the ring input on the same stacked pfet fingers as the inverter, EN on a
@@ -87,9 +81,6 @@ XP2    OUT IN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0
 XN1    OUT  IN  Y    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 pd=12.58 as=1.26 ps=12.42
 XN2    Y    EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.26 pd=12.42 as=1.74 ps=12.58
 * ^ two stacked at twice the inverter's nfet width: about the inverter's pull-down
-Cw_x X VSS 1f
-* Y: about 1 um of wire
-Cw_y Y VSS 0.1f
 .ends skewring_pnand
 
 * Tap inverter, the same in both rings, on the NAND output: drives the mux input (about 3 fF of
@@ -124,31 +115,6 @@ X18 n17  n18  VDD VSS skewring_ninv
 X19 n18  n19  VDD VSS skewring_ninv
 X20 n19  n20  VDD VSS skewring_ninv
 Xtap n0 OUT VDD VSS skewring_tap
-* ring nets: folded placement, each spans two stage pitches, about 12 um
-Cw_n0 n0 VSS 1.2f
-Cw_n1 n1 VSS 1.2f
-Cw_n2 n2 VSS 1.2f
-Cw_n3 n3 VSS 1.2f
-Cw_n4 n4 VSS 1.2f
-Cw_n5 n5 VSS 1.2f
-Cw_n6 n6 VSS 1.2f
-Cw_n7 n7 VSS 1.2f
-Cw_n8 n8 VSS 1.2f
-Cw_n9 n9 VSS 1.2f
-Cw_n10 n10 VSS 1.2f
-Cw_n11 n11 VSS 1.2f
-Cw_n12 n12 VSS 1.2f
-Cw_n13 n13 VSS 1.2f
-Cw_n14 n14 VSS 1.2f
-Cw_n15 n15 VSS 1.2f
-Cw_n16 n16 VSS 1.2f
-Cw_n17 n17 VSS 1.2f
-Cw_n18 n18 VSS 1.2f
-Cw_n19 n19 VSS 1.2f
-Cw_n20 n20 VSS 1.2f
-* EN: about 5 um to the NAND; OUT: about 2 um from the tap to the core's edge
-Cw_en EN VSS 0.5f
-Cw_out OUT VSS 0.2f
 .ends skewring_nring
 
 * PMOS-weighted ring: NAND enable (stage 0), 20 inverters, tap on the NAND output n0.
@@ -175,31 +141,6 @@ X18 n17  n18  VDD VSS skewring_pinv
 X19 n18  n19  VDD VSS skewring_pinv
 X20 n19  n20  VDD VSS skewring_pinv
 Xtap n0 OUT VDD VSS skewring_tap
-* ring nets: folded placement, each spans two stage pitches, about 12 um
-Cw_n0 n0 VSS 1.2f
-Cw_n1 n1 VSS 1.2f
-Cw_n2 n2 VSS 1.2f
-Cw_n3 n3 VSS 1.2f
-Cw_n4 n4 VSS 1.2f
-Cw_n5 n5 VSS 1.2f
-Cw_n6 n6 VSS 1.2f
-Cw_n7 n7 VSS 1.2f
-Cw_n8 n8 VSS 1.2f
-Cw_n9 n9 VSS 1.2f
-Cw_n10 n10 VSS 1.2f
-Cw_n11 n11 VSS 1.2f
-Cw_n12 n12 VSS 1.2f
-Cw_n13 n13 VSS 1.2f
-Cw_n14 n14 VSS 1.2f
-Cw_n15 n15 VSS 1.2f
-Cw_n16 n16 VSS 1.2f
-Cw_n17 n17 VSS 1.2f
-Cw_n18 n18 VSS 1.2f
-Cw_n19 n19 VSS 1.2f
-Cw_n20 n20 VSS 1.2f
-* EN: about 5 um to the NAND; OUT: about 2 um from the tap to the core's edge
-Cw_en EN VSS 0.5f
-Cw_out OUT VSS 0.2f
 .ends skewring_pring
 
 * The matched core: the two rings in two rows at one stage pitch, taps and NANDs at one end.

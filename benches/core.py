@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import os
+from pathlib import Path
+
+import runs
+from model import measure
+
+TMAX = 5e-12
+SETTLE = 6e-9
+STOP = 30e-9
+
+DECK = """* core point {label}
+{header}
+.include "{netlist}"
+Vdd vdd 0 {{vdd}}
+
+* both enables through a bench source impedance, 100 ps edges
+Ven en_source 0 PWL(0 0 100p {{vdd}})
+Ren en_source en 1k
+xcore en en tap_n tap_p vdd 0 skewring_core
+
+* each tap sees a mux input: a transmission gate, here off, and its wire
+xgate_n_n tap_n 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgate_n_p tap_n vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cwire_n tap_n 0 3f
+xgate_p_n tap_p 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgate_p_p tap_p vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cwire_p tap_p 0 3f
+
+.save v(tap_n) v(tap_p)
+.control
+tran {tmax} {stop} 0 {tmax}
+wrdata wave.txt v(tap_n) v(tap_p)
+.endc
+.end
+"""
+
+
+def main():
+    header = runs.environment_file("SIGNOFF_HEADER").read_text()
+    netlist = runs.environment_file("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/core"))
+    base = os.environ.get("SIGNOFF_PROCESS", "tt")
+    supply_temp = runs.POINTS + runs.CROSS_POINTS
+    points = [(p, v, t) for p in runs.PROCESSES for v, t in supply_temp]
+
+    # every grid point, then the nominal one again at half the step
+    jobs = []
+    for process, vdd, temp in points:
+        label = runs.point_label(process, vdd, temp)
+        text = DECK.format(label=label, header=runs.header_at(header, vdd, temp, process, base),
+                           netlist=netlist, tmax=TMAX, stop=STOP)
+        jobs.append((folder / label, text))
+    halved = jobs[0][1].replace(f"tran {TMAX} {STOP} 0 {TMAX}", f"tran {TMAX / 2} {STOP} 0 {TMAX / 2}")
+    jobs.append((folder / (jobs[0][0].name + "_half_tmax"), halved))
+    runs.run_all(jobs, int(os.environ.get("CORE_WORKERS", "2")))
+
+    table = {}
+    for point, (place, _) in zip(points + [None], jobs):
+        vdd = point[1] if point else 1.80
+        time, (tap_n, tap_p) = measure.read_wrdata(place / "wave.txt")
+        f_n, f_p = (measure.frequency(time, wave, vdd / 2, SETTLE) for wave in (tap_n, tap_p))
+        table[point] = (f_n, f_p, measure.ratio(f_n, f_p))
+
+    for process, vdd, temp in points:
+        f_n, f_p, r = table[(process, vdd, temp)]
+        label = runs.point_label(process, vdd, temp)
+        print(f"r_{label} = {r:.6f}")
+        print(f"f_n_{label} = {f_n:.6e}")
+        print(f"f_p_{label} = {f_p:.6e}")
+
+    r = {point: row[2] for point, row in table.items()}
+    separation = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in supply_temp)
+    print(f"separation = {separation:.5f}")
+    print(f"r_tmax_shift_pct = {abs(r[None] / r[points[0]] - 1) * 100:.5f}")
+
+
+if __name__ == "__main__":
+    main()
