@@ -71,6 +71,9 @@ adac [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d_hold d_done] [en_n_l en_p_l
 .control
 stop when v(done_l) > {half}
 tran {tmax} {stop} 0 {tmax}
+meas tran done_at when v(done_l)={half} rise=1
+let done_ns = done_at*1e9
+echo "done_time_ns = $&done_ns"
 .endc
 .end
 """
@@ -83,7 +86,7 @@ def deck(label, header, netlist, body, options=OPTIONS):
 
 def read_point(log):
     values = {}
-    for name, number in re.findall(r"(?m)^(cnt_n|cnt_p|cnt_b|skew|speed|err|done_ns) = (-?\d+(?:\.\d+)?)\s*$", log):
+    for name, number in re.findall(r"(?m)^(cnt_n|cnt_p|cnt_b|skew|speed|err|done_time_ns) = (-?\d+(?:\.\d+)?)\s*$", log):
         values.setdefault(name, float(number))
     return values
 
@@ -119,7 +122,7 @@ def main():
     for (vdd, temp), (log, cpu) in zip(points, results):
         label = runs.point_label("", vdd, temp).lstrip("_")
         got = read_point(log)
-        for name in ("cnt_n", "cnt_p", "cnt_b", "skew", "speed", "err", "done_ns"):
+        for name in ("cnt_n", "cnt_p", "cnt_b", "skew", "speed", "err", "done_time_ns"):
             if name in got:
                 print(f"{name}_{label} = {got[name]:g}")
         print(f"cpu_s_{label} = {cpu:.1f}")
