@@ -1,19 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID and off-current tables of sky130 nfet_01v8 and pfet_01v8, built in ngspice.
 
-For each process (tt ff ss sf fs, the project's names) and each supply-temperature point of the
-grid, one ngspice run sweeps |Vgs| from 0 to VDD on W = 1 um devices at L = 0.15, 0.18, 0.20 and
-0.25 um with |Vds| = VDD, and again with |Vds| = VDD - 50 mV for the output conductance:
-
-    ID/W = I_D / W,   gm/ID = (dI_D/dV_GS) / I_D,   gds/W = (I_D(VDD) - I_D(VDD - dV)) / dV / W
-
-Writes build/tables/gmid_nfet_01v8.csv and gmid_pfet_01v8.csv, one row a bias point, and
-build/tables/ioff.csv: off current per um of width (|Vgs| = 0, |Vds| = VDD) at ff, 1.89 V, 85 C
-for each L, and of a two-stack pfet at L = 0.15 um (the disabled-current budget).
-
-The project's corner sf (slow NMOS, fast PMOS) takes the kit's section "fs", and fs the kit's
-section "sf": the kit names its skew sections the other way round.
-
 Usage: python3 tools/gmid.py [--out build/tables]
 """
 import argparse
@@ -26,13 +13,21 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+# the kit names its skew sections the other way round from the specification
 KIT_SECTION = {"tt": "tt", "ff": "ff", "ss": "ss", "sf": "fs", "fs": "sf"}
 PROCESSES = ["tt", "ff", "ss", "sf", "fs"]
 POINTS = [(1.80, 27), (1.71, -20), (1.89, 85), (1.71, 85), (1.89, -20)]
 LENGTHS = [0.15, 0.18, 0.20, 0.25]
 DVDS = 0.05      # V, drain step for gds
 VSTEP = 0.01     # V, gate sweep step
-PARALLEL = 2     # ngspice processes at once, one thread each
+PARALLEL = int(os.environ.get("GRID_WORKERS", "2"))
+
+
+def write_spiceinit(folder):
+    """The kit's models need ngspice's HSPICE compatibility, as the benches run them: without it
+    the ss and ff corners of devices at L 0.18 um read up to 2 % off."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
 def junction(w):
@@ -138,6 +133,7 @@ def main():
     args = ap.parse_args()
     rundir = os.path.abspath(os.path.join(args.out, "run_gmid"))
     os.makedirs(rundir, exist_ok=True)
+    write_spiceinit(rundir)
     jobs = [(p, v, t) for p in PROCESSES for v, t in POINTS]
     with ThreadPoolExecutor(PARALLEL) as ex:
         results = list(ex.map(lambda j: tables_for(*j, rundir), jobs))

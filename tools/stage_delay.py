@@ -1,37 +1,8 @@
 #!/usr/bin/env python3
-"""Stage-delay tables of the ring stages of OSS-Skewring, and the rings predicted from them.
+"""Stage-delay tables of the ring stages and the rings and pairs predicted from them.
 
-Each candidate stage is simulated in ngspice in a chain: a source edge shaped by two identical
-stages drives the stage under test, which is loaded by the next identical stage (and that one by
-another), every ring node carrying its wire capacitance. The NAND enable stage of a weighted ring
-is simulated the same way, loaded by the next inverter and the tap inverter with the mux input
-behind it. From the 50 % crossings:
-
-    t_pd = (t_pHL + t_pLH) / 2,   f = 1 / (2 * sum_i t_pd,i)  (NAND + 20 inverters; 41 balanced)
-    R = f_N / f_P
-    separation = min over supply-temperature points of R(fs) / R(sf)
-    class gap  = min( min R(tt, ss, ff) / max R(sf),  min R(fs) / max R(tt, ss, ff) ), all points
-    drift      = max |R(tt, point) / R(tt, 1.80 V, 27 C) - 1| over the points, in %
-
-Mismatch: the kit's Vth mismatch is sw_mm_vth0 * AGAUSS / sqrt(W L) per device; for nfet_01v8 it
-is scaled by the same width and length factor F(W, L) as the process shift, for pfet_01v8 not.
-A stage is run again at tt, 1.80 V, 27 C with the global Vth parameter of one device type
-raised by 10 mV; S = d ln(sum t_pd) / d(sw_vth0) then gives, for a ring of n such devices,
-
-    sigma_T/T = S * sw_mm_vth0 / sqrt(W L) / sqrt(n)        (nfet)
-    sigma_T/T = S / F(W, L) * sw_mm_vth0 / sqrt(W L) / sqrt(n)   (pfet)
-
-and sigma(R)/R = sqrt(sigma_N^2 + sigma_P^2). This takes every device of one type in a ring as
-equally sensitive, which the two positions of a stack are not. For the chosen sizes it gave
-0.299 % (N-ring), 0.157 % (P-ring) and 0.338 % (R); 30 seeded samples of benches/ratio.sp at tt
-gave 0.278 %, 0.139 % and 0.291 %.
-
-The grid: processes tt ff ss sf fs (the project's names; sf takes the kit's section "fs", fs
-the kit's "sf") at (1.80 V, 27 C), (1.71 V, -20 C), (1.89 V, 85 C), (1.71 V, 85 C), (1.89 V, -20 C).
-
-Usage: python3 tools/stage_delay.py [--out build/tables] [--n K,WN,LN,WP,LP ...]
-       [--p K,WP,LP,WN,LN ...] [--b WN,LN,WP,LP ...] [--choose N_INDEX,P_INDEX]
-K is the number of parallel fingers (separate devices) in each position of the weighted stack.
+Usage: python3 tools/stage_delay.py [--out build/tables] [--n K,WN,LN,WP,LP[,KU] ...]
+       [--p K,WP,LP,WN,LN[,KU] ...] [--b WN,LN,WP,LP ...] [--choose N_INDEX,P_INDEX]
 """
 import argparse
 import csv
@@ -45,12 +16,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 LIB = os.path.join(PDK, "sky130.lib.spice")
+# the kit names its skew sections the other way round from the specification
 KIT_SECTION = {"tt": "tt", "ff": "ff", "ss": "ss", "sf": "fs", "fs": "sf"}
 PROCESSES = ["tt", "ff", "ss", "sf", "fs"]
 POINTS = [(1.80, 27), (1.71, -20), (1.89, 85), (1.71, 85), (1.89, -20)]
 NOMINAL = (1.80, 27)
 CLASSES = [["sf"], ["tt", "ss", "ff"], ["fs"]]
-PARALLEL = 2
+PARALLEL = int(os.environ.get("GRID_WORKERS", "2"))
 TMAX = "2p"       # tran maximum step
 DVTH = 0.010      # V, global Vth step for the mismatch sensitivity
 
@@ -64,14 +36,20 @@ TAP_LOAD_C = 3.2e-15
 # NAND enable pfet (on while stopped, off while running).
 EN_PFET = dict(w=0.42, l=0.15)
 
-# Candidates. N: (K, Wn, Ln, Wp, Lp) -- K parallel nfet fingers in each of the two stacked
-# positions, one pfet. P: (K, Wp, Lp, Wn, Ln) -- K parallel pfet fingers in each stacked
-# position, one nfet. Balanced: (Wn, Ln, Wp, Lp).
-# The first N and the first P entry are the sizes in ip/skewring_core.spice (--choose 0,0).
-DEFAULT_N = ["8,0.42,0.15,6.5,0.2", "4,0.42,0.15,4,0.2", "6,0.5,0.15,5,0.2", "2,1,0.15,3,0.2",
-             "1,1,0.15,5,0.2"]
-DEFAULT_P = ["10,0.42,0.15,3,0.15", "8,0.42,0.15,2.5,0.15", "4,0.42,0.15,3,0.15", "1,2,0.15,2,0.15"]
+# Candidates. N stage: K fingers in each position of the nfet stack (Wn, Ln), then the pull-up
+# (Wp, Lp). P stage: K fingers in each position of the pfet stack (Wp, Lp), then the pull-down
+# (Wn, Ln). An optional last number KU gives the unweighted device that many fingers.
+# Balanced stage: Wn, Ln, Wp, Lp. The first N and P entries are the core's sizes (--choose 0,0).
+DEFAULT_N = ["9,0.42,0.15,5.5,0.2", "8,0.42,0.15,6.5,0.2", "9,0.42,0.15,5,0.2", "9,0.42,0.15,6,0.2"]
+DEFAULT_P = ["11,0.42,0.15,5.1,0.2", "10,0.42,0.15,3,0.15", "12,0.42,0.15,6,0.25", "11,0.42,0.15,5,0.18"]
 DEFAULT_B = ["0.42,0.15,0.84,0.18", "0.84,0.15,1.68,0.18", "0.42,0.18,0.84,0.18", "0.84,0.18,1.68,0.18"]
+
+
+def write_spiceinit(folder):
+    """The kit's models need ngspice's HSPICE compatibility, as the benches run them: without it
+    the ss and ff corners of devices at L 0.18 um read up to 2 % off."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
 def jn(w, inner_d=False, inner_s=False):
@@ -88,33 +66,34 @@ def pfet(name, d, g, s, w, l, **kw):
     return f"X{name} {d} {g} {s} VDD sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} {jn(w, **kw)}"
 
 
-def n_cells(tag, k, wn, ln, wp, lp):
+def n_cells(tag, k, wn, ln, wp, lp, ku=1):
     """N-weighted inverter and NAND: K fingers of two stacked nfet, one pfet."""
-    inv = [f".subckt {tag}_inv IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp)]
-    nand = [f".subckt {tag}_nand EN IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp),
+    up = pfet("P", "OUT", "IN", "VDD", wp, lp) + unweighted(ku)
+    inv = [f".subckt {tag}_inv IN OUT VDD VSS", up]
+    nand = [f".subckt {tag}_nand EN IN OUT VDD VSS", up,
             pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"])]
-    for j in range(k):
-        inv += [nfet(f"N1_{j}", "OUT", "IN", "X", wn, ln, inner_s=True),
-                nfet(f"N2_{j}", "X", "IN", "VSS", wn, ln, inner_d=True)]
-        nand += [nfet(f"N1_{j}", "OUT", "IN", "X", wn, ln, inner_s=True),
-                 nfet(f"N2_{j}", "X", "EN", "VSS", wn, ln, inner_d=True)]
+    group = f" m={k} mult={k}"
+    inv += [nfet("N1", "OUT", "IN", "X", wn, ln, inner_s=True) + group,
+            nfet("N2", "X", "IN", "VSS", wn, ln, inner_d=True) + group]
+    nand += [nfet("N1", "OUT", "IN", "X", wn, ln, inner_s=True) + group,
+             nfet("N2", "X", "EN", "VSS", wn, ln, inner_d=True) + group]
     for c in (inv, nand):
         c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
     return inv + nand
 
 
-def p_cells(tag, k, wp, lp, wn, ln):
+def p_cells(tag, k, wp, lp, wn, ln, ku=1):
     """P-weighted inverter and NAND: K fingers of two stacked pfet, one nfet; the NAND's
     pull-down stack (IN above EN) is twice as wide as the inverter's nfet."""
-    inv = [f".subckt {tag}_inv IN OUT VDD VSS", nfet("N", "OUT", "IN", "VSS", wn, ln)]
+    inv = [f".subckt {tag}_inv IN OUT VDD VSS", nfet("N", "OUT", "IN", "VSS", wn, ln) + unweighted(ku)]
     nand = [f".subckt {tag}_nand EN IN OUT VDD VSS",
             pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"]),
-            nfet("N1", "OUT", "IN", "Y", 2 * wn, ln, inner_s=True),
-            nfet("N2", "Y", "EN", "VSS", 2 * wn, ln, inner_d=True), f"Cw_y Y VSS {CW_INNER:g}"]
-    for j in range(k):
-        for c, g in ((inv, "IN"), (nand, "IN")):
-            c += [pfet(f"P1_{j}", "X", g, "VDD", wp, lp, inner_d=True),
-                  pfet(f"P2_{j}", "OUT", g, "X", wp, lp, inner_s=True)]
+            nfet("N1", "OUT", "IN", "Y", 2 * wn, ln, inner_s=True) + unweighted(ku),
+            nfet("N2", "Y", "EN", "VSS", 2 * wn, ln, inner_d=True) + unweighted(ku), f"Cw_y Y VSS {CW_INNER:g}"]
+    group = f" m={k} mult={k}"
+    for c in (inv, nand):
+        c += [pfet("P1", "X", "IN", "VDD", wp, lp, inner_d=True) + group,
+              pfet("P2", "OUT", "IN", "X", wp, lp, inner_s=True) + group]
     for c in (inv, nand):
         c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
     return inv + nand
@@ -123,6 +102,10 @@ def p_cells(tag, k, wp, lp, wn, ln):
 def b_cells(tag, wn, ln, wp, lp):
     return [f".subckt {tag}_inv IN OUT VDD VSS", pfet("P", "OUT", "IN", "VDD", wp, lp),
             nfet("N", "OUT", "IN", "VSS", wn, ln), ".ends"]
+
+
+def unweighted(fingers):
+    return f" m={fingers} mult={fingers}" if fingers > 1 else ""
 
 
 def tap_cell():
@@ -189,9 +172,9 @@ def run_deck(text, path):
 
 def parse(spec, n):
     v = [float(x) for x in spec.split(",")]
-    if len(v) != n:
-        raise SystemExit(f"bad size list {spec!r}: {n} numbers expected")
-    return v
+    if len(v) not in (n, n + 1):
+        raise SystemExit(f"bad size list {spec!r}: {n} or {n + 1} numbers expected")
+    return v + [1] * (n + 1 - len(v))
 
 
 def mm_coefficients():
@@ -228,23 +211,24 @@ def main():
 
     stages = []
     for i, s in enumerate(nspecs):
-        k, wn, ln, wp, lp = parse(s, 5)
+        k, wn, ln, wp, lp, ku = parse(s, 5)
         stages.append(dict(id=f"n{i}", kind="n", sizes=s, k=int(k), duts=("inv", "nand"),
-                           cells=n_cells(f"n{i}", int(k), wn, ln, wp, lp),
-                           dev=dict(nfet=(wn, ln, 42 * int(k)), pfet=(wp, lp, 21))))
+                           cells=n_cells(f"n{i}", int(k), wn, ln, wp, lp, int(ku)),
+                           dev=dict(nfet=(wn, ln, 42 * int(k)), pfet=(wp, lp, 21 * int(ku)))))
     for i, s in enumerate(pspecs):
-        k, wp, lp, wn, ln = parse(s, 5)
+        k, wp, lp, wn, ln, ku = parse(s, 5)
         stages.append(dict(id=f"p{i}", kind="p", sizes=s, k=int(k), duts=("inv", "nand"),
-                           cells=p_cells(f"p{i}", int(k), wp, lp, wn, ln),
-                           dev=dict(nfet=(wn, ln, 21), pfet=(wp, lp, 42 * int(k)))))
+                           cells=p_cells(f"p{i}", int(k), wp, lp, wn, ln, int(ku)),
+                           dev=dict(nfet=(wn, ln, 21 * int(ku)), pfet=(wp, lp, 42 * int(k)))))
     for i, s in enumerate(bspecs):
-        wn, ln, wp, lp = parse(s, 4)
+        wn, ln, wp, lp = parse(s, 4)[:4]
         stages.append(dict(id=f"b{i}", kind="b", sizes=s, k=1, duts=("inv",),
                            cells=b_cells(f"b{i}", wn, ln, wp, lp),
                            dev=dict(nfet=(wn, ln, 41), pfet=(wp, lp, 41))))
 
     rundir = os.path.abspath(os.path.join(args.out, "run_stage_delay"))
     os.makedirs(rundir, exist_ok=True)
+    write_spiceinit(rundir)
     jobs = [(p, v, t, "") for p in PROCESSES for v, t in POINTS]
     jobs += [("tt", *NOMINAL, f".param sw_vth0_sky130_fd_pr__{d} = {DVTH}") for d in ("nfet_01v8", "pfet_01v8")]
 
