@@ -4,12 +4,13 @@
 #   make demo    the whole circuit with its logic at tt, 1.80 V, 27 C: codes and counts
 #   make thresholds   grid bench at tt, then rtl/skewring_thresholds.svh from it
 #   make tables  gm/ID and stage-delay tables into build/tables
+#   make crossings   start-up, power and leakage benches at the crossings of benches/crossings.toml
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check pytest signoff demo thresholds tables clean
+.PHONY: check pytest signoff demo thresholds tables crossings clean
 
 include tb/tb.mk
 
@@ -38,6 +39,13 @@ thresholds:
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
 	$(PYTHON) tools/stage_delay.py --out build/tables
+
+# Outside CI: each block's shortest benches at the crossings of process, supply, temperature and
+# passives that the specification's ranges allow.
+CROSSINGS := x_ss_cold,x_ff_low_hot,x_ss_rc_low,x_ff_rc_high
+
+crossings:
+	signoff sim benches/crossings.toml startup power leakage --corner $(CROSSINGS) -j 3 --out build/crossings
 
 clean:
 	rm -rf build
