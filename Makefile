@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check pytest signoff demo thresholds tables step-table clean layout extracted layout-png
+.PHONY: check pytest signoff demo thresholds tables step-table crossings clean layout extracted layout-png
 
 include tb/tb.mk
 
@@ -54,6 +54,13 @@ $(CORE_MERGED): $(CORE_GDS) layout/merge_fingers.py ip/skewring_core.spice signo
 
 layout-png: $(CORE_GDS)
 	GDS=$(CORE_GDS) PNG=doc/skewring_core_layout.png klayout -zz -r layout/skewring_core_png.py
+
+# Outside CI: each block's shortest benches at the crossings of process, supply, temperature and
+# passives that the specification's ranges allow.
+CROSSINGS := x_ss_cold,x_ff_low_hot,x_ss_rc_low,x_ff_rc_high
+
+crossings:
+	signoff sim benches/crossings.toml startup power leakage --corner $(CROSSINGS) -j 3 --out build/crossings
 
 clean:
 	rm -rf build
