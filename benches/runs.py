@@ -29,7 +29,8 @@ def committed_thresholds():
     with in the system bench, and the skew and ratio thresholds shared by both modes."""
     found = {name: int(value) for name, value in re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", THRESHOLDS.read_text())}
     shared = ("THR_LO", "THR_HI", "R_MIN", "R_MAX")
-    per_mode = ("WIN_W", "WIN_B", "THR_SLOW", "THR_FAST", "CNT_MIN_W", "CNT_MAX_W", "CNT_MIN_B", "CNT_MAX_B")
+    per_mode = ("WIN_W", "WIN_B", "THR_SLOW", "THR_FAST", "CNT_MIN_W", "CNT_MAX_W", "CNT_MIN_B", "CNT_MAX_B",
+                "BALANCE_MIN", "BALANCE_MAX")
     wanted = shared + tuple("FAST_" + name for name in per_mode)
     if missing := [name for name in wanted if name not in found]:
         raise SystemExit(f"error: {THRESHOLDS} lacks SKEWRING_{', SKEWRING_'.join(missing)}")

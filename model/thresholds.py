@@ -16,7 +16,7 @@ from model.measure import SKEW_CLASS, SPEED_CLASS, SF, TT, FS, TYPICAL, counts_o
 T_REF = 4e-9                 # reference clock, 250 MHz
 NOMINAL = (1.80, 27.0)
 COUNT_MARGIN = 0.15          # count bounds beyond the grid's extremes
-RATIO_MARGIN = 0.10          # bounds on R beyond the grid's span
+RATIO_MARGIN = 0.10          # bounds on R and on cnt_b / cnt_n beyond the grid's span
 
 # least counts at the slowest grid point, both edges counted
 MODES = {
@@ -27,7 +27,8 @@ MODES = {
 }
 
 WIDTHS = {"thr_lo": 12, "thr_hi": 12, "r_min": 12, "r_max": 12, "win_w": 16, "win_b": 16, "thr_slow": 16,
-          "thr_fast": 16, "cnt_min_w": 16, "cnt_max_w": 16, "cnt_min_b": 16, "cnt_max_b": 16}
+          "thr_fast": 16, "cnt_min_w": 16, "cnt_max_w": 16, "cnt_min_b": 16, "cnt_max_b": 16,
+          "balance_min": 12, "balance_max": 12}
 SHARED = ("thr_lo", "thr_hi", "r_min", "r_max")
 
 
@@ -86,13 +87,17 @@ def pins_at(grid, win_w, win_b):
     typical = [nominal[p] for p in nominal if SPEED_CLASS[p] == TYPICAL]
     weighted = [count for row in grid for key in ("f_n", "f_p") for count in sums(row[key], win_w)]
     balanced = [count for row in grid for count in sums(row["f_b"], win_b)]
+    # cnt_b / cnt_n, whose windows differ
+    balance = [row["f_b"] / row["f_n"] * win_b / win_w for row in grid]
     return {"win_w": win_w, "win_b": win_b,
             "thr_slow": round((nominal["ss"] + min(typical)) / 2),
             "thr_fast": round((max(typical) + nominal["ff"]) / 2),
             "cnt_min_w": math.floor(min(weighted) * (1 - COUNT_MARGIN)),
             "cnt_max_w": math.ceil(max(weighted) * (1 + COUNT_MARGIN)),
             "cnt_min_b": math.floor(min(balanced) * (1 - COUNT_MARGIN)),
-            "cnt_max_b": math.ceil(max(balanced) * (1 + COUNT_MARGIN))}
+            "cnt_max_b": math.ceil(max(balanced) * (1 + COUNT_MARGIN)),
+            "balance_min": math.floor(1024 * min(balance) * (1 - RATIO_MARGIN)),
+            "balance_max": math.ceil(1024 * max(balance) * (1 + RATIO_MARGIN))}
 
 
 def choose_mode(grid, shared, targets):
@@ -127,7 +132,7 @@ def failures(grid, pins):
     """(kind, text) for each grid point that one mode's pins misclassify, flag by the rise/fall check or put outside
     a bound. A healthy DIV alternates its edges, so its own rising and falling counts are never
     more than one apart: that check is made on the model's counts at every start phase, and the
-    codes and bounds on every combination of -1, 0, +1 on the four counters."""
+    codes and bounds on every combination of -1, 0, +1 on each ring's two counters."""
     wrong = []
     for row in grid:
         rings = {key: counts_over_phase(row[key], pins["win_b" if key == "f_b" else "win_w"] * T_REF)
@@ -144,6 +149,10 @@ def failures(grid, pins):
                  if 1024 * n < pins["r_min"] * p or 1024 * n > pins["r_max"] * p]
         if ratio:
             wrong.append(("weighted", f"{where(row)}: R outside [r_min, r_max] with counts {ratio[0][0]}, {ratio[0][1]}"))
+        balance = [(n, b) for n in n_counts for b in b_counts
+                   if 1024 * b < pins["balance_min"] * n or 1024 * b > pins["balance_max"] * n]
+        if balance:
+            wrong.append(("balance", f"{where(row)}: cnt_b / cnt_n outside [balance_min, balance_max] with counts {balance[0][1]}, {balance[0][0]}"))
         if not all(pins["cnt_min_w"] <= count <= pins["cnt_max_w"] for count in n_counts + p_counts):
             wrong.append(("weighted", f"{where(row)}: a weighted count outside [{pins['cnt_min_w']}, {pins['cnt_max_w']}]"))
         if not all(pins["cnt_min_b"] <= count <= pins["cnt_max_b"] for count in b_counts):

@@ -15,7 +15,7 @@ module skewring_ctrl_tb;
   logic        start = 1'b0;
   logic        ring_clk;
   logic [15:0] win_w, win_b, thr_slow, thr_fast, cnt_min_w, cnt_max_w, cnt_min_b, cnt_max_b;
-  logic [11:0] thr_lo, thr_hi, r_min, r_max;
+  logic [11:0] thr_lo, thr_hi, r_min, r_max, balance_min, balance_max;
   logic        en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, done, err;
   logic [1:0]  skew, speed;
   logic [15:0] cnt_n, cnt_p, cnt_b;
@@ -141,6 +141,10 @@ module skewring_ctrl_tb;
     hold_q <= hold;
   end
 
+  // cycles that B's count check spends waiting for the balance bounds
+  int balance_waits = 0;
+  always @(posedge clk_ref) if (dut.check_waiting === 1'b1) balance_waits++;
+
   // helpers
   wire [60:0] outs = {en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, skew, speed, cnt_n, cnt_p, cnt_b, done, err};
 
@@ -174,7 +178,8 @@ module skewring_ctrl_tb;
 
   function automatic bit counts_in_bounds(input longint n, input longint p, input longint b);
     return n >= cnt_min_w && n <= cnt_max_w && p >= cnt_min_w && p <= cnt_max_w && b >= cnt_min_b && b <= cnt_max_b
-        && 1024 * n >= r_min * p && 1024 * n <= r_max * p;
+        && 1024 * n >= r_min * p && 1024 * n <= r_max * p
+        && 1024 * b >= balance_min * n && 1024 * b <= balance_max * n;
   endfunction
 
   function automatic int window_of(input int k);
@@ -182,21 +187,33 @@ module skewring_ctrl_tb;
   endfunction
 
   // cycles from the first clk_ref edge after start to done, whatever the rings do: each ring
-  // is stopped by the watchdog at most SETTLE + window + 64 cycles after its enable, and the
-  // last ring's count check ends 6 cycles after its stop.
+  // is stopped by the watchdog at most SETTLE + window + 64 cycles after its enable, and done
+  // is set 12 cycles after the last ring's stop, once its count check has ended (LAP + 1
+  // cycles if HOLD rises later)
+  function automatic int finish_cycles();
+    return LAP + 1 > 12 ? LAP + 1 : 12;
+  endfunction
+
   function automatic int bound_cycles();
-    return 4 + 3 * (SETTLE + 64) + 2 * win_w + win_b + 2 * (LAP + 1) + 6;
+    return 4 + 3 * (SETTLE + 64) + 2 * win_w + win_b + 2 * (LAP + 1) + finish_cycles();
   endfunction
 
   // the same with every ring running: the close is acknowledged when both counters have seen it
-  // on their second edge, at most 2 DIV periods, then through two flops and one more edge.
+  // on their second edge, at most 2 DIV periods, then through two flops, one more edge and the
+  // registered compare.
   function automatic int acknowledge_cycles(input int k);
-    return $floor(2.0 * 1000.0 / div_mhz[k] * (1.0 + jitter / 2.0) / T_REF) + 3;
+    return $floor(2.0 * 1000.0 / div_mhz[k] * (1.0 + jitter / 2.0) / T_REF) + 4;
   endfunction
 
+  // short windows can leave B's count check waiting for the balance bounds, which end 42 cycles
+  // after N's stop, and done waiting for the ratio compares, which end 42 cycles after P's
+  // stop; a ring stops at least LAP + SETTLE + window + 4 cycles after the previous ring
   function automatic int normal_cycles();
-    int cycles = 4 + 3 * SETTLE + 2 * win_w + win_b + 2 * (LAP + 1) + 6;
+    int cycles = 4 + 3 * SETTLE + 2 * win_w + win_b + 2 * (LAP + 1) + finish_cycles();
+    int ring_p = LAP + SETTLE + win_w + 4, ring_b = LAP + SETTLE + win_b + 4;
     for (int k = 0; k < 3; k++) cycles += acknowledge_cycles(k);
+    if (42 > ring_p + ring_b) cycles += 42 - ring_p - ring_b;
+    if (42 > ring_b + 12) cycles += 42 - ring_b - 12;
     return cycles;
   endfunction
 
@@ -216,12 +233,16 @@ module skewring_ctrl_tb;
     win_w = 16'(ww); win_b = 16'(wb); thr_lo = 12'(lo); thr_hi = 12'(hi);
     thr_slow = 16'(slow); thr_fast = 16'(fast);
     cnt_min_w = 16'd1; cnt_max_w = 16'hffff; cnt_min_b = 16'd1; cnt_max_b = 16'hffff;
-    r_min = 12'd1; r_max = 12'hfff;
+    r_min = 12'd1; r_max = 12'hfff; balance_min = 12'd1; balance_max = 12'hfff;
   endtask
 
   task automatic set_bounds(input int min_w, input int max_w, input int min_b, input int max_b, input int rmin, input int rmax);
     cnt_min_w = 16'(min_w); cnt_max_w = 16'(max_w); cnt_min_b = 16'(min_b); cnt_max_b = 16'(max_b);
     r_min = 12'(rmin); r_max = 12'(rmax);
+  endtask
+
+  task automatic set_balance(input int low, input int high);
+    balance_min = 12'(low); balance_max = 12'(high);
   endtask
 
   task automatic set_fast_mode();
@@ -230,6 +251,7 @@ module skewring_ctrl_tb;
     thr_slow = `SKEWRING_FAST_THR_SLOW; thr_fast = `SKEWRING_FAST_THR_FAST;
     set_bounds(`SKEWRING_FAST_CNT_MIN_W, `SKEWRING_FAST_CNT_MAX_W, `SKEWRING_FAST_CNT_MIN_B,
                `SKEWRING_FAST_CNT_MAX_B, `SKEWRING_R_MIN, `SKEWRING_R_MAX);
+    set_balance(`SKEWRING_FAST_BALANCE_MIN, `SKEWRING_FAST_BALANCE_MAX);
   endtask
 
   task automatic set_production_mode();
@@ -238,10 +260,11 @@ module skewring_ctrl_tb;
     thr_slow = `SKEWRING_PRODUCTION_THR_SLOW; thr_fast = `SKEWRING_PRODUCTION_THR_FAST;
     set_bounds(`SKEWRING_PRODUCTION_CNT_MIN_W, `SKEWRING_PRODUCTION_CNT_MAX_W, `SKEWRING_PRODUCTION_CNT_MIN_B,
                `SKEWRING_PRODUCTION_CNT_MAX_B, `SKEWRING_R_MIN, `SKEWRING_R_MAX);
+    set_balance(`SKEWRING_PRODUCTION_BALANCE_MIN, `SKEWRING_PRODUCTION_BALANCE_MAX);
   endtask
 
   // start a measurement with a pulse, wait for done, check everything;
-  // exp_skew, exp_speed: the class of the frequencies, or -1 to judge by the counts alone.
+  // exp_err, exp_skew, exp_speed: as expected from the frequencies, or -1 to judge by the counts alone.
   // after_reset: the first measurement after a reset, whose first window waits for the
   // counters' reset release as well.
   int  worst_normal_slack = 1 << 30;
@@ -249,7 +272,7 @@ module skewring_ctrl_tb;
   bit  after_reset = 1'b0;
   bit  judge_counts = 1'b1;             // off where a count is forced
 
-  task automatic measure(input string name, input bit exp_err, input int exp_skew, input int exp_speed);
+  task automatic measure(input string name, input int exp_err, input int exp_skew, input int exp_speed);
     int  n0, v0, cyc, limit;
     real expect_cnt [3];
     real tolerance;
@@ -278,7 +301,8 @@ module skewring_ctrl_tb;
     check(cyc <= bound_cycles(), $sformatf("%s: done after %0d cycles, bound %0d", name, cyc, bound_cycles()));
     if (done !== 1'b1) return;
     check(outputs_known() && outputs_idle(), $sformatf("%s: outputs known and idle at done", name));
-    check(err === exp_err, $sformatf("%s: err %b, expected %b", name, err, exp_err));
+    if (exp_err < 0) exp_err = !counts_in_bounds(cnt_n, cnt_p, cnt_b);
+    check(err === 1'(exp_err), $sformatf("%s: err %b, expected %0d", name, err, exp_err));
     got[0] = cnt_n; got[1] = cnt_p; got[2] = cnt_b;
     for (int k = 0; k < 3 && win_w != 0 && win_b != 0; k++) begin
       expect_cnt[k] = 2.0 * div_mhz[k] * T_REF * window_of(k) / 1000.0;
@@ -450,11 +474,19 @@ module skewring_ctrl_tb;
       measure({"P at half rate, ", point_name(i)}, 1'b1, 0, 0);
     end
 
-    // balanced ring divided by 8 at the slowest and the fastest grid point
-    set_point(grid_f_n[i_slow], grid_f_p[i_slow], grid_f_b[i_slow] / 2.0);
-    measure({"B divided by 8, ", point_name(i_slow)}, 1'b1, 0, 0);
-    set_point(grid_f_n[i_fast], grid_f_p[i_fast], grid_f_b[i_fast] / 2.0);
-    measure({"B divided by 8, ", point_name(i_fast)}, 1'b1, 0, 0);
+    // balanced ring divided by 8 and at double rate at the slowest and the fastest grid point:
+    // cnt_b / cnt_n leaves [balance_min, balance_max] in each mode
+    for (int mode = 0; mode < 2; mode++) begin
+      if (mode == 0) set_fast_mode();
+      else set_production_mode();
+      for (int j = 0; j < 2; j++) begin
+        i = j == 0 ? i_slow : i_fast;
+        set_point(grid_f_n[i], grid_f_p[i], grid_f_b[i] / 2.0);
+        measure({mode == 0 ? "" : "production mode, ", "B divided by 8, ", point_name(i)}, 1'b1, 0, 0);
+        set_point(grid_f_n[i], grid_f_p[i], grid_f_b[i] * 2.0);
+        measure({mode == 0 ? "" : "production mode, ", "B at double rate, ", point_name(i)}, 1'b1, 0, 0);
+      end
+    end
 
     // window phase swept against DIV: both edges counted, so the sums can be odd
     set_config(100, 100, 922, 1126, 75, 125);
@@ -611,6 +643,40 @@ module skewring_ctrl_tb;
     set_config(175, 200, 1024, 1024, 200, 200);
     measure("thresholds at the ratio", 1'b0, -1, -1);
 
+    // cnt_b / cnt_n against [balance_min, balance_max]
+    set_config(175, 200, 922, 1126, 150, 250);
+    set_rings(150.0, 150.0, 120.0);     // cnt_b / cnt_n = 192 / 210: 936 in Q2.10 (+-1 %)
+    set_balance(900, 980);
+    measure("balance inside its bounds", 1'b0, 2, 2);
+    set_balance(960, 2048);
+    measure("balance under balance_min", 1'b1, 0, 0);
+    set_balance(512, 910);
+    measure("balance over balance_max", 1'b1, 0, 0);
+
+    // balance bounds exactly at the counts' ratio: the compares are strict
+    jitter = 0.0;
+    random_phase = 1'b0;
+    set_config(200, 200, 922, 1126, 150, 400);
+    set_rings(160.0, 160.0, 160.0);     // cnt_n = cnt_b = 256
+    set_balance(1024, 1024);
+    measure("balance bounds at the ratio", -1, -1, -1);
+    check(cnt_b == cnt_n && !err, $sformatf("balance bounds at the ratio: cnt_b %0d, cnt_n %0d, err %b", cnt_b, cnt_n, err));
+    set_balance(1025, 1100);
+    measure("balance_min just over the ratio", -1, -1, -1);
+    check(cnt_b == cnt_n && err, $sformatf("balance_min just over the ratio: cnt_b %0d, cnt_n %0d, err %b", cnt_b, cnt_n, err));
+    set_balance(900, 1023);
+    measure("balance_max just under the ratio", -1, -1, -1);
+    check(cnt_b == cnt_n && err, $sformatf("balance_max just under the ratio: cnt_b %0d, cnt_n %0d, err %b", cnt_b, cnt_n, err));
+    jitter = 0.01;
+    random_phase = 1'b1;
+
+    // the shortest windows: B's check waits for the balance bounds, done for the ratio compares
+    set_config(1, 1, 922, 1126, 1, 3);
+    set_rings(250.0, 250.0, 250.0);
+    balance_waits = 0;
+    measure("shortest windows", -1, -1, -1);
+    check(balance_waits > 0, "shortest windows: B's check did not wait for its bounds");
+
     // random frequencies, windows and thresholds: codes against the compare on the counts
     for (int i = 0; i < 40; i++) begin
       w  = 50 + $unsigned($random(seed)) % 200;
@@ -624,7 +690,7 @@ module skewring_ctrl_tb;
       np = nw + $unsigned($random(seed)) % 300;
       set_config(w, 50 + $unsigned($random(seed)) % 150, nw, np,
                  20 + $unsigned($random(seed)) % 100, 120 + $unsigned($random(seed)) % 200);
-      measure($sformatf("random %0d", i), 1'b0, -1, -1);
+      measure($sformatf("random %0d", i), -1, -1, -1);
     end
 
     // near the thresholds: R within 0.3 % of thr_lo and thr_hi

@@ -1,10 +1,14 @@
 """Tests of model/thresholds.py on synthetic grids."""
 
 import math
+import sys
+from pathlib import Path
 
 import pytest
 
 from model import thresholds
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # f_N, f_P, f_B at 1.80 V 27 C for each process; the other supply-temperature points scale f alike
 BASE = {"tt": (400e6, 390e6, 350e6), "ss": (330e6, 320e6, 290e6), "ff": (490e6, 480e6, 420e6),
@@ -70,6 +74,10 @@ def test_speed_thresholds_and_bounds_belong_to_each_mode():
         assert pins["cnt_max_w"] == math.ceil(1.15 * max(weighted))
         assert pins["cnt_min_b"] == math.floor(0.85 * min(balanced))
         assert pins["cnt_max_b"] == math.ceil(1.15 * max(balanced))
+        # cnt_b / cnt_n in Q2.10, from the grid's span of f_B / f_N at the mode's windows, 10 % wider
+        balance = [row["f_b"] / row["f_n"] * pins["win_b"] / pins["win_w"] for row in rows]
+        assert pins["balance_min"] == math.floor(1024 * 0.9 * min(balance))
+        assert pins["balance_max"] == math.ceil(1024 * 1.1 * max(balance))
     fast, production = thresholds.choose(rows).values()
     assert production["thr_slow"] > 20 * fast["thr_slow"]
     assert production["cnt_min_w"] > fast["cnt_max_w"]
@@ -97,6 +105,25 @@ def test_a_point_that_crosses_a_threshold_fails(tmp_path):
     assert not out.exists()
 
 
+def test_balanced_ring_at_half_or_double_rate_leaves_the_balance_bounds():
+    rows = grid()
+    for pins in thresholds.choose(rows).values():
+        for row in rows:
+            n_counts = thresholds.perturbed(thresholds.counts_over_phase(row["f_n"], pins["win_w"] * T_REF))
+            for factor in (0.5, 2.0):
+                b_pairs = thresholds.counts_over_phase(row["f_b"] * factor, pins["win_b"] * T_REF)
+                for b in thresholds.perturbed(b_pairs):
+                    assert all(1024 * b < pins["balance_min"] * n or 1024 * b > pins["balance_max"] * n
+                               for n in n_counts)
+
+
+def test_balance_bounds_tighter_than_the_grid_fail():
+    pins = thresholds.choose(grid())["fast"]
+    narrow = {**pins, "balance_min": pins["balance_min"] + 60}
+    assert "balance" in {kind for kind, _ in thresholds.failures(grid(), narrow)}
+    assert thresholds.failures(grid(), pins) == []
+
+
 def test_rising_and_falling_counts_apart_fail(monkeypatch):
     pins = thresholds.choose(grid())["fast"]
     monkeypatch.setattr(thresholds, "counts_over_phase", lambda f, window: [(70, 73)])
@@ -113,6 +140,8 @@ def test_header_holds_both_modes_and_check_compares_it(tmp_path):
     for mode in ("fast", "production"):
         for key in ("win_w", "win_b", "thr_slow", "thr_fast", "cnt_min_w", "cnt_max_w", "cnt_min_b", "cnt_max_b"):
             assert f"`define SKEWRING_{mode.upper()}_{key.upper()} 16'd{chosen[mode][key]}\n" in text
+        for key in ("balance_min", "balance_max"):
+            assert f"`define SKEWRING_{mode.upper()}_{key.upper()} 12'd{chosen[mode][key]}\n" in text
     for key in ("thr_lo", "thr_hi", "r_min", "r_max"):
         assert f"`define SKEWRING_{key.upper()} 12'd{chosen['fast'][key]}\n" in text
     assert thresholds.main([str(source), "--out", str(out), "--check"]) == 0
@@ -131,3 +160,12 @@ def test_missing_or_garbled_grid_fails(tmp_path):
     short.write_text("process,vdd,temp,f_n,f_p,f_b,r\ntt,1.8,27,1e8,1e8\n")
     with pytest.raises(SystemExit):
         thresholds.read_grid(short)
+
+
+def test_benches_read_the_committed_fast_pins():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import runs
+    found = runs.committed_thresholds()
+    fast = thresholds.choose(thresholds.read_grid(ROOT / "model/grid.csv"))["fast"]
+    assert found == {key.upper(): value for key, value in fast.items()}
+    assert {"BALANCE_MIN", "BALANCE_MAX"} <= set(found)
