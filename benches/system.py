@@ -18,7 +18,7 @@ OPTIONS = ".option bypass=1 klu"
 START = 20e-9
 
 # start to done with every ring at its watchdog limit, besides the windows (skewring_ctrl)
-WATCHDOG_CYCLES = 236
+WATCHDOG_CYCLES = 242
 
 CIRCUIT = """{header}
 .include "{netlist}"
