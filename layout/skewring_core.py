@@ -7,18 +7,18 @@ import gdstk
 
 # sizes: device group -> (fingers, finger width um, length um), as in the core's schematic
 SIZES = {
-    "n_stack": (8, 0.42, 0.15),          # N-ring pull-down, two stacked nfet a finger
-    "n_pullup": (1, 6.5, 0.20),          # N-ring pull-up pfet
-    "p_stack": (10, 0.42, 0.15),         # P-ring pull-up, two stacked pfet a finger
-    "p_pulldown": (1, 3.0, 0.15),        # P-ring pull-down nfet
-    "p_nand_pulldown": (1, 6.0, 0.15),   # P-ring NAND, two stacked nfet
+    "n_stack": (9, 0.42, 0.15),          # N-ring pull-down, two stacked nfet a finger
+    "n_pullup": (1, 5.5, 0.20),          # N-ring pull-up pfet
+    "p_stack": (11, 0.42, 0.15),         # P-ring pull-up, two stacked pfet a finger
+    "p_pulldown": (1, 5.1, 0.20),        # P-ring pull-down nfet
+    "p_nand_pulldown": (1, 10.2, 0.20),   # P-ring NAND, two stacked nfet
     "enable_pullup": (1, 0.42, 0.15),    # both NANDs, gate on the enable
     "tap_pullup": (1, 1.0, 0.20),
     "tap_pulldown": (1, 0.5, 0.15),
 }
 
 # how each group is drawn: folds of one device, or stacks side by side in one strip
-FOLDS = {"n_pullup": 4, "p_pulldown": 2, "p_nand_pulldown": 2}
+FOLDS = {"n_pullup": 4, "p_pulldown": 3, "p_nand_pulldown": 4}
 STACKS_PER_STRIP = 2
 
 LAYERS = {
