@@ -30,8 +30,8 @@ thresholds: layout extracted
 
 # cpu time and accuracy of the system bench's step settings against tmax 5 ps
 step-table: layout extracted
-	STEP_WORKERS=3 signoff sim benches/step.toml step --corner tt
-	STEP_WORKERS=3 signoff sim benches/step.toml step --corner ss_cold
+	STEP_WORKERS=4 signoff sim benches/step.toml step --corner tt
+	STEP_WORKERS=4 signoff sim benches/step.toml step --corner ss_cold
 
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
