@@ -164,6 +164,25 @@ def failures(grid, pins):
     return wrong
 
 
+def misdivisions_missed(grid, pins):
+    """Each grid point where one ring counted at half or double its rate passes every count check
+    for some start phase and -1, 0, +1 on its counters."""
+    missed = []
+    for row in grid:
+        for key in ("f_n", "f_p", "f_b"):
+            for factor in (0.5, 2):
+                f = {k: row[k] * (factor if k == key else 1) for k in ("f_n", "f_p", "f_b")}
+                n, p, b = (perturbed(counts_over_phase(f[k], pins["win_b" if k == "f_b" else "win_w"] * T_REF))
+                           for k in ("f_n", "f_p", "f_b"))
+                if any(pins["cnt_min_w"] <= cn <= pins["cnt_max_w"] and pins["cnt_min_w"] <= cp <= pins["cnt_max_w"]
+                       and pins["cnt_min_b"] <= cb <= pins["cnt_max_b"]
+                       and pins["r_min"] * cp <= 1024 * cn <= pins["r_max"] * cp
+                       and pins["balance_min"] * cn <= 1024 * cb <= pins["balance_max"] * cn
+                       for cn, cp, cb in itertools.product(n, p, b)):
+                    missed.append(f"{where(row)}: {key} at {factor:g} times its rate passes every check")
+    return missed
+
+
 def class_gap(grid):
     r = {cls: [row["r"] for row in grid if SKEW_CLASS[row["process"]] == cls] for cls in (SF, TT, FS)}
     return min(min(r[TT]) / max(r[SF]), min(r[FS]) / max(r[TT]))
@@ -213,6 +232,9 @@ def main(argv=None):
         failed = failures(grid, pins)
         wrong += [f"{mode}: {text}" for _, text in failed]
         print(f"{mode}_failed_points = {len(failed)}")
+        missed = misdivisions_missed(grid, pins)
+        wrong += [f"{mode}: {text}" for text in missed]
+        print(f"{mode}_misdivisions_missed = {len(missed)}")
     print("margin line: model error term not included (no model yet)")
     for line in wrong:
         print(f"failed: {line}")

@@ -169,3 +169,12 @@ def test_benches_read_the_committed_fast_pins():
     fast = thresholds.choose(thresholds.read_grid(ROOT / "model/grid.csv"))["fast"]
     assert found == {key.upper(): value for key, value in fast.items()}
     assert {"BALANCE_MIN", "BALANCE_MAX"} <= set(found)
+
+
+def test_every_single_misdivision_is_caught_and_a_wide_balance_band_misses_one():
+    rows = grid()
+    pins = thresholds.choose(rows)["fast"]
+    assert thresholds.misdivisions_missed(rows, pins) == []
+    wide = {**pins, "balance_min": 1, "balance_max": 4095}
+    missed = thresholds.misdivisions_missed(rows, wide)
+    assert missed and all("f_b at" in line for line in missed)
