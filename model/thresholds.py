@@ -16,7 +16,9 @@ from model.measure import SKEW_CLASS, SPEED_CLASS, SF, TT, FS, TYPICAL, counts_o
 T_REF = 4e-9                 # reference clock, 250 MHz
 NOMINAL = (1.80, 27.0)
 COUNT_MARGIN = 0.15          # count bounds beyond the grid's extremes
-RATIO_MARGIN = 0.10          # bounds on R and on cnt_b / cnt_n beyond the grid's span
+RATIO_MARGIN = 0.10          # bounds on R beyond the grid's span
+# cnt_b / cnt_n beyond the grid's span: a balanced count of 36 alone moves it by 5.6 %
+BALANCE_MARGIN = 0.20
 
 # least counts at the slowest grid point, both edges counted
 MODES = {
@@ -96,8 +98,8 @@ def pins_at(grid, win_w, win_b):
             "cnt_max_w": math.ceil(max(weighted) * (1 + COUNT_MARGIN)),
             "cnt_min_b": math.floor(min(balanced) * (1 - COUNT_MARGIN)),
             "cnt_max_b": math.ceil(max(balanced) * (1 + COUNT_MARGIN)),
-            "balance_min": math.floor(1024 * min(balance) * (1 - RATIO_MARGIN)),
-            "balance_max": math.ceil(1024 * max(balance) * (1 + RATIO_MARGIN))}
+            "balance_min": math.floor(1024 * min(balance) * (1 - BALANCE_MARGIN)),
+            "balance_max": math.ceil(1024 * max(balance) * (1 + BALANCE_MARGIN))}
 
 
 def choose_mode(grid, shared, targets):

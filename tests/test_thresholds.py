@@ -74,10 +74,10 @@ def test_speed_thresholds_and_bounds_belong_to_each_mode():
         assert pins["cnt_max_w"] == math.ceil(1.15 * max(weighted))
         assert pins["cnt_min_b"] == math.floor(0.85 * min(balanced))
         assert pins["cnt_max_b"] == math.ceil(1.15 * max(balanced))
-        # cnt_b / cnt_n in Q2.10, from the grid's span of f_B / f_N at the mode's windows, 10 % wider
+        # cnt_b / cnt_n in Q2.10, from the grid's span of f_B / f_N at the mode's windows, 20 % wider
         balance = [row["f_b"] / row["f_n"] * pins["win_b"] / pins["win_w"] for row in rows]
-        assert pins["balance_min"] == math.floor(1024 * 0.9 * min(balance))
-        assert pins["balance_max"] == math.ceil(1024 * 1.1 * max(balance))
+        assert pins["balance_min"] == math.floor(1024 * 0.8 * min(balance))
+        assert pins["balance_max"] == math.ceil(1024 * 1.2 * max(balance))
     fast, production = thresholds.choose(rows).values()
     assert production["thr_slow"] > 20 * fast["thr_slow"]
     assert production["cnt_min_w"] > fast["cnt_max_w"]

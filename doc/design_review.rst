@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed three times by reviewers who had no part in it and got only the
+specification and the plan: once before any circuit existed (DR-1 to DR-9), once after the first
+cut (SR-1, then DR-10 to DR-16), and once on the ratio check added to the balanced ring (BR-1 to
+BR-6). Each row gives the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. "rtl-check" is the directed test ``tb/skewring_ctrl_tb.sv`` and
+"thresholds check" is ``model/thresholds.py --check``, both run by ``make check``; the named rows
+are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - The kit's section "sf" has nfet_01v8 +8 % and pfet_01v8 -13 % drive, the reverse of the
+       specification's sf; corners taken by the kit's names give R_fs/R_sf < 1.
+     - high
+     - Corner sf takes the kit's section "fs" and fs takes "sf", one mapping for every bench and
+       script (``model/measure.py``).
+     - pytest ``test_corner_mapping_dr1``; grid bench (f_N lower and f_P higher at sf than at tt).
+   * - DR-2
+     - The ring is disabled one reference cycle after the close, before the close reaches the
+       counters, so done never comes or the count is corrupted.
+     - high
+     - Toggle handshakes; the ring runs until both edge counters acknowledge the close, then is
+       disabled, and HOLD rises a lap later.
+     - rtl-check sequence monitor (gate closed before the disable), rings at the slowest and
+       fastest grid frequency; row ``codes`` at every corner.
+   * - DR-3
+     - A dead ring gives no acknowledge, so done never rises; a misdividing prescaler gives a
+       wrong count with err = 0.
+     - high
+     - Watchdog (settle + window + 64 cycles) ends the ring with err = 1, code 0 and done; count
+       bounds.
+     - rtl-check cases stuck low, stuck high, stopped mid-window, over and under range.
+   * - DR-4
+     - Two 12 x 16 bit products and 28-bit compares in one 4 ns cycle fail setup at the slow
+       corner.
+     - high
+     - Products formed bit-serially after the counts are static; every single-cycle chain is two
+       bits; no multicycle exception.
+     - rtl-check; rows ``flow_setup_slack`` and ``flow_hold_slack`` (open until the flow is built).
+   * - DR-5
+     - A whole-circuit point of 3.4 us at a 4 to 5 ps step takes 17 to 26 minutes; three in a row
+       exceed signoff's run limit.
+     - high
+     - Superseded by DR-10 and DR-13: three one-thread runs in parallel, each stopping at done.
+     - system bench ``cpu_s_*`` figures; the README's run times.
+   * - DR-6
+     - Windows of 135 and 37 counts; +-1 count moves R by 1.5 %, outside a 2.47 % half gap with a
+       1 % model error.
+     - high
+     - Windows from the grid's slowest ring, lengthened until every grid point passes with -1, 0,
+       +1 on each counter; the margin line is printed.
+     - thresholds check; rows ``counts_weighted``, ``counts_balanced``, ``cross_codes``.
+   * - DR-7
+     - The speed thresholds had no source; taking them from the system run would judge a row with
+       its own numbers.
+     - medium
+     - The grid bench simulates the balanced ring at all 25 points; thr_slow and thr_fast come from
+       it at 1.80 V 27 C.
+     - grid bench ``speed_margin_slow``, ``speed_margin_fast``; speed codes of row ``codes``.
+   * - DR-8
+     - Minimum-length pfets off while stopped leak 0.7 to 1.1 uA at ff, 1.89 V, 85 C.
+     - high
+     - Single pfets off while stopped at L >= 0.18 um; the leakage bench prints each block's sum of
+       off width x off current.
+     - row ``disabled_current``; planted fault ``bring_pullup_min_length`` (caught: 1.090 uA).
+   * - DR-9
+     - sigma(R) from the plan's formula is too low; with near-minimum stacks it is 0.42 %.
+     - high
+     - Mismatch per ring from the kit's coefficients; parallel fingers as one instance with
+       ``m = mult = n``; the ratio bench prints f_n and f_p so each ring's sigma shows.
+     - row ``r_sigma`` (30 seeded samples at tt, extracted core).
+   * - SR-1
+     - The grid never visits 1.71 V 85 C or 1.89 V -20 C, where the class gap is least (1.057
+       against 1.070 on the diagonal, first cut).
+     - medium
+     - The grid adds both cross points at every process; separation, class gap, drift and the
+       thresholds are taken over all 25 points.
+     - row ``cross_codes``; rows ``separation`` and ``class_gap``.
+   * - DR-10
+     - The first cut's CI used 629 CPU-minutes (86 min on 8 cores); on 2 cores it would exceed the
+       120-minute stop.
+     - high
+     - Both edges of DIV counted; each point stops at done; tmax 15 ps with device bypass and the
+       KLU solver; grid at tt alone; the drawn core's fingers merged.
+     - ``.ci/run`` under ``/usr/bin/time -v``; system bench ``cpu_s_*``; README run times.
+   * - DR-11
+     - A saturated counter passes a wide bound; one pair of bounds for all rings passes a weighted
+       ring at a quarter rate; a zero window is undefined.
+     - high
+     - Saturation and a zero window set err; separate bounds for the weighted and balanced rings.
+     - rtl-check cases ``sum saturates``, ``edge counter saturates``, ``zero weighted window``,
+       ``zero balanced window``, the bound cases.
+   * - DR-12
+     - With one synchroniser for both edges the sum is always twice the rising count.
+     - high
+     - Each edge counter has its own two-flop synchroniser on its own edge; the close is
+       acknowledged when both have closed.
+     - rtl-check ``phase sweep`` (odd sums seen); thresholds check varies each counter by +-1.
+   * - DR-13
+     - Halved windows alone leave a point at 13.5 CPU-minutes against 8.
+     - high
+     - Step cost cut and measured (design notes, step table); one extracted point measured first.
+     - ``make step-table``; system bench ``cpu_s_*``.
+   * - DR-14
+     - At 4096 counts the fast mode's bounds flag every die.
+     - high
+     - One complete pin set per mode in ``rtl/skewring_thresholds.svh``.
+     - rtl-check ``fast mode`` and ``production mode`` cases at every grid point; thresholds check
+       in both modes.
+   * - DR-15
+     - Bounds of /2 and x2 pass a balanced ring divided by 8 and a dead falling-edge counter.
+     - high
+     - Ratio check on cnt_n/cnt_p, bounds at the extremes +-15 %, rising and falling counts within
+       one.
+     - rtl-check ``dead falling-edge counter``, ``rise - fall``, half-rate and x8 cases;
+       thresholds check (every single-ring misdivision caught at every grid point).
+   * - DR-16
+     - A step that biases every ring alike passes the R rule but moves cnt_b across a speed
+       threshold.
+     - medium
+     - The step is admitted on R (< 0.2 %) and on f_B (< a quarter of the smaller speed margin's
+       distance).
+     - step table in the design notes (tt and ss_cold).
