@@ -131,3 +131,45 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
      - The step is admitted on R (< 0.2 %) and on f_B (< a quarter of the smaller speed margin's
        distance).
      - step table in the design notes (tt and ss_cold).
+   * - BR-1
+     - The thresholds check was said to perturb the balanced count only at 1.80 V 27 C and never to
+       require that a misdivided ring sets err.
+     - medium
+     - The check already perturbs every counter at all 25 points and requires the right code with
+       no check tripped; it now also requires that each ring at half or double its rate fails a
+       count check at every grid point, in both modes.
+     - thresholds check ``*_misdivisions_missed``; pytest
+       ``test_every_single_misdivision_is_caught_and_a_wide_balance_band_misses_one``.
+   * - BR-2
+     - The balance bounds would rest on f_B off 1.80 V 27 C, which nothing measures.
+     - medium
+     - No change: the grid bench simulates the balanced ring at all 25 points on transistors, and
+       the bounds come from that table; an f_B agreement row for the model comes with the model.
+     - grid bench (``f_b_*`` at every point, ``model/grid.csv``).
+   * - BR-3
+     - A 10 % margin on cnt_b/cnt_n leaves about 1.6 % for mismatch and step error once a balanced
+       count of 36 is quantized.
+     - medium
+     - Balance bounds 20 % beyond the grid's span; the band stays narrow enough that every
+       single-ring misdivision is still caught.
+     - thresholds check (no good die fails, no misdivision missed).
+   * - BR-4
+     - If the production mode kept a short balanced window, the Q2.10 balance pins would resolve
+       only 3 to 11 % a step.
+     - low
+     - No change: the production balanced window is set for 1024 counts, so cnt_b/cnt_n is about
+       0.2 there (150 to 250 steps).
+     - thresholds check in the production mode; rtl-check ``production mode`` cases.
+   * - BR-5
+     - Two more products lengthen the sequence, and the ports and wrapper did not list the pins.
+     - low
+     - The balance products are formed while the P-ring is measured; the pins are in the port
+       table, the wrapper and the thresholds header; each point stops at done.
+     - rtl-check (start-to-done bound on every healthy run); system bench.
+   * - BR-6
+     - A weighted ring's tap wired in place of the balanced ring's passes every check and reads
+       about 19 % fast.
+     - low
+     - No change in the logic: the checks bound counts and ratios, not which ring drives the mux
+       input; the limitation goes into the datasheet, which is not written yet.
+     - none; the datasheet is on the open list.
