@@ -39,8 +39,8 @@ module skewring_cosim (
 
   assign o = {en_n, en_p, en_b, sel_n, sel_p, sel_b, hold, done, err};
 
-  // An event control in an initial block needs the timing scheduler (--timing), which also
-  // keeps $realtime on ngspice's time.
+  // an event control in an initial block needs the timing scheduler (--timing); the time of done
+  // is taken from the simulation, since $realtime does not follow ngspice's time here
   initial begin
     @(posedge done);
     $display("cnt_n = %0d", cnt_n);
@@ -49,7 +49,6 @@ module skewring_cosim (
     $display("skew = %0d", skew);
     $display("speed = %0d", speed);
     $display("err = %0d", err);
-    $display("done_ns = %0.3f", $realtime);
     $fflush();
   end
 

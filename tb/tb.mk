@@ -1,9 +1,3 @@
-# Logic benches, included by the top Makefile (paths from the project root).
-#   make rtl-check   directed test of rtl/skewring_ctrl.sv in Icarus Verilog (reads model/grid.csv);
-#                    fails on a failure
-#   make cosim       build/cosim/skewring_cosim.so: the d_cosim library of the logic for ngspice,
-#                    compiled by Verilator through `ngspice vlnggen`
-
 IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
@@ -25,10 +19,9 @@ build/rtl/skewring_ctrl_tb.vvp: $(SKEWRING_RTL) $(SKEWRING_TB) $(SKEWRING_HEADER
 
 cosim: $(COSIM_DIR)/skewring_cosim.so
 
-# vlnggen names its output after the first source ending in .v; with .sv sources it writes
-# `.so` (objects in `_obj_dir`), renamed here. --timing: the wrapper waits on an event and
-# prints $realtime, which follows ngspice's time only with the timing scheduler. ngspice exits
-# 0 when the build fails, so the library's presence is checked.
+# vlnggen names its output after the first .v source, so with .sv sources it writes `.so`,
+# renamed here; --timing because the wrapper waits on an event. ngspice exits 0 when the
+# build fails, so the library's presence is checked.
 $(COSIM_DIR)/skewring_cosim.so: $(SKEWRING_RTL) $(SKEWRING_COSIM) $(SKEWRING_HEADER)
 	@mkdir -p $(@D)
 	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $@
