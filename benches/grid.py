@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Grid bench (command; its rows run it at the typical corner): the matched core, the balanced ring and the
-mux, loaded by the prescaler, at the five processes and five supply-temperature points (the
-specification's three and the cross points 1.71 V 85 C and 1.89 V -20 C). All three rings run
-in one transient per point, each measured at its tap output, so one run gives f_N, f_P and f_B.
-The kit's process section is exchanged in signoff's typical header (DR-1 mapping).
-
-Prints: R, f_N, f_P, f_B at each point; separation (least R_fs/R_sf over the five
-supply-temperature points); class_gap (lowest R of each skew class over the next lower class's
-highest R, over all 25 points); r_drift_pct (R at tt against 1.80 V 27 C); f_B and the speed-class
-margins at 1.80 V 27 C; the slowest and fastest ring frequencies (for the windows); and
-r_tmax_shift_pct, how far R moves at tt 1.80 V 27 C when tmax halves (DR-5); and
-codes_wrong_cross, the cross-point entries that the committed windows and thresholds would
-misclassify with one count more or less on either ring.
-Writes grid.csv in $SIGNOFF_DIR for model/thresholds.py.
-"""
 
 import csv
 import itertools
@@ -54,8 +39,7 @@ def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/grid"))
-    # SIGNOFF_PROCESS is the kit section of the corner's header. The rows run the grid at tt;
-    # the stretch rows, which name no corner, run it from each corner's header, with the same result.
+    # the kit section of the corner's header, exchanged for each process
     base = os.environ.get("SIGNOFF_PROCESS", "tt")
     points = [(p, v, t) for p in runs.PROCESSES for v, t in runs.POINTS + runs.CROSS_POINTS]
     jobs = []

@@ -1,6 +1,3 @@
-"""Shared pieces of the command benches: a point's deck from signoff's header and netlist, and
-one-thread ngspice runs, each in its own folder."""
-
 import os
 import re
 import subprocess
