@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-
 import csv
 import itertools
 import os
