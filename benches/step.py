@@ -23,6 +23,8 @@ VARIANTS = [
     ("tmax20_bypass_klu_reltol2m", 20e-12, ".option bypass=1 klu reltol=2e-3"),
     ("tmax20_bypass_klu_gear", 20e-12, ".option bypass=1 klu method=gear"),
     ("tmax15_bypass_klu", 15e-12, ".option bypass=1 klu"),
+    ("tmax13_bypass_klu", 13e-12, ".option bypass=1 klu"),
+    ("tmax12_bypass_klu", 12e-12, ".option bypass=1 klu"),
     ("tmax10_bypass_klu", 10e-12, ".option bypass=1 klu"),
     ("tmax40_bypass_klu", 40e-12, ".option bypass=1 klu"),
 ]
