@@ -1,9 +1,10 @@
-* N-ring inverter: 9 fingers of two stacked nfet pull down, one pfet pulls up
+* N-ring inverter: 9 fingers of two stacked nfet pull down, a two-finger pfet pulls up.
+* Junction areas and perimeters are the drawn ones, per finger.
 .subckt skewring_ninv IN OUT VDD VSS
-XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 pd=11.58 as=1.595 ps=11.58
-* ^ wide pull-up keeps its skew shift small; off while stopped, so L 0.20
-XN1 OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=9 mult=9
-XN2 X   IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=9 mult=9
+XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.2 ad=0.385 pd=3.03 as=0.78375 ps=6.07 m=2 mult=2
+* ^ wide fingers keep its skew shift small; off while stopped, so L 0.20
+XN1 OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=9 mult=9
+XN2 X   IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=9 mult=9
 * ^ narrow short fingers carry the skew; their count sets the ring's mismatch.
 * m and mult are both the finger count, so the kit draws the mismatch of their mean.
 .ends skewring_ninv
@@ -11,39 +12,39 @@ XN2 X   IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.
 * N-ring NAND enable: EN on the bottom of each stack finger, and a pfet that holds OUT high
 * while stopped
 .subckt skewring_nnand EN IN OUT VDD VSS
-XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 pd=11.58 as=1.595 ps=11.58
-XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.2 ad=0.385 pd=3.03 as=0.78375 ps=6.07 m=2 mult=2
+XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
 * ^ minimum size: on while stopped, off and a small load while running
-XN1 OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=9 mult=9
-XN2 X   EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=9 mult=9
+XN1 OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=9 mult=9
+XN2 X   EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=9 mult=9
 .ends skewring_nnand
 
-* P-ring inverter: 11 fingers of two stacked pfet pull up, one nfet pulls down
+* P-ring inverter: 11 fingers of two stacked pfet pull up, a two-finger nfet pulls down
 .subckt skewring_pinv IN OUT VDD VSS
-XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.2 ad=1.479 pd=10.78 as=1.479 ps=10.78
+XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.55 l=0.2 ad=0.357 pd=2.83 as=0.72675 ps=5.67 m=2 mult=2
 * ^ L 0.20 makes this nfet slow with temperature and offset the stacked pfets
-XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=11 mult=11
-XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=11 mult=11
+XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=11 mult=11
+XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=11 mult=11
 * ^ narrow short fingers carry the skew; pfet mismatch does not grow with narrowness
 .ends skewring_pinv
 
 * P-ring NAND enable: the inverter's stacked pull-up, EN on a parallel pfet, and a pull-down
 * stack (IN above EN) at twice the inverter's nfet width
 .subckt skewring_pnand EN IN OUT VDD VSS
-XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
 * ^ minimum size: on while stopped, off and a small load while running
-XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0882 pd=1.26 as=0.1218 ps=1.42 m=11 mult=11
-XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0882 ps=1.26 m=11 mult=11
-XN1 OUT IN Y   VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.2 ad=2.958 pd=20.98 as=2.142 ps=20.82
-XN2 Y   EN VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.2 ad=2.142 pd=20.82 as=2.958 ps=20.98
+XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=11 mult=11
+XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=11 mult=11
+XN1 OUT IN Y   VSS sky130_fd_pr__nfet_01v8 w=2.55 l=0.2 ad=0.357 pd=2.83 as=0.357 ps=2.83 m=4 mult=4
+XN2 Y   EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.55 l=0.2 ad=0.357 pd=2.83 as=0.72675 ps=5.67 m=4 mult=4
 * ^ two in series at twice the width pull down about as hard as the inverter's nfet
 .ends skewring_pnand
 
 * Tap inverter, the same in both rings: drives a mux input (3 fF of wire, two TG junctions)
 .subckt skewring_tap IN OUT VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.29 ps=2.58
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.285 pd=2.57 as=0.285 ps=2.57
 * ^ off while stopped, so L 0.20
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 pd=1.57 as=0.1425 ps=1.57
 .ends skewring_tap
 
 * NMOS-weighted ring: NAND enable, 20 inverters, tap on n0

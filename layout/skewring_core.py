@@ -8,17 +8,16 @@ import gdstk
 # sizes: device group -> (fingers, finger width um, length um), as in the core's schematic
 SIZES = {
     "n_stack": (9, 0.42, 0.15),          # N-ring pull-down, two stacked nfet a finger
-    "n_pullup": (1, 5.5, 0.20),          # N-ring pull-up pfet
+    "n_pullup": (2, 2.75, 0.20),         # N-ring pull-up pfet
     "p_stack": (11, 0.42, 0.15),         # P-ring pull-up, two stacked pfet a finger
-    "p_pulldown": (1, 5.1, 0.20),        # P-ring pull-down nfet
-    "p_nand_pulldown": (1, 10.2, 0.20),   # P-ring NAND, two stacked nfet
+    "p_pulldown": (2, 2.55, 0.20),       # P-ring pull-down nfet
+    "p_nand_pulldown": (4, 2.55, 0.20),  # P-ring NAND, two stacked nfet a finger
     "enable_pullup": (1, 0.42, 0.15),    # both NANDs, gate on the enable
     "tap_pullup": (1, 1.0, 0.20),
     "tap_pulldown": (1, 0.5, 0.15),
 }
 
-# how each group is drawn: folds of one device, or stacks side by side in one strip
-FOLDS = {"n_pullup": 4, "p_pulldown": 3, "p_nand_pulldown": 4}
+# stacks of an even finger count are drawn in pairs that share their OUT region
 STACKS_PER_STRIP = 2
 
 LAYERS = {
@@ -57,6 +56,11 @@ DEVICE_X = 0.92
 N_BOTTOM = 1.05
 TOP_GAP = 1.0
 
+# output wiring: each OUT bar this far inside its device group's edge at the gate bar, and the
+# output strip this far inside the cell's edge, where it faces the mirrored neighbour's strip
+OUT_BAR_INSET = 0.2
+OUT_STRIP_INSET = 0.3
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -89,21 +93,18 @@ class Device:
 
 def stacked(group, kind, top, bottom, supply, middle):
     fingers, width, length = SIZES[group]
-    folds = FOLDS.get(group, fingers)
-    width = width * fingers / folds
-    per_strip = STACKS_PER_STRIP if folds % STACKS_PER_STRIP == 0 else 1
+    per_strip = STACKS_PER_STRIP if fingers % STACKS_PER_STRIP == 0 else 1
     regions = [supply if i % 4 == 0 else middle if i % 2 else "OUT" for i in range(2 * per_strip + 1)]
     gates = [top if i % 4 in (1, 2) else bottom for i in range(2 * per_strip)]
-    return Device(kind, width, length, regions, gates, folds // per_strip)
+    return Device(kind, width, length, regions, gates, fingers // per_strip)
 
 
 def single(group, kind, gate, supply, out_first=False):
     fingers, width, length = SIZES[group]
-    folds = FOLDS.get(group, 1)
-    regions = [supply if i % 2 == 0 else "OUT" for i in range(folds + 1)]
+    regions = [supply if i % 2 == 0 else "OUT" for i in range(fingers + 1)]
     if out_first:
         regions = ["OUT", supply]
-    return Device(kind, width * fingers / folds, length, regions, [gate] * folds, 1)
+    return Device(kind, width, length, regions, [gate] * fingers, 1)
 
 
 def stage_devices(ring, stage):
@@ -262,20 +263,22 @@ def draw_cell(name, ring, stage, frame, width, dummy=False):
         if not dummy:
             box(cell, "met1", EN_X - STRIP / 2, en_low + BAR / 2 - 0.145, EN_X + STRIP / 2, en_high + BAR / 2 + 0.145)
 
-    # metal bars of the inner nets, the output strip joins the two OUT bars
-    out_x = width - 0.21
+    # metal bars of the inner nets, the output strip joins the two OUT bars next to the gate bar
+    out_x = width - OUT_STRIP_INSET
     out_ends = []
     for devices in (nfets, pfets):
         low, high = ranges[id(devices)]
         nets = []
         for device in devices:
-            nets += [n for n in device.regions if n not in ("VSS", "VDD") and n not in nets]
+            for net in device.regions:
+                if net not in ("VSS", "VDD", *nets):
+                    nets.append(net)
         nets.sort(key=lambda n: n != "OUT")
         inner_first = devices is nfets
         for k, net in enumerate(nets):
             spacing = (high - low) / (len(nets) + 1)
-            y = high - (k + 1) * spacing if inner_first else low + (k + 1) * spacing
-            y = snap(y)
+            inset = OUT_BAR_INSET if net == "OUT" else (k + 1) * spacing
+            y = snap(high - inset if inner_first else low + inset)
             columns = [c for d in devices for n, c in zip(d.regions, d.columns) if n == net]
             for column in columns:
                 square(cell, "mcon", column, y)
