@@ -19,12 +19,12 @@ XN1 OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.
 XN2 X   EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=9 mult=9
 .ends skewring_nnand
 
-* P-ring inverter: 13 fingers of two stacked pfet pull up, a two-finger nfet pulls down
+* P-ring inverter: 14 fingers of two stacked pfet pull up, a two-finger nfet pulls down
 .subckt skewring_pinv IN OUT VDD VSS
-XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.392 pd=3.08 as=0.798 ps=6.17 m=2 mult=2
+XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.25 ad=0.406 pd=3.18 as=0.8265 ps=6.37 m=2 mult=2
 * ^ L 0.25 slows this nfet with temperature, which offsets the stacked pfets
-XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=13 mult=13
-XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=13 mult=13
+XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=14 mult=14
+XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 m=14 mult=14
 * ^ narrow short fingers carry the skew; pfet mismatch does not grow with narrowness
 .ends skewring_pinv
 
@@ -33,10 +33,10 @@ XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.
 .subckt skewring_pnand EN IN OUT VDD VSS
 XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
 * ^ minimum size: on while stopped, off and a small load while running
-XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=13 mult=13
-XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.0588 ps=0.7 m=13 mult=13
-XN1 OUT IN Y   VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.392 pd=3.08 as=0.392 ps=3.08 m=4 mult=4
-XN2 Y   EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.392 pd=3.08 as=0.798 ps=6.17 m=4 mult=4
+XP1 X   IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.1197 ps=1.41 m=14 mult=14
+XP2 OUT IN X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 m=14 mult=14
+XN1 OUT IN Y   VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.25 ad=0.406 pd=3.18 as=0.406 ps=3.18 m=4 mult=4
+XN2 Y   EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.25 ad=0.406 pd=3.18 as=0.8265 ps=6.37 m=4 mult=4
 * ^ two in series at twice the width pull down about as hard as the inverter's nfet
 .ends skewring_pnand
 

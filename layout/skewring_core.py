@@ -9,9 +9,9 @@ import gdstk
 SIZES = {
     "n_stack": (9, 0.42, 0.15),          # N-ring pull-down, two stacked nfet a finger
     "n_pullup": (2, 2.75, 0.20),         # N-ring pull-up pfet
-    "p_stack": (13, 0.42, 0.15),         # P-ring pull-up, two stacked pfet a finger
-    "p_pulldown": (2, 2.8, 0.25),        # P-ring pull-down nfet
-    "p_nand_pulldown": (4, 2.8, 0.25),   # P-ring NAND, two stacked nfet a finger
+    "p_stack": (14, 0.42, 0.15),         # P-ring pull-up, two stacked pfet a finger
+    "p_pulldown": (2, 2.9, 0.25),        # P-ring pull-down nfet
+    "p_nand_pulldown": (4, 2.9, 0.25),   # P-ring NAND, two stacked nfet a finger
     "enable_pullup": (1, 0.42, 0.15),    # both NANDs, gate on the enable
     "tap_pullup": (1, 1.0, 0.20),
     "tap_pulldown": (1, 0.5, 0.15),
