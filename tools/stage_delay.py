@@ -25,11 +25,13 @@ CLASSES = [["sf"], ["tt", "ss", "ff"], ["fs"]]
 PARALLEL = int(os.environ.get("GRID_WORKERS", "2"))
 TMAX = "2p"       # tran maximum step
 DVTH = 0.010      # V, global Vth step for the mismatch sensitivity
+END = 0.285       # um, contacted diffusion at the end of a strip
+SHARED = 0.14     # um, half of the contacted region between two fingers
 
-# Wire loads (0.1 fF/um): ring net two stage pitches (about 12 um), stack node 1 um a finger,
-# tap output to the mux 3 fF plus the core's own 0.2 fF.
-CW_RING = 1.2e-15
-CW_INNER = 0.1e-15
+# Wire loads, estimated from the drawn core's extraction: each ring net, each finger of a stack's
+# inner node, and the tap output to the mux 3 fF plus the core's own 0.2 fF.
+CW_RING = 4.5e-15
+CW_INNER = 0.12e-15
 # Tap inverter (the same in both rings) and the mux input it drives: two TG drains of w = 1.
 TAP = dict(wn=0.5, ln=0.15, wp=1.0, lp=0.20)
 TAP_LOAD_C = 3.2e-15
@@ -38,10 +40,11 @@ EN_PFET = dict(w=0.42, l=0.15)
 
 # Candidates. N stage: K fingers in each position of the nfet stack (Wn, Ln), then the pull-up
 # (Wp, Lp). P stage: K fingers in each position of the pfet stack (Wp, Lp), then the pull-down
-# (Wn, Ln). An optional last number KU gives the unweighted device that many fingers.
+# (Wn, Ln). An optional last number KU gives the unweighted device KU fingers of that width;
+# the kit's models depend on the finger width, not only on the total.
 # Balanced stage: Wn, Ln, Wp, Lp. The first N and P entries are the core's sizes (--choose 0,0).
-DEFAULT_N = ["9,0.42,0.15,5.5,0.2", "8,0.42,0.15,6.5,0.2", "9,0.42,0.15,5,0.2", "9,0.42,0.15,6,0.2"]
-DEFAULT_P = ["11,0.42,0.15,5.1,0.2", "10,0.42,0.15,3,0.15", "12,0.42,0.15,6,0.25", "11,0.42,0.15,5,0.18"]
+DEFAULT_N = ["9,0.42,0.15,2.75,0.2,2", "9,0.42,0.15,5.5,0.2", "10,0.42,0.15,2.75,0.2,2", "9,0.42,0.15,3.2,0.2,2"]
+DEFAULT_P = ["14,0.42,0.15,2.9,0.25,2", "13,0.42,0.15,2.8,0.25,2", "12,0.42,0.15,3.2,0.25,2", "11,0.42,0.15,2.55,0.2,2"]
 DEFAULT_B = ["0.42,0.15,0.84,0.18", "0.84,0.15,1.68,0.18", "0.42,0.18,0.84,0.18", "0.84,0.18,1.68,0.18"]
 
 
@@ -52,48 +55,70 @@ def write_spiceinit(folder):
         f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
-def jn(w, inner_d=False, inner_s=False):
-    fd = 0.21 if inner_d else 0.29
-    fs = 0.21 if inner_s else 0.29
-    return f"ad={w * fd:.4g} pd={2 * (w + fd):.4g} as={w * fs:.4g} ps={2 * (w + fs):.4g}"
+def jn(w, shared_d=False, shared_s=False):
+    """Junctions as drawn: a contacted region at a strip's end, or half of one between two
+    fingers that share it."""
+    def side(shared):
+        return (w * SHARED, w + 2 * SHARED) if shared else (w * END, 2 * (w + END))
+    (ad, pd), (as_, ps) = side(shared_d), side(shared_s)
+    return f"ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g}"
 
 
-def nfet(name, d, g, s, w, l, **kw):
-    return f"X{name} {d} {g} {s} VSS sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} {jn(w, **kw)}"
+def folded(w, fingers):
+    """Drain (OUT) and source junctions per finger of a device folded into `fingers` fingers whose
+    regions alternate source, OUT, source from one end of the strip."""
+    sums = {"d": [0.0, 0.0], "s": [0.0, 0.0]}
+    for i in range(fingers + 1):
+        end = i in (0, fingers)
+        area, perimeter = (w * END, 2 * (w + END)) if end else (2 * w * SHARED, 2 * (w + 2 * SHARED))
+        sums["d" if i % 2 else "s"][0] += area
+        sums["d" if i % 2 else "s"][1] += perimeter
+    (ad, pd), (as_, ps) = ([value / fingers for value in sums[k]] for k in ("d", "s"))
+    return f"ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g}"
 
 
-def pfet(name, d, g, s, w, l, **kw):
-    return f"X{name} {d} {g} {s} VDD sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} {jn(w, **kw)}"
+def nfet(name, d, g, s, w, l, junctions=None, **kw):
+    return f"X{name} {d} {g} {s} VSS sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} {junctions or jn(w, **kw)}"
+
+
+def pfet(name, d, g, s, w, l, junctions=None, **kw):
+    return f"X{name} {d} {g} {s} VDD sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} {junctions or jn(w, **kw)}"
 
 
 def n_cells(tag, k, wn, ln, wp, lp, ku=1):
-    """N-weighted inverter and NAND: K fingers of two stacked nfet, one pfet."""
-    up = pfet("P", "OUT", "IN", "VDD", wp, lp) + unweighted(ku)
+    """N-weighted inverter and NAND: K fingers of two stacked nfet (an even K drawn in pairs that
+    share OUT), and a pull-up of KU fingers."""
+    up = pfet("P", "OUT", "IN", "VDD", wp, lp, folded(wp, ku)) + unweighted(ku)
     inv = [f".subckt {tag}_inv IN OUT VDD VSS", up]
     nand = [f".subckt {tag}_nand EN IN OUT VDD VSS", up,
             pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"])]
     group = f" m={k} mult={k}"
-    inv += [nfet("N1", "OUT", "IN", "X", wn, ln, inner_s=True) + group,
-            nfet("N2", "X", "IN", "VSS", wn, ln, inner_d=True) + group]
-    nand += [nfet("N1", "OUT", "IN", "X", wn, ln, inner_s=True) + group,
-             nfet("N2", "X", "EN", "VSS", wn, ln, inner_d=True) + group]
+    paired = k % 2 == 0
+    inv += [nfet("N1", "OUT", "IN", "X", wn, ln, shared_d=paired, shared_s=True) + group,
+            nfet("N2", "X", "IN", "VSS", wn, ln, shared_d=True) + group]
+    nand += [nfet("N1", "OUT", "IN", "X", wn, ln, shared_d=paired, shared_s=True) + group,
+             nfet("N2", "X", "EN", "VSS", wn, ln, shared_d=True) + group]
     for c in (inv, nand):
         c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
     return inv + nand
 
 
 def p_cells(tag, k, wp, lp, wn, ln, ku=1):
-    """P-weighted inverter and NAND: K fingers of two stacked pfet, one nfet; the NAND's
-    pull-down stack (IN above EN) is twice as wide as the inverter's nfet."""
-    inv = [f".subckt {tag}_inv IN OUT VDD VSS", nfet("N", "OUT", "IN", "VSS", wn, ln) + unweighted(ku)]
+    """P-weighted inverter and NAND: K fingers of two stacked pfet (an even K drawn in pairs that
+    share OUT), and a pull-down of KU fingers; the NAND's pull-down stack (IN above EN) has twice
+    as many fingers of the same width, drawn in pairs."""
+    inv = [f".subckt {tag}_inv IN OUT VDD VSS",
+           nfet("N", "OUT", "IN", "VSS", wn, ln, folded(wn, ku)) + unweighted(ku)]
     nand = [f".subckt {tag}_nand EN IN OUT VDD VSS",
             pfet("PE", "OUT", "EN", "VDD", EN_PFET["w"], EN_PFET["l"]),
-            nfet("N1", "OUT", "IN", "Y", 2 * wn, ln, inner_s=True) + unweighted(ku),
-            nfet("N2", "Y", "EN", "VSS", 2 * wn, ln, inner_d=True) + unweighted(ku), f"Cw_y Y VSS {CW_INNER:g}"]
+            nfet("N1", "OUT", "IN", "Y", wn, ln, shared_d=True, shared_s=True) + unweighted(2 * ku),
+            nfet("N2", "Y", "EN", "VSS", wn, ln, shared_d=True) + unweighted(2 * ku),
+            f"Cw_y Y VSS {CW_INNER * 2 * ku:g}"]
     group = f" m={k} mult={k}"
+    paired = k % 2 == 0
     for c in (inv, nand):
-        c += [pfet("P1", "X", "IN", "VDD", wp, lp, inner_d=True) + group,
-              pfet("P2", "OUT", "IN", "X", wp, lp, inner_s=True) + group]
+        c += [pfet("P1", "X", "IN", "VDD", wp, lp, shared_d=True) + group,
+              pfet("P2", "OUT", "IN", "X", wp, lp, shared_d=paired, shared_s=True) + group]
     for c in (inv, nand):
         c += [f"Cw_x X VSS {CW_INNER * k:g}", ".ends"]
     return inv + nand
