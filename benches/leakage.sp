@@ -4,7 +4,7 @@ skewring disabled current, every ring disabled, hold high, no select
 * the netlists: pfet L 0.15 44 nA/um, L 0.18 2.2, L 0.20 0.12, two-stack L 0.15 1.1; nfet 0.04
 .include ../ip/skewring.spice
 
-.param off_core_na = 57.16
+.param off_core_na = 75.97
 .param off_bring_na = 53.35
 .param off_mux_na = 0.80
 .param off_prescaler_na = 3.06
