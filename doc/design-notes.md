@@ -1,8 +1,8 @@
 # Design notes
 
-Each design failure met while building the first cut, with its cause and fix, and each attempt
-at a limit or target that is still missed. Figures are from the schematic unless a line says
-otherwise; each names the bench or deck that made it.
+Each design failure met, with its cause and fix, and each attempt at a limit or target that is
+still missed. Each figure names the bench or deck that made it and whether it comes from the
+schematic or the extracted core. Items 1 to 17 come from the first cut, on the schematic.
 
 ## Failures, causes and fixes
 
@@ -75,7 +75,155 @@ otherwise; each names the bench or deck that made it.
     fails, so the rule checks that the library exists. A comment beginning with "Verilator" was
     read as a pragma and reworded.
 
-## Missed targets and stretch rows: attempts
+18. **The DR-8 fault stopped reaching any simulation.** The planted slip of the first cut (N-ring
+    pull-ups at L 0.15 um) changes the core's schematic, but once the core is drawn every bench
+    simulates its extraction, so the leakage bench could no longer see it. The same slip is now
+    planted in the balanced ring, which is still simulated from its schematic
+    (`bring_pullup_min_length`: 1.090 uA against the 1 uA row at ff_hot, leakage bench).
+19. **Plain capacitors fail the core's LVS.** The estimated wire loads of the core's schematic are
+    capacitors that the drawn core does not have; they were removed once the core was drawn,
+    as the plan asks.
+20. **Dummy pfets were not dropped by LVS.** With a gate bar shared with the ring, the dummy
+    stages' pfets had terminals on more than one net (69 against 67 pfets). The dummies' gates now
+    go to their own rail.
+21. **Magic's netlist was 10.8 times slower than the schematic** (one core point at tt, 30 ns at
+    5 ps: 6.09 s schematic, 65.5 s Magic, 6.76 s merged). `layout/merge_fingers.py` merges the
+    parallel fingers into one instance each (`m` = `mult` = n) and keeps every capacitor; R, f_N
+    and f_P of the 25 core points agree with Magic's own netlist to 1e-4 %.
+22. **`signoff extract` refused to run** while the `extracted` file it names did not exist yet; the
+    path is a variable of `signoff/core.toml`, set empty for the extraction itself.
+23. **Minimum metal area on single-column bars**, seen on a resized variant of the layout script;
+    the bars now reach at least the minimum area.
+24. **The layout fault stopped applying** once the P-ring NAND's pull-down had single-column
+    inner nodes (the slip indexed a second column). The slip now starts the bar at the middle
+    column, which splits every inner node of two or more columns.
+25. **The schematic did not predict the drawn core.** It had one 5.5 um pull-up where four
+    1.375 um fingers were drawn, and estimated junctions; the kit's corner shift depends on the
+    finger width, so separation moved between schematic and layout. The schematic now carries the
+    drawn fingers and junction areas, and the stage-delay tables the drawn core's wire estimate.
+26. **The stage-delay tables disagreed with signoff at ss and ff** for devices at L 0.18 um, a
+    bin edge, by up to 2 %: the tables ran without ngspice's HSPICE compatibility mode, which
+    signoff sets for sky130. The tables now write the same `.spiceinit`.
+27. **The extracted core is about 15 % slower than its schematic** (ring nets carry 4 to 5 fF of
+    wire against 1.2 fF estimated), and the two rings slow unequally, so R at tt moved from 1.21
+    to 1.26; the thresholds, windows and bounds were made again from the extracted grid.
+28. **The count check pipeline was one stage too long**: done came a cycle late, which the
+    directed test's bound on the time to done caught; the pipeline was shortened.
+29. **The test's ring model missed the one-cycle HOLD pulse** between rings, so the P-ring never
+    ran and timed out in the test; HOLD now forces DIV low in a process of its own.
+30. **Windows of exactly 140 counts failed the thresholds check**: with -1, 0, +1 on every counter,
+    ss at 1.71 V 85 C read sf. The thresholds script lengthens a window until its mode passes.
+31. **A balanced ring divided by 8 read slow with err = 0** at the fastest grid point (count 32
+    inside the balanced bounds 30 to 76, since the grid's own spread of f_B is 1.8 times). Fix:
+    bounds on cnt_b/cnt_n in each mode (a change to the plan, reviewed as BR-1 to BR-6 in
+    doc/design_review.rst).
+32. **Setup slack at ss, 100 C, 1.60 V was -1.0 to -1.9 ns** in a placement estimate: synthesis
+    built every add or compare wider than two bits from full-adder cells, ABC picked wide OR
+    cells, and one acknowledge drove about 100 loads. Fix: two-bit steps throughout, registered
+    flags and acknowledge, bounds in shift registers, the window end compared in two registered
+    halves. The estimate then gave +0.22 to +0.33 ns (ideal clocks, 5 % derate); the flow's rows
+    are still open.
+33. **Two bugs of the reworked logic** caught by the directed test: the window timer started with
+    a stale digit flag (815 failures), and err was lost on a zero window when the fault flag came
+    a cycle late.
+34. **The time of done read 0.** The wrapper printed `$realtime`, which does not follow ngspice's
+    time under d_cosim; the system bench now measures when done rises in the simulation.
+35. **`make thresholds` stopped at its own grid run**, whose `cross_codes` row is judged on the old
+    thresholds; the rule now ignores that run's status and requires a freshly written grid table.
+
+## The system bench's step
+
+The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
+would allow more), so each setting was measured for CPU time per simulated us and for the shift
+of R and f_B against tmax 5 ps (`make step-table`: `benches/step.py`, the analog top with the
+logic's buffers driven by PWL sources, each ring 250 ns, one thread a run, 3 to 4 runs at once).
+On the schematic core first:
+
+| settings | tt: CPU min/us | tt: R shift | tt: f_B shift | ss_cold: CPU min/us | ss_cold: R shift | ss_cold: f_B shift |
+|---|---|---|---|---|---|---|
+| tmax 5 ps (reference) | 7.39 | 0 | 0 | 7.35 | 0 | 0 |
+| tmax 20 ps | 2.56 | -0.090 % | -1.99 % | 2.52 | -0.368 % | -0.93 % |
+| tmax 20 ps, bypass | 1.98 | -0.088 % | -1.99 % | 1.88 | -0.333 % | -0.93 % |
+| tmax 20 ps, KLU | 2.24 | -0.090 % | -1.99 % | 2.18 | -0.368 % | -0.93 % |
+| tmax 20 ps, bypass, KLU | 1.65 | -0.088 % | -1.99 % | 1.67 | -0.334 % | -0.93 % |
+| tmax 20 ps, bypass, KLU, reltol 2e-3 | 1.62 | -0.077 % | -1.99 % | 1.58 | -0.268 % | -0.93 % |
+| tmax 20 ps, bypass, KLU, gear | 1.47 | -0.663 % | -4.34 % | 1.52 | -0.560 % | -2.99 % |
+| tmax 15 ps, bypass, KLU | 2.06 | -0.060 % | -1.03 % | 2.13 | -0.003 % | -0.30 % |
+| tmax 10 ps, bypass, KLU | 2.94 | -0.021 % | -0.41 % | 2.91 | +0.011 % | -0.19 % |
+| tmax 40 ps, bypass, KLU | 1.12 | -0.315 % | -9.96 % | 1.01 | -0.524 % | -3.16 % |
+
+Then on the extracted core (first kept sizes of this round):
+
+| settings | tt: CPU min/us | tt: R shift | tt: f_B shift | ss_cold: CPU min/us | ss_cold: R shift | ss_cold: f_B shift |
+|---|---|---|---|---|---|---|
+| tmax 5 ps (reference) | 8.38 | 0 | 0 | 8.00 | 0 | 0 |
+| tmax 20 ps, bypass, KLU | 1.67 | -0.636 % | -1.99 % | 1.65 | -0.272 % | -0.93 % |
+| tmax 15 ps, bypass, KLU | 2.23 | -0.232 % | -1.03 % | 2.09 | -0.116 % | -0.30 % |
+| tmax 13 ps, bypass, KLU | 2.43 | -0.172 % | -0.74 % | 2.34 | -0.074 % | -0.24 % |
+| tmax 12 ps, bypass, KLU | 2.55 | -0.136 % | -0.62 % | 2.54 | -0.054 % | -0.30 % |
+| tmax 10 ps, bypass, KLU | 3.06 | -0.082 % | -0.41 % | 2.92 | -0.035 % | -0.19 % |
+
+The step is admitted on R (shift under 0.2 %) and on f_B (shift under a quarter of the smaller
+speed margin's distance to its threshold: margins 1.181 and 1.225 put the nearest class about
+8 % from its threshold, so 2 %). Device bypass (the idle rings are static) and KLU cut 35 % each
+way and move nothing; reltol 1e-3 is ngspice's default already and 2e-3 gains 2 %; gear costs
+accuracy; at tmax 40 ps the balanced ring locks to the time grid (312.5 MHz exactly). On the
+schematic 15 ps was admitted, but on the extracted core it moved R by 0.23 % at tt, so the system
+bench runs at tmax 12 ps with device bypass and KLU.
+
+## Corners and mismatch: attempts on the matched core
+
+Each attempt gives separation / class gap / R drift at tt / sigma(R), and the slowest weighted
+ring f_min. The targets with margin are separation >= 1.28, class gap >= 1.07 and sigma(R)
+<= 0.3 %; the stretch rows are class gap 1.08 and drift 2 %.
+
+On the schematic (grid bench unless noted), from the first cut's 1.260 / 1.057 / 3.54 % /
+0.291 %, 292 MHz:
+1. A longer P-ring nfet (stage-delay tables): 10 fingers with nfet 7/0.5 um gave 1.348 / 1.097 /
+   1.80 %, at 136 MHz; with 4/0.25 um 1.298 / 1.079 / 2.42 % at 234 MHz. Matching the two rings'
+   temperature coefficients this way costs frequency.
+2. Unweighted devices at L 0.18 um: tables 1.301 / 1.086 / 3.06 %, grid bench 1.289 / 1.053 /
+   3.28 %; the tables were wrong at the bin edge (item 26).
+3. Whole rings over the 25 points, then the grid bench: N 9 fingers against a 5.5/0.20 um pfet,
+   P 11 fingers against a 5.1/0.20 um nfet: 1.2846 / 1.0677 / 3.34 % / 0.262 %, 247 MHz.
+   A pull-up of narrow long fingers cut the drift to 0.7 % but separation fell to 1.20.
+R's temperature coefficient depends on process, because the P-ring's narrow pfets run at low
+overdrive (from -20 to 85 C, R fell 1 % at sf, 6 % at tt, 8 % at ss and 13 % at fs); the gap was
+limited by ss hot against sf at 1.89 V -20 C.
+
+On the extracted core (grid bench; the layout as drawn for attempt 3 above gave 1.2888 / 1.0613 /
+3.40 %, 207 MHz):
+1. Less wire on the ring nets (4.1 to 4.3 fF against 5.3) and the unweighted devices drawn as two
+   wide fingers instead of four and three narrow ones: 1.3136 / 1.0730 / 3.50 %, 216.8 MHz. The
+   gain came from the finger widths, since the kit's corner shift depends on them; the wiring
+   alone moved f_min from 207.3 to 210.6 MHz and nothing else.
+2. P-ring nfet at L 0.25 um against 13 P fingers: 1.3118 / 1.0930 / 1.84 %, 204.0 MHz.
+3. P-ring of 14 fingers in pairs against an nfet of two 2.9/0.25 um fingers (kept):
+   1.3001 / 1.0862 / 1.75 % / 0.276 % (N-ring 0.255 %, P-ring 0.102 %, 30 samples at tt),
+   214.0 MHz, 2796.5 um^2. Every target and both stretch rows are met.
+A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.0920 / 2.21 %,
+198.5 MHz, and lost on drift and frequency.
+
+## Targets still missed
+
+- **Power, target 0.8 mW** (limit 1 mW): 0.915 mW on the kept core, set by the P-ring (power
+  bench, tt, extracted core); attempt 1 gave 0.853 mW. The first cut's attempts are below.
+- **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (R 0.276 %, within its 0.3 % target).
+  About 16 fingers would reach it, at more power and a lower frequency.
+- **One whole-circuit point within 8 CPU-minutes**: see the README's run time.
+
+## The crossings
+
+Outside CI, `make crossings` ran the start-up, power and leakage benches on the schematic of this
+round's first sizes at ss 1.71 V -20 C, ff 1.71 V 85 C, ss with res/cap low and ff 1.89 V 85 C
+with res/cap high. Start-up was 2.4 to 4.6 ns and the disabled current 0.0007 to 0.098 uA
+everywhere; power was 0.569 mW at ss cold and 0.862 mW at ff low-supply hot. At ff 1.89 V 85 C it
+was 1.249 mW, outside the 1 mW that the specification sets at typical only, so it is no row.
+A scratch deck confirmed division by 4 for all three rings at each crossing and at tt. The
+res/cap corners change nothing, because the IP has no kit resistors or capacitors and its wire
+loads are plain capacitors. No block stopped working.
+
+## First cut: attempts
 
 Each attempt names its figures: separation / class gap / R drift at tt / sigma(R), from the
 stage-delay tables (`tools/stage_delay.py`) unless it says a ring simulation.
