@@ -40,19 +40,7 @@ def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/core"))
-    base = os.environ.get("SIGNOFF_PROCESS", "tt")
-    supply_temp = runs.POINTS + runs.CROSS_POINTS
-    points = [(p, v, t) for p in runs.PROCESSES for v, t in supply_temp]
-
-    # every grid point, then the nominal one again at half the step
-    jobs = []
-    for process, vdd, temp in points:
-        label = runs.point_label(process, vdd, temp)
-        text = DECK.format(label=label, header=runs.header_at(header, vdd, temp, process, base),
-                           netlist=netlist, tmax=TMAX, stop=STOP)
-        jobs.append((folder / label, text))
-    halved = jobs[0][1].replace(f"tran {TMAX} {STOP} 0 {TMAX}", f"tran {TMAX / 2} {STOP} 0 {TMAX / 2}")
-    jobs.append((folder / (jobs[0][0].name + "_half_tmax"), halved))
+    points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP)
     runs.run_all(jobs, int(os.environ.get("CORE_WORKERS", "2")))
 
     table = {}
@@ -70,8 +58,7 @@ def main():
         print(f"f_p_{label} = {f_p:.6e}")
 
     r = {point: row[2] for point, row in table.items()}
-    separation = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in supply_temp)
-    print(f"separation = {separation:.5f}")
+    print(f"separation = {runs.separation(r):.5f}")
     print(f"r_tmax_shift_pct = {abs(r[None] / r[points[0]] - 1) * 100:.5f}")
 
 

@@ -38,17 +38,7 @@ def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/grid"))
-    # the kit section of the corner's header, exchanged for each process
-    base = os.environ.get("SIGNOFF_PROCESS", "tt")
-    points = [(p, v, t) for p in runs.PROCESSES for v, t in runs.POINTS + runs.CROSS_POINTS]
-    jobs = []
-    for process, vdd, temp in points:
-        label = runs.point_label(process, vdd, temp)
-        text = DECK.format(label=label, header=runs.header_at(header, vdd, temp, process, base), netlist=netlist,
-                           tmax=TMAX, stop=STOP)
-        jobs.append((folder / label, text))
-    nominal = runs.point_label("tt", 1.80, 27)
-    jobs.append((folder / (nominal + "_half_tmax"), jobs[0][1].replace(f"tran {TMAX} {STOP} 0 {TMAX}", f"tran {TMAX / 2} {STOP} 0 {TMAX / 2}")))
+    points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP)
     runs.run_all(jobs, int(os.environ.get("GRID_WORKERS", "2")))
 
     table = {}
@@ -71,8 +61,8 @@ def main():
 
     supply_temp = runs.POINTS + runs.CROSS_POINTS
     r = {key: row["r"] for key, row in table.items()}
-    separation = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in supply_temp)
-    diagonal = min(r[("fs", v, t)] / r[("sf", v, t)] for v, t in runs.POINTS)
+    separation = runs.separation(r)
+    diagonal = runs.separation(r, runs.POINTS)
     by_class = {cls: [value for (p, _, _), value in r.items() if measure.SKEW_CLASS[p] == cls] for cls in (measure.SF, measure.TT, measure.FS)}
     gap_low = min(by_class[measure.TT]) / max(by_class[measure.SF])
     gap_high = min(by_class[measure.FS]) / max(by_class[measure.TT])

@@ -64,6 +64,25 @@ def header_at(header, vdd, temp, process=None, base_section=None):
     return text
 
 
+def grid_jobs(folder, header, netlist, deck, tmax, stop):
+    """Every process at every supply-temperature point, the kit's section exchanged in the corner's
+    header, then the first point again at half the step. Returns the points and (folder, deck) jobs."""
+    base = os.environ.get("SIGNOFF_PROCESS", "tt")
+    points = [(process, vdd, temp) for process in PROCESSES for vdd, temp in POINTS + CROSS_POINTS]
+    jobs = [(Path(folder) / point_label(process, vdd, temp),
+             deck.format(label=point_label(process, vdd, temp), header=header_at(header, vdd, temp, process, base),
+                         netlist=netlist, tmax=tmax, stop=stop))
+            for process, vdd, temp in points]
+    halved = jobs[0][1].replace(f"tran {tmax} {stop} 0 {tmax}", f"tran {tmax / 2} {stop} 0 {tmax / 2}")
+    jobs.append((jobs[0][0].with_name(jobs[0][0].name + "_half_tmax"), halved))
+    return points, jobs
+
+
+def separation(r, supply_temp=POINTS + CROSS_POINTS):
+    """Least R_fs / R_sf over the supply-temperature points, from {(process, vdd, temp): R}."""
+    return min(r[("fs", vdd, temp)] / r[("sf", vdd, temp)] for vdd, temp in supply_temp)
+
+
 def run_ngspice(folder, deck_text):
     """Write deck.sp in folder and run ngspice on it with one thread. Returns the log text and the
     run's CPU seconds; raises on an ngspice error, since a failed run is never a result."""
