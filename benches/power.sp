@@ -38,7 +38,7 @@ let k = 0
 foreach r 1 2 3
   alterparam ring=$r
   reset
-  tran 2p 70n 0 2p
+  tran 5p 70n 0 5p
   let vh = v(vddb)[0]/2
   let vs = v(vddb)[0]
   meas tran ta when v(div)=$&vh rise=1 td=20n

@@ -38,7 +38,7 @@ foreach r 1 2 3
   alterparam ring=$r
   reset
   * 2 ns + 25 ns + five periods of up to 7 ns (the slowest ring at ss, 1.71 V, -20 C is near 5 ns)
-  tran 2p 65n 0 2p
+  tran 5p 65n 0 5p
   let vh = v(vddb)[0]/2
   if $r = 1
     meas tran ten when v(en_n)=$&vh rise=1

@@ -130,6 +130,12 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     time under d_cosim; the system bench now measures when done rises in the simulation.
 35. **`make thresholds` stopped at its own grid run**, whose `cross_codes` row is judged on the old
     thresholds; the rule now ignores that run's status and requires a freshly written grid table.
+36. **The first whole CI run of this round used 198.8 CPU-minutes**, against 200: the system
+    bench's 15 points took 548 to 598 CPU-seconds each inside it, and the ratio, start-up and power
+    decks 19, 17.5 and 3.6 CPU-minutes at tmax 2 ps. At tmax 5 ps (which the grid shows converged
+    to 0.013 % in R) they gave sigma(R) 0.2754 % against 0.2756 %, start-up 5.2524 ns against
+    5.2521 ns at ss_cold, and power 0.91484 mW against 0.91495 mW, in well under half the time,
+    so those three decks run at 5 ps.
 
 ## The system bench's step
 
