@@ -2,126 +2,237 @@
 
 OSS-Skewring is a process monitor for a 2.4 GHz SKY130 transceiver. At power-up it runs three
 ring oscillators one after another, counts each over a window of a 250 MHz reference clock, and
-reports a corner code that firmware uses to set the bias trim of the radio's LNA and VCO:
+reports a corner code that firmware uses to set the bias trim of the radio's LNA and VCO. The skew
+class (sf, tt, fs) comes from R = f_N / f_P, the ratio of an NMOS-weighted ring (inverters that
+pull down through two stacked nfet_01v8) to a PMOS-weighted ring (two stacked pfet_01v8 pull-ups);
+supply and temperature move both rings alike and largely cancel in R, while process skew does not.
+The speed class (slow, typical, fast) comes from a balanced 41-stage ring (Wp/Wn = 2).
 
-- a **skew class** (sf, tt, fs) from R = f_N / f_P, the ratio of an NMOS-weighted ring (inverters
-  that pull down through two stacked nfet_01v8) to a PMOS-weighted ring (two stacked pfet_01v8
-  pull-ups). Supply and temperature move both rings alike and cancel in R; process skew does not.
-- a **speed class** (slow, typical, fast) from a balanced 41-stage ring (Wp/Wn = 2).
-
-The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, for a regulated 1.71 to
-1.89 V rail over -20 to 85 C. The logic is synthesisable SystemVerilog that runs inside ngspice
-through d_cosim with Verilator, so the whole circuit is simulated on transistors with its logic.
+The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, for a regulated rail of
+1.71 to 1.89 V over -20 to 85 C. The two weighted rings form one matched core, drawn by a gdstk
+script and simulated from its extraction. The logic is synthesisable SystemVerilog that runs
+inside ngspice through d_cosim with Verilator, so the whole circuit is simulated on transistors
+together with its logic.
 
 ## Block diagram
 
 ```
             EN_N ─┐                       SEL_N/P/B   HOLD
-   ┌─────── matched core ─────────────┐      │          │
+   ┌─────── matched core (drawn) ─────┐      │          │
    │ NAND ─ 20 × inv, 2-stack NMOS ─┬─┼─ OUT_N ─┐       │
    │ NAND ─ 20 × inv, 2-stack PMOS ─┴─┼─ OUT_P ─┤ TG    │
    └──────────────────────────────────┘         │ mux ──┴─ TSPC ÷4 ─ DIV ─┐
      EN_B ─ NAND ─ 40 × inv, Wp/Wn = 2 ─ OUT_B ─┘ (buffered)              │
                                                                           ▼
    clk_ref, rst_n, start ──────────► skewring_ctrl (SystemVerilog, 250 MHz)
-        windows, thresholds ──────►   ◄── en, sel, hold ─┘   └─► skew, speed, counts, done, err
+        windows, thresholds, bounds ─►  ◄── en, sel, hold ─┘   └─► skew, speed, counts, done, err
 ```
 
 | block | file | ports |
 |---|---|---|
-| matched core (NMOS- and PMOS-weighted rings, 21 stages each, NAND enables, equal taps) | `ip/skewring_core.spice` | `EN_N EN_P OUT_N OUT_P VDD VSS` |
-| balanced ring (NAND + 40 inverters) | `ip/skewring_bring.spice` | `EN OUT VDD VSS` |
+| matched core: NMOS- and PMOS-weighted rings, 21 stages each, NAND enables, equal taps | `ip/skewring_core.spice`, drawn by `layout/skewring_core.py` | `EN_N EN_P OUT_N OUT_P VDD VSS` |
+| balanced ring, NAND and 40 inverters | `ip/skewring_bring.spice` | `EN OUT VDD VSS` |
 | transmission-gate mux, output held low with no select | `ip/skewring_mux.spice` | `IN_N IN_P IN_B SEL_N SEL_P SEL_B OUT VDD VSS` |
 | TSPC divide-by-4, every dynamic node static while HOLD | `ip/skewring_prescaler.spice` | `CLK HOLD OUT VDD VSS` |
 | analog top | `ip/skewring.spice` | `EN_N EN_P EN_B SEL_N SEL_P SEL_B HOLD DIV VDD VSS` |
-| measurement sequence, counters, code | `rtl/skewring_ctrl.sv` | see the file |
+| measurement sequence, counters, checks and code | `rtl/skewring_ctrl.sv` | below |
 
-Codes: skew 1 = sf, 2 = tt, 3 = fs; speed 1 = slow, 2 = typical, 3 = fast; 0 = no result (err).
-sf means slow NMOS with fast PMOS. The kit's model sections carry the skew names the other way
-round, so the corner sf takes the kit's section "fs" and fs takes "sf" (`model/measure.py`).
+## Operation
+
+After `start` rises, the logic runs the N-ring, the P-ring and the balanced ring in turn. For each
+ring it selects the mux input, enables the ring and releases HOLD, waits 40 ns, then opens the
+window in the DIV domain by a toggle handshake. Two counters count the rising and the falling
+edges of DIV, each behind its own two-flop synchroniser, so a count is the number of DIV edges in
+the window (two ring periods each). After `win_w` (or `win_b`) reference cycles the window is
+closed; the ring keeps running until both counters acknowledge the close, is then disabled, and
+HOLD rises one cycle later. After the last ring the logic checks the counts and forms the code
+bit-serially, then raises `done`. A measurement in the fast mode takes about 800 reference cycles
+(3.2 us).
+
+The skew code compares R with two thresholds in Q2.10: sf if 1024·cnt_n < thr_lo·cnt_p, fs if
+1024·cnt_n > thr_hi·cnt_p, else tt. The speed code compares cnt_b with thr_slow and thr_fast.
+The speed class is meant to be read at 1.80 V, 27 C; elsewhere the balanced ring reads the
+combined speed of process, supply and temperature. `err` is set, with both codes 0, when a ring
+gives no acknowledge within settle + window + 64 cycles, a counter saturates, a window is zero,
+the rising and falling counts differ by more than one, a count is outside its ring's bounds,
+cnt_n/cnt_p is outside [r_min, r_max], or cnt_b/cnt_n is outside [balance_min, balance_max].
+These checks catch any one ring counted at half or double its rate at every grid point (the
+thresholds check shows it). A misdivision shared by all three rings reads as a slower die and
+cannot be told from one.
+
+### Codes
+
+| skew | class | speed | class |
+|---|---|---|---|
+| 0 | no result (err) | 0 | no result (err) |
+| 1 | sf: slow NMOS, fast PMOS | 1 | slow |
+| 2 | tt (also ss and ff) | 2 | typical (also sf and fs) |
+| 3 | fs: fast NMOS, slow PMOS | 3 | fast |
+
+The kit's model sections carry the skew names the other way round, so the corner sf takes the
+kit's section "fs" and fs takes "sf" (`model/measure.py`).
+
+### Pins of the analog top `skewring`
+
+| pin | direction | active | function |
+|---|---|---|---|
+| EN_N, EN_P, EN_B | in | high | enable of the N-, P- and balanced ring; low stops the ring |
+| SEL_N, SEL_P, SEL_B | in | high | one-hot mux select; none selected holds the mux output low |
+| HOLD | in | high | stops the prescaler with every node static and DIV low |
+| DIV | out | | the selected ring divided by 4, to the logic's `ring_clk` |
+| VDD, VSS | supply | | 1.71 to 1.89 V |
+
+### Pins of the logic `skewring_ctrl`
+
+| pin | direction | width | active | function |
+|---|---|---|---|---|
+| clk_ref | in | 1 | rising | reference clock, 250 MHz |
+| rst_n | in | 1 | low | asynchronous reset, released synchronously in each clock domain |
+| start | in | 1 | rising | starts a measurement; ignored while one runs |
+| ring_clk | in | 1 | both edges | DIV from the analog top |
+| win_w, win_b | in | 16 | | windows of the weighted rings and of the balanced ring, reference cycles |
+| thr_lo, thr_hi | in | 12 | | skew thresholds on R, Q2.10 |
+| thr_slow, thr_fast | in | 16 | | speed thresholds on cnt_b |
+| cnt_min_w, cnt_max_w | in | 16 | | bounds of cnt_n and cnt_p |
+| cnt_min_b, cnt_max_b | in | 16 | | bounds of cnt_b |
+| r_min, r_max | in | 12 | | bounds of cnt_n/cnt_p, Q2.10 |
+| balance_min, balance_max | in | 12 | | bounds of cnt_b/cnt_n, Q2.10 |
+| en_n, en_p, en_b | out | 1 | high | to EN_N, EN_P, EN_B |
+| sel_n, sel_p, sel_b | out | 1 | high | to SEL_N, SEL_P, SEL_B |
+| hold | out | 1 | high | to HOLD; high while idle |
+| skew, speed | out | 2 | | codes, valid while done is high |
+| cnt_n, cnt_p, cnt_b | out | 16 | | counts (DIV edges in the window) |
+| done | out | 1 | high | the measurement has ended; cleared by the next start |
+| err | out | 1 | high | no result; the codes are 0 |
+
+Parameters: SETTLE (10 to 39 cycles from enable to window, default 10) and LAP (cycles from
+disable to HOLD, default 1).
+
+The pin values for the two modes are generated into `rtl/skewring_thresholds.svh` by
+`model/thresholds.py` from the grid bench's table of the extracted core (`model/grid.csv`):
+
+| pin | fast mode (system bench) | production mode |
+|---|---|---|
+| win_w / win_b | 328 / 69 | 9572 / 1956 |
+| least counts at the slowest grid point (N, P, B) | 177, 140, 36 | 5166, 4096, 1024 |
+| thr_slow / thr_fast | 44 / 53 | 1237 / 1510 |
+| cnt_min_w / cnt_max_w | 119 / 368 | 3481 / 10733 |
+| cnt_min_b / cnt_max_b | 30 / 76 | 870 / 2122 |
+| balance_min / balance_max | 156 / 258 | 151 / 250 |
+| thr_lo / thr_hi, shared | 1185 / 1391 (1.157 / 1.358) | |
+| r_min / r_max, shared | 988 / 1758 | |
 
 ## Results
 
-From the last whole CI run: `.ci/run` in a fresh clone of commit 6d8fc68 with the specification's
-lock beside it, on 2026-12-25 (8 cores), ending `SIGNOFF OPEN` (all that failed is on the open
-list). Every transistor figure is from the **schematic** (no layout is drawn yet), with junction
-areas and estimated wire loads; there is no model yet. Corners: tt (1.80 V, 27 C), ss_cold (ss,
-1.71 V, -20 C), ff_hot (ff, 1.89 V, 85 C), sf and fs (1.80 V, 27 C); a bench held over the grid
-runs the three supply-temperature points at its corner's process.
+From the last whole CI run: `.ci/run` under `/usr/bin/time -v` in a fresh clone of commit
+a2c72df with the specification's lock beside it, on 2026-12-25 (8 cores), ending `SIGNOFF PASS`
+for the core and `SIGNOFF OPEN` for the monitor, whose open rows are all on the open list. The
+matched core is simulated from its **extraction** (Magic, capacitance only, parallel fingers
+merged); the balanced ring, mux, prescaler and the bench's kit cells from their **schematics**,
+with junction areas and estimated wire loads. signoff labels a row "met on the schematic" when
+any block of its bench is schematic. There is no model yet. Corners: tt (1.80 V, 27 C), ss_cold
+(ss, 1.71 V, -20 C), ff_hot (ff, 1.89 V, 85 C), sf and fs (1.80 V, 27 C); a bench held over the
+grid runs the three supply-temperature points at its corner's process, and the grid bench adds
+1.71 V 85 C and 1.89 V -20 C at every process.
 
-| row | limit | result | where | source |
+| row | limit | result | bench | source |
 |---|---|---|---|---|
-| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.260, met | grid bench | schematic |
-| class gap over the 25 grid points | >= 1.05 | 1.057, met | grid bench | schematic |
-| class gap, stretch | >= 1.08 | 1.057, missed | grid bench | schematic |
-| R drift at tt over supply and temperature, stretch | <= 2 % | 3.54 %, missed | grid bench | schematic |
-| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.291 %, met | ratio bench | schematic |
-| wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system bench | schematic + RTL |
-| wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system bench | schematic + RTL |
-| least count of a weighted ring | >= 128 | 150 (ss, 1.71 V, -20 C, P-ring) | system bench | schematic + RTL |
-| least count of the balanced ring | >= 32 | 44 (ss, 1.71 V, -20 C) | system bench | schematic + RTL |
-| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.891 mW (N-ring), met | power bench | schematic |
-| disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.093 uA, met (sum of off width x off current: 0.114 uA) | leakage bench | schematic |
-| start-up to 1 % of the period, worst ring | <= 20 ns | 4.10 ns (ss_cold), met | startup bench | schematic |
-| wrong skew codes at the cross points 1.71 V 85 C and 1.89 V -20 C (own row) | 0 | 0, met | grid bench | schematic |
-| model agreement, model classes | <= 1 %, 0 | not built yet (open list) | | |
-| logic bench, reset test, flow violations and slack | | not built yet (open list) | | |
+| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.3001, met | grid | extracted core |
+| class gap over the 25 grid points | >= 1.05 | 1.0862, met (tt/fs 1.1243) | grid | extracted core |
+| class gap, stretch | >= 1.08 | 1.0862, met | grid | extracted core |
+| R drift at tt over supply and temperature, stretch | <= 2 % | 1.75 %, met | grid | extracted core |
+| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.275 %, met (N-ring 0.255 %, P-ring 0.102 %) | ratio | extracted core |
+| wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system | extracted core, schematic, RTL |
+| wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system | extracted core, schematic, RTL |
+| least count of a weighted ring | >= 128 | 140 (fs, 1.71 V, -20 C, P-ring) | system | extracted core, schematic, RTL |
+| least count of the balanced ring | >= 32 | 37 (ss, 1.71 V, -20 C) | system | extracted core, schematic, RTL |
+| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.915 mW (P-ring; N-ring 0.853 mW), met | power | extracted core, schematic |
+| disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.113 uA, met (sum of off width x off current: 0.133 uA) | leakage | extracted core, schematic |
+| start-up to 1 % of the period, worst ring | <= 20 ns | 5.25 ns (ss_cold), met | startup | extracted core, schematic |
+| wrong skew codes at the cross points, +-1 on each counter (own row) | 0 | 0, met | grid | extracted core |
+| core alone: separation over the 25 points (core configuration) | >= 1.25 | 1.3000, met | core | extracted core |
+| core: Magic and KLayout DRC, netgen LVS | 0 errors, match | 0, 0, match | drc, lvs | layout |
+| model agreement, model classes; logic bench, reset test, flow | | not built yet (open list) | | |
 
-Codes and counts the logic reported in that run (cnt_n / cnt_p / cnt_b, skew, speed):
+Codes and counts the logic reported (cnt_n / cnt_p / cnt_b, skew, speed); every one is the
+corner's class:
 
 | corner | 1.80 V 27 C | 1.71 V -20 C | 1.89 V 85 C |
 |---|---|---|---|
-| tt | 212 / 205 / 59, 2, 2 | 196 / 185 / 55, 2, 2 | 223 / 222 / 62, 2, 2 |
-| ss | 174 / 169 / 49, 2, 1 | 160 / 150 / 44, 2, 1 | 183 / 184 / 53, 2, 1 |
-| ff | 253 / 250 / 72, 2, 3 | 235 / 229 / 67, 2, 3 | 264 / 265 / 76, 2, 3 |
-| sf | 200 / 221 / 58, 1, 2 | 186 / 205 / 55, 1, 2 | 210 / 232 / 61, 1, 2 |
-| fs | 218 / 181 / 58, 3, 2 | 198 / 153 / 53, 3, 1 | 232 / 203 / 63, 3, 2 |
+| tt | 242 / 192 / 48, 2, 2 | 219 / 174 / 43, 2, 1 | 257 / 206 / 51, 2, 2 |
+| ss | 199 / 161 / 40, 2, 1 | 179 / 143 / 37, 2, 1 | 211 / 174 / 43, 2, 1 |
+| ff | 287 / 228 / 58, 2, 3 | 262 / 210 / 54, 2, 3 | 305 / 241 / 60, 2, 3 |
+| sf | 230 / 210 / 47, 1, 2 | 210 / 197 / 44, 1, 2 | 243 / 219 / 50, 1, 2 |
+| fs | 246 / 165 / 47, 3, 2 | 218 / 140 / 43, 3, 1 | 266 / 185 / 51, 3, 2 |
 
-The speed class is judged at 1.80 V, 27 C only; away from it the balanced ring reads the combined
-speed of process, supply and temperature (fs at 1.71 V, -20 C reads slow). Windows: 514 reference
-cycles for the weighted rings, 172 for the balanced ring (`rtl/skewring_thresholds.svh`, made by
-`model/thresholds.py` from the grid bench's table `model/grid.csv`); skew thresholds 0.962 and
-1.106. Other grid figures: f_N and f_P from 292 to 554 MHz over the grid, f_B from 262 to 472 MHz;
-speed-class margins at 1.80 V 27 C 1.181 (slow) and 1.225 (fast); R moves 0.007 % when the grid's
-tmax halves from 5 ps. The missed targets and stretch rows, and each attempt at them, are in
-`doc/design-notes.md`.
-
-## Use
-
-Two commands on a fresh machine (with the tools listed below):
-
-    make demo     # the whole circuit with its logic at tt, 1.80 V, 27 C: prints counts and codes
-    make check    # the tests: pytest, the RTL test, the threshold check, and the sign-off run
-
-`make check` is what `.ci/run` calls, after installing what the project uses.
-Other targets: `make thresholds` (grid bench, then `rtl/skewring_thresholds.svh`), `make tables`
-(gm/ID and stage-delay tables into `build/tables`), `make cosim` (the logic's d_cosim library).
-
-### Tools the project needs
-
-ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
-the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the sign-off command that judges the
-project's benches against the specification's locked rows (`signoff help`). Only a run whose last
-line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
-open list, `signoff/pending`, which CI prints.
+Other figures of the grid bench: f_N and f_P from 214 to 488 MHz over the grid, f_B from 262
+to 472 MHz; speed margins at 1.80 V 27 C 1.181 (slow) and 1.225 (fast); R moves 0.024 % when
+the grid's tmax halves from 5 ps. The matched core covers 2796.5 um^2 (107.6 x 26.0 um, under the
+3000 um^2 target), holds 1162 drawn fingers (137 instances once merged) and 325 fF of wiring;
+its picture is `doc/skewring_core_layout.png`. The targets still missed (power 0.8 mW, N-ring
+sigma 0.20 %, 8 CPU-minutes a whole-circuit point) and every attempt at a target are in
+`doc/design-notes.md`; the review findings and the test or run that covers each are in
+`doc/design_review.rst`.
 
 ### Run time
 
-Measured in the run above: the whole of `.ci/run` took 86 minutes on 8 cores (629 CPU-minutes).
-One whole-circuit point (the system bench's 5.5 us transient at tmax 20 ps, with d_cosim) used
-about 34 CPU-minutes on one thread and took 52 to 72 minutes of wall time there, as the fifteen
-points of the five corners shared the cores with the other benches; alone, a point takes about
-27 minutes (from the measured rate of 0.27 s per simulated ns at tt). The specification aims CI at
-30 minutes: that aim is missed, because the specification binds 15 whole-circuit transients
-(five processes at three supply-temperature points), each as long as its windows of 150 counts at
-the slowest grid point. `make demo` runs the one point at tt, 1.80 V, 27 C.
+Measured in the run above: the whole of `.ci/run` took 26.3 minutes on 8 cores and 190.9
+CPU-minutes (user and system time of `/usr/bin/time -v`), within the 200 CPU-minutes that a
+2-core machine allows inside CI's 120-minute stop. The specification aims CI at 30 minutes.
+
+| bench or step | CPU-minutes | how measured |
+|---|---|---|
+| system (15 whole-circuit points) | 155.4 | its ngspice children's CPU seconds, printed per point in the run above |
+| grid (26 runs of core, balanced ring and mux) | 9.9 | alone on the same clone, after the run |
+| ratio (30 mismatch samples at tt) | 8.5 | alone on the same clone, after the run |
+| startup (five corners) | 7.3 | alone on the same clone, after the run |
+| core configuration (DRC, LVS, extraction, core bench, layout fault) | 3.3 | alone on the same clone, after the run |
+| power (tt) | 1.6 | alone on the same clone, after the run |
+| logic's directed test (`make rtl-check`) | 0.7 | alone on the same clone, after the run |
+| co-simulation library, layout, extraction, pytest, thresholds check, leakage | 0.5 | alone on the same clone, after the run |
+| the rest (package installs, the balanced ring's fault, sign-off's own work) | 3.7 | the run's total less the lines above |
+
+The system bench is over its share of 130 CPU-minutes by 25, and the other lines are within
+theirs.
+
+A whole-circuit point simulates about 3.2 us (reset, three rings with windows of 328, 328 and
+69 reference cycles, the handshakes and the code) at tmax 12 ps with device bypass and the KLU
+solver, the settings that the step table admits (`doc/design-notes.md`). Inside the whole run
+a point used 602 to 639 CPU-seconds, over the 8 CPU-minutes targeted: the extracted core's
+slowest ring (214 MHz against 292 MHz in the first cut) lengthens the windows, and 15 ps, the
+next cheaper step, moved R by 0.23 % at tt on the extracted core. `make demo` runs the one point
+at tt, 1.80 V, 27 C: it took 8 minutes 44 seconds and 8.7 CPU-minutes (commit a2c72df),
+over its 8-minute target for the same reason.
+
+## Use
+
+On a machine with the tools below:
+
+    make demo     # the whole circuit with its logic at tt, 1.80 V, 27 C: prints counts and codes
+    make check    # pytest, the logic's directed test, the thresholds check, then signoff on every configuration
+
+`make check` is the test command that `.ci/run` calls after installing what the project uses.
+Other targets: `make layout` (the core's GDS in build/gds), `make extracted` (its extraction with
+the parallel fingers merged, in build/merged), `make layout-png`, `make thresholds` (grid bench,
+then `model/grid.csv` and `rtl/skewring_thresholds.svh`), `make step-table` (cost and accuracy
+of the system bench's step settings), `make crossings` (start-up, power and leakage at the
+crossings of process, supply, temperature and passives), `make tables` (gm/ID and stage-delay
+tables in build/tables), `make cosim` (the logic's d_cosim library).
+
+### Tools the project needs
+
+ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout,
+Python 3 with pytest, numpy and gdstk, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the
+sign-off command that judges the project's benches, layout and rows against the specification's
+locked limits (`signoff help`). Only a run whose last line is **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI
+prints after each run.
 
 ## Layout of the project
 
-`ip/` circuits · `rtl/` logic · `tb/` the RTL test, the d_cosim wrapper and its make rules ·
+`ip/` circuits · `layout/` the core's layout script, the finger merge and the picture script ·
+`rtl/` logic · `tb/` the logic's directed test, the d_cosim wrapper and its make rules ·
 `benches/` ngspice decks and bench commands · `model/` measurement code and thresholds ·
-`tools/` gm/ID and stage-delay tables · `signoff/` configuration, locked limits, open list ·
-`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` design notes, review table.
-
-Design notes, with each failure met and each attempt at a missed limit: `doc/design-notes.md`.
-The review table: `doc/review.md`.
+`tools/` gm/ID and stage-delay tables · `signoff/` configurations, locked limits, open list ·
+`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` design notes, the
+review table `design_review.rst`, the layout picture.

@@ -220,14 +220,17 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
 
 ## The crossings
 
-Outside CI, `make crossings` ran the start-up, power and leakage benches on the schematic of this
-round's first sizes at ss 1.71 V -20 C, ff 1.71 V 85 C, ss with res/cap low and ff 1.89 V 85 C
-with res/cap high. Start-up was 2.4 to 4.6 ns and the disabled current 0.0007 to 0.098 uA
-everywhere; power was 0.569 mW at ss cold and 0.862 mW at ff low-supply hot. At ff 1.89 V 85 C it
-was 1.249 mW, outside the 1 mW that the specification sets at typical only, so it is no row.
-A scratch deck confirmed division by 4 for all three rings at each crossing and at tt. The
+Outside CI, `make crossings` ran the start-up, power and leakage benches, with the kept core
+extracted and the other blocks from their schematics, at ss 1.71 V -20 C, ff 1.71 V 85 C, ss with
+res/cap low and ff 1.89 V 85 C with res/cap high (commit a2c72df). Start-up was 2.47 to 5.25 ns
+and the disabled current 0.0008 to 0.113 uA. Power was 0.585 mW at ss cold and 0.934 mW at ff
+low-supply hot; at ff 1.89 V 85 C it was 1.346 mW, which the command prints as a miss of the
+1 mW row although the specification sets that row at typical only, so it is no failure of the
+design (the make target exits 1 on it); the power over corners belongs in the datasheet. The
 res/cap corners change nothing, because the IP has no kit resistors or capacitors and its wire
-loads are plain capacitors. No block stopped working.
+loads are plain capacitors (ss cold and ss with res/cap low gave the same figures). A scratch
+deck on the first sizes of this round confirmed division by 4 for all three rings at each
+crossing and at tt. No block stopped working.
 
 ## First cut: attempts
 
