@@ -192,8 +192,8 @@ CPU-minutes (user and system time of `/usr/bin/time -v`), within the 200 CPU-min
 | co-simulation library, layout, extraction, pytest, thresholds check, leakage | 0.5 | alone on the same clone, after the run |
 | the rest (package installs, the balanced ring's fault, sign-off's own work) | 3.7 | the run's total less the lines above |
 
-The system bench is over its share of 130 CPU-minutes by 25, and the other lines are within
-theirs.
+The system bench is over its share of 130 CPU-minutes by 25, and the other benches and steps
+together (13.8) are over their 10. The grid (15), ratio (15) and core (10) are within theirs.
 
 A whole-circuit point simulates about 3.2 us (reset, three rings with windows of 328, 328 and
 69 reference cycles, the handshakes and the code) at tmax 12 ps with device bypass and the KLU
