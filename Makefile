@@ -18,8 +18,9 @@ signoff: cosim layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+# one whole-circuit point at tt; build/demo keeps its timing diagram's nodes (waves.txt)
 demo: cosim layout extracted
-	SKEWRING_POINTS=nominal signoff sim signoff/skewring.toml system --corner tt
+	SKEWRING_POINTS=nominal SKEWRING_WAVES=1 signoff sim signoff/skewring.toml system --corner tt --out build/demo
 
 # The grid bench's table, kept as model/grid.csv, and the header made from it.
 thresholds: layout extracted

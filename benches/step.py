@@ -23,6 +23,7 @@ VARIANTS = [
     ("tmax20_bypass_klu_reltol2m", 20e-12, ".option bypass=1 klu reltol=2e-3"),
     ("tmax20_bypass_klu_gear", 20e-12, ".option bypass=1 klu method=gear"),
     ("tmax15_bypass_klu", 15e-12, ".option bypass=1 klu"),
+    ("tmax14_bypass_klu", 14e-12, ".option bypass=1 klu"),
     ("tmax13_bypass_klu", 13e-12, ".option bypass=1 klu"),
     ("tmax12_bypass_klu", 12e-12, ".option bypass=1 klu"),
     ("tmax10_bypass_klu", 10e-12, ".option bypass=1 klu"),
@@ -77,14 +78,17 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/step"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     stop = ring_start(3)
+    # a subset by name, the reference always first
+    chosen = os.environ.get("STEP_VARIANTS")
+    variants = [VARIANTS[0]] + [v for v in VARIANTS[1:] if v[0] in chosen.split(",")] if chosen else VARIANTS
     jobs = []
-    for name, tmax, options in VARIANTS:
+    for name, tmax, options in variants:
         body = CONTROL.format(sources=sources(vdd), tmax=tmax, stop=f"{stop:.4g}")
         jobs.append((folder / name, system.deck(f"step {name}", header, netlist, body, options)))
     results = runs.run_all(jobs, int(os.environ.get("STEP_WORKERS", "2")))
 
     rows = []
-    for (name, tmax, options), (place, _), (_, cpu) in zip(VARIANTS, jobs, results):
+    for (name, tmax, options), (place, _), (_, cpu) in zip(variants, jobs, results):
         f_n, f_p, f_b = frequencies(place / "div.txt", vdd)
         rows.append({"variant": name, "tmax_ps": tmax * 1e12, "options": options, "cpu_s": cpu,
                      "cpu_min_per_us": cpu / 60 / (stop * 1e6), "f_n": f_n, "f_p": f_p, "f_b": f_b, "r": f_n / f_p})

@@ -17,6 +17,9 @@ OPTIONS = ".option bypass=1 klu"
 # reset released at 10 ns, start at 20 ns
 START = 20e-9
 
+# the few nodes of a timing diagram, kept when SKEWRING_WAVES is set (make demo)
+WAVES = "v(en_n) v(en_p) v(en_b) v(hold) v(div) v(done_l)"
+
 # start to done with every ring at its watchdog limit, besides the windows (skewring_ctrl)
 WATCHDOG_CYCLES = 242
 
@@ -67,10 +70,11 @@ acos [d_ref d_rst d_start d_div] [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d
 adac [d_en_n d_en_p d_en_b d_sel_n d_sel_p d_sel_b d_hold d_done] [en_n_l en_p_l en_b_l sel_n_l sel_p_l sel_b_l hold_l done_l] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=17p t_fall=17p)
 
-.save v(done_l) v(div)
+.save v(done_l) v(div) {waves_saved}
 .control
 stop when v(done_l) > {half}
 tran {tmax} {stop} 0 {tmax}
+{waves_written}
 meas tran done_at when v(done_l)={half} rise=1
 let done_ns = done_at*1e9
 echo "done_time_ns = $&done_ns"
@@ -113,7 +117,9 @@ def main():
         link = place / "skewring_cosim.so"
         link.unlink(missing_ok=True)
         link.symlink_to(SO)
-        body = LOGIC.format(tmax=TMAX, stop=f"{stop:.4g}", half=vdd / 2)
+        keep = bool(os.environ.get("SKEWRING_WAVES"))
+        body = LOGIC.format(tmax=TMAX, stop=f"{stop:.4g}", half=vdd / 2, waves_saved=WAVES if keep else "",
+                            waves_written=f"wrdata waves.txt {WAVES}" if keep else "")
         jobs.append((place, deck(f"system point {label}", runs.header_at(header, vdd, temp), netlist, body)))
     results = runs.run_all(jobs, len(jobs))
 
