@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include tb/tb.mk
 
-check: pytest rtl-check thresholds-check cosim signoff
+check: pytest thresholds-check cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,21 +1,15 @@
-IVERILOG ?= iverilog
-VVP      ?= vvp
 NGSPICE  ?= ngspice
 
 SKEWRING_RTL    := rtl/skewring_ctrl.sv
-SKEWRING_TB     := tb/skewring_ctrl_tb.sv
 SKEWRING_COSIM  := tb/skewring_cosim.sv
 SKEWRING_HEADER := rtl/skewring_thresholds.svh
 COSIM_DIR       := build/cosim
 
-.PHONY: rtl-check cosim
+.PHONY: logic cosim
 
-rtl-check: build/rtl/skewring_ctrl_tb.vvp
-	$(VVP) -n $<
-
-build/rtl/skewring_ctrl_tb.vvp: $(SKEWRING_RTL) $(SKEWRING_TB) $(SKEWRING_HEADER)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -I $(dir $(SKEWRING_HEADER)) -o $@ $(SKEWRING_RTL) $(SKEWRING_TB)
+# the logic bench outside signoff, in build/logic; signoff runs the same command
+logic:
+	$(PYTHON) benches/logic.py
 
 cosim: $(COSIM_DIR)/skewring_cosim.so
 
