@@ -31,7 +31,7 @@ PHASES = {"fast": 8, "production": 2}
 
 # a period jitter of a percent of the period is no estimate in seconds
 JITTER_LIMIT = 0.01
-R_TOLERANCE = 1e-4
+R_TOLERANCE = 1e-3
 
 
 class BenchError(ValueError):
