@@ -11,7 +11,7 @@ module skewring_logic_tb;
   localparam int  FAST = 0, PRODUCTION = 1;
   localparam int  MAX_POINTS = 1024, MAX_GRID = 64;
 
-  // whole bench, in reference cycles: the directed cases, then 200 measurements at the production windows
+  // whole bench, in reference cycles: room for the directed cases and 200 measurements at the production windows
   localparam int  LIMIT_CYCLES = 4_000_000
                                + 200 * (2 * `SKEWRING_PRODUCTION_WIN_W + `SKEWRING_PRODUCTION_WIN_B);
 
