@@ -5,9 +5,10 @@ The plan was reviewed three times by reviewers who had no part in it and got onl
 specification and the plan: once before any circuit existed (DR-1 to DR-9), once after the first
 cut (SR-1, then DR-10 to DR-16), and once on the ratio check added to the balanced ring (BR-1 to
 BR-6). Each row gives the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. "rtl-check" is the directed test ``tb/skewring_ctrl_tb.sv`` and
-"thresholds check" is ``model/thresholds.py --check``, both run by ``make check``; the named rows
-are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
+or run that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
+``logic`` runs it (row ``logic_bench``), and "thresholds check" is ``model/thresholds.py --check``
+under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml`` or
+``signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
      - high
      - Toggle handshakes; the ring runs until both edge counters acknowledge the close, then is
        disabled, and HOLD rises a lap later.
-     - rtl-check sequence monitor (gate closed before the disable), rings at the slowest and
+     - logic bench sequence monitor (gate closed before the disable), rings at the slowest and
        fastest grid frequency; row ``codes`` at every corner.
    * - DR-3
      - A dead ring gives no acknowledge, so done never rises; a misdividing prescaler gives a
@@ -39,14 +40,14 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
      - high
      - Watchdog (settle + window + 64 cycles) ends the ring with err = 1, code 0 and done; count
        bounds.
-     - rtl-check cases stuck low, stuck high, stopped mid-window, over and under range.
+     - logic bench cases stuck low, stuck high, stopped mid-window, over and under range.
    * - DR-4
      - Two 12 x 16 bit products and 28-bit compares in one 4 ns cycle fail setup at the slow
        corner.
      - high
      - Products formed bit-serially after the counts are static; every single-cycle chain is two
        bits; no multicycle exception.
-     - rtl-check; rows ``flow_setup_slack`` and ``flow_hold_slack`` (open until the flow is built).
+     - logic bench; rows ``flow_setup_slack`` and ``flow_hold_slack`` (open until the flow is built).
    * - DR-5
      - A whole-circuit point of 3.4 us at a 4 to 5 ps step takes 17 to 26 minutes; three in a row
        exceed signoff's run limit.
@@ -98,14 +99,14 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
        ring at a quarter rate; a zero window is undefined.
      - high
      - Saturation and a zero window set err; separate bounds for the weighted and balanced rings.
-     - rtl-check cases ``sum saturates``, ``edge counter saturates``, ``zero weighted window``,
+     - logic bench cases ``sum saturates``, ``edge counter saturates``, ``zero weighted window``,
        ``zero balanced window``, the bound cases.
    * - DR-12
      - With one synchroniser for both edges the sum is always twice the rising count.
      - high
      - Each edge counter has its own two-flop synchroniser on its own edge; the close is
        acknowledged when both have closed.
-     - rtl-check ``phase sweep`` (odd sums seen); thresholds check varies each counter by +-1.
+     - logic bench ``phase sweep`` (odd sums seen); thresholds check varies each counter by +-1.
    * - DR-13
      - Halved windows alone leave a point at 13.5 CPU-minutes against 8.
      - high
@@ -115,14 +116,14 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
      - At 4096 counts the fast mode's bounds flag every die.
      - high
      - One complete pin set per mode in ``rtl/skewring_thresholds.svh``.
-     - rtl-check ``fast mode`` and ``production mode`` cases at every grid point; thresholds check
+     - logic bench, both modes at every grid point and start phase; thresholds check
        in both modes.
    * - DR-15
      - Bounds of /2 and x2 pass a balanced ring divided by 8 and a dead falling-edge counter.
      - high
      - Ratio check on cnt_n/cnt_p, bounds at the extremes +-15 %, rising and falling counts within
        one.
-     - rtl-check ``dead falling-edge counter``, ``rise - fall``, half-rate and x8 cases;
+     - logic bench ``dead falling-edge counter``, ``rise - fall``, half-rate and double-rate cases of each ring in both modes;
        thresholds check (every single-ring misdivision caught at every grid point).
    * - DR-16
      - A step that biases every ring alike passes the R rule but moves cnt_b across a speed
@@ -159,13 +160,13 @@ are signoff rows of ``signoff/skewring.toml`` or ``signoff/core.toml``.
      - low
      - No change: the production balanced window is set for 1024 counts, so cnt_b/cnt_n is about
        0.2 there (150 to 250 steps).
-     - thresholds check in the production mode; rtl-check ``production mode`` cases.
+     - thresholds check in the production mode; logic bench, production cases.
    * - BR-5
      - Two more products lengthen the sequence, and the ports and wrapper did not list the pins.
      - low
      - The balance products are formed while the P-ring is measured; the pins are in the port
        table, the wrapper and the thresholds header; each point stops at done.
-     - rtl-check (start-to-done bound on every healthy run); system bench.
+     - logic bench (start-to-done bound on every healthy run); system bench.
    * - BR-6
      - A weighted ring's tap wired in place of the balanced ring's passes every check and reads
        about 19 % fast.

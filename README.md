@@ -188,7 +188,7 @@ CPU-minutes (user and system time of `/usr/bin/time -v`), within the 200 CPU-min
 | startup (five corners) | 7.3 | alone on the same clone, after the run |
 | core configuration (DRC, LVS, extraction, core bench, layout fault) | 3.3 | alone on the same clone, after the run |
 | power (tt) | 1.6 | alone on the same clone, after the run |
-| logic's directed test (`make rtl-check`) | 0.7 | alone on the same clone, after the run |
+| logic's directed test (then `make rtl-check`, now the logic bench) | 0.7 | alone on the same clone, after the run |
 | co-simulation library, layout, extraction, pytest, thresholds check, leakage | 0.5 | alone on the same clone, after the run |
 | the rest (package installs, the balanced ring's fault, sign-off's own work) | 3.7 | the run's total less the lines above |
 
@@ -209,7 +209,7 @@ over its 8-minute target for the same reason.
 On a machine with the tools below:
 
     make demo     # the whole circuit with its logic at tt, 1.80 V, 27 C: prints counts and codes
-    make check    # pytest, the logic's directed test, the thresholds check, then signoff on every configuration
+    make check    # pytest, the thresholds check, then signoff on every configuration (the logic bench among them)
 
 `make check` is the test command that `.ci/run` calls after installing what the project uses.
 Other targets: `make layout` (the core's GDS in build/gds), `make extracted` (its extraction with
