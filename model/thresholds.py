@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Windows, thresholds and count bounds of the monitor for each mode, from the grid bench's table,
+"""Windows, thresholds and count bounds of the monitor for each mode, from the model's grid table,
 checked on the logic's compares at every grid point before rtl/skewring_thresholds.svh is written."""
 
 import argparse
@@ -11,7 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import SKEW_CLASS, SPEED_CLASS, SF, TT, FS, TYPICAL, counts_over_phase, skew_code, speed_code  # noqa: E402
+from model.measure import (SKEW_CLASS, SPEED_CLASS, SF, TT, FS, TYPICAL, counts_over_phase, skew_class,  # noqa: E402
+                           skew_code, speed_code)
+from model.skewring_model import mismatched  # noqa: E402
 
 T_REF = 4e-9                 # reference clock, 250 MHz
 NOMINAL = (1.80, 27.0)
@@ -20,13 +22,15 @@ RATIO_MARGIN = 0.10          # bounds on R beyond the grid's span
 # cnt_b / cnt_n beyond the grid's span: a balanced count of 36 alone moves it by 5.6 %
 BALANCE_MARGIN = 0.20
 
-# least counts at the slowest grid point, both edges counted
+# least counts at the slowest grid point, both edges counted, and the mismatch in sigma of R that
+# the mode's skew classes must stand
 MODES = {
-    "fast": {"weighted": 140, "balanced": 36},
+    "fast": {"weighted": 140, "balanced": 36, "sigmas": 0},
     # the speed classes lie several times further apart than the skew classes, so 1024 balanced
     # counts (0.1 % a count) leave quantization negligible; more would only lengthen the run
-    "production": {"weighted": 4096, "balanced": 1024},
+    "production": {"weighted": 4096, "balanced": 1024, "sigmas": 3},
 }
+GRID_POINTS = 25
 
 WIDTHS = {"thr_lo": 12, "thr_hi": 12, "r_min": 12, "r_max": 12, "win_w": 16, "win_b": 16, "thr_slow": 16,
           "thr_fast": 16, "cnt_min_w": 16, "cnt_max_w": 16, "cnt_min_b": 16, "cnt_max_b": 16,
@@ -44,14 +48,37 @@ def read_grid(path):
         raise SystemExit(f"error: {path}: the grid table is empty")
     try:
         grid = [{"process": row["process"], "vdd": float(row["vdd"]), "temp": float(row["temp"]),
-                 **{key: float(row[key]) for key in ("f_n", "f_p", "f_b", "r")}} for row in rows]
-    except (KeyError, TypeError, ValueError) as error:
+                 **{key: float(row[key]) for key in ("f_n", "f_p", "f_b", "r", "sigma_n", "sigma_p")},
+                 "r_error_pct": float(row["r_error_pct"]) if row["r_error_pct"].strip() else None}
+                for row in rows]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise SystemExit(f"error: {path}: unreadable grid row ({error})") from None
     if any(row["process"] not in SKEW_CLASS for row in grid):
         raise SystemExit(f"error: {path}: unknown process in the grid table")
     if len({row["process"] for row in grid}) < 5 or not any(point(row) == NOMINAL for row in grid):
         raise SystemExit(f"error: {path}: the grid table lacks a process or the 1.80 V 27 C point")
+    if len({(row["process"], *point(row)) for row in grid}) != len(grid) or len(grid) != GRID_POINTS:
+        raise SystemExit(f"error: {path}: {len(grid)} rows, not the {GRID_POINTS} distinct grid points")
+    if not any(row["r_error_pct"] is not None for row in grid):
+        raise SystemExit(f"error: {path}: no point carries the model's error against the transistors")
     return grid
+
+
+def model_error(grid):
+    """The model's largest error of R against the transistors over the grid, relative."""
+    return max(row["r_error_pct"] for row in grid if row["r_error_pct"] is not None) / 100
+
+
+def variants(row, error, sigmas):
+    """(f_N, f_P) pairs that a die at this point can show: the model's, R moved by the model's
+    error either way, and with `sigmas` of mismatch on top in the same direction."""
+    pairs = [(row["f_n"], row["f_p"])]
+    for direction in (-1, 1):
+        f_n = row["f_n"] * (1 + direction * error)
+        pairs.append((f_n, row["f_p"]))
+        if sigmas:
+            pairs.append(mismatched(f_n, row["f_p"], row["sigma_n"], row["sigma_p"], direction, sigmas))
+    return pairs
 
 
 def point(row):
@@ -108,11 +135,16 @@ def choose_mode(grid, shared, targets):
     least = {"win_w": least_window(min(min(row["f_n"], row["f_p"]) for row in grid), targets["weighted"]),
              "win_b": least_window(min(row["f_b"] for row in grid), targets["balanced"])}
     windows = dict(least)
+    error = model_error(grid)
+    # a point whose R itself, moved by the model's error and mismatch, reads wrong gains nothing
+    # from a longer window
+    hopeless = any(skew_class(f_n / f_p, shared["thr_lo"] / 1024, shared["thr_hi"] / 1024) != SKEW_CLASS[row["process"]]
+                   for row in grid for f_n, f_p in variants(row, error, targets["sigmas"]))
     while True:
         pins = {**shared, **pins_at(grid, windows["win_w"], windows["win_b"])}
-        kinds = {kind for kind, _ in failures(grid, pins)}
+        kinds = {kind for kind, _ in failures(grid, pins, error, targets["sigmas"])}
         longer = [key for key, kind in (("win_w", "weighted"), ("win_b", "balanced"))
-                  if kind in kinds and windows[key] < 2 * least[key]]
+                  if kind in kinds and windows[key] < 2 * least[key] and not (hopeless and key == "win_w")]
         if not longer or "edges" in kinds:
             return pins, least
         for key in longer:
@@ -130,24 +162,30 @@ def perturbed(pairs):
                    for d_rise, d_fall in itertools.product((-1, 0, 1), repeat=2)})
 
 
-def failures(grid, pins):
+def failures(grid, pins, error=0.0, sigmas=0):
     """(kind, text) for each grid point that one mode's pins misclassify, flag by the rise/fall check or put outside
     a bound. A healthy DIV alternates its edges, so its own rising and falling counts are never
     more than one apart: that check is made on the model's counts at every start phase, and the
-    codes and bounds on every combination of -1, 0, +1 on each ring's two counters."""
+    codes and bounds on every combination of -1, 0, +1 on each ring's two counters, for R as the
+    model gives it, moved by the model's error `error` (relative) and, where `sigmas`, by that
+    many sigma of mismatch as well."""
     wrong = []
+    window = {key: pins["win_b" if key == "f_b" else "win_w"] * T_REF for key in ("f_n", "f_p", "f_b")}
     for row in grid:
-        rings = {key: counts_over_phase(row[key], pins["win_b" if key == "f_b" else "win_w"] * T_REF)
-                 for key in ("f_n", "f_p", "f_b")}
+        rings = {key: counts_over_phase(row[key], window[key]) for key in ("f_n", "f_p", "f_b")}
         for key, pairs in rings.items():
             if any(abs(rising - falling) > 1 for rising, falling in pairs):
                 wrong.append(("edges", f"{where(row)}: {key} rising and falling counts more than one apart"))
-        n_counts, p_counts, b_counts = (perturbed(rings[key]) for key in ("f_n", "f_p", "f_b"))
-        bad = sorted({(n, p) for n in n_counts for p in p_counts
+        spread = [(perturbed(counts_over_phase(f_n, window["f_n"])), perturbed(counts_over_phase(f_p, window["f_p"])))
+                  for f_n, f_p in variants(row, error, sigmas)]
+        n_counts = sorted({n for counts, _ in spread for n in counts})
+        p_counts = sorted({p for _, counts in spread for p in counts})
+        b_counts = perturbed(rings["f_b"])
+        bad = sorted({(n, p) for n_set, p_set in spread for n in n_set for p in p_set
                       if skew_code(n, p, pins["thr_lo"], pins["thr_hi"]) != SKEW_CLASS[row["process"]]})
         if bad:
             wrong.append(("weighted", f"{where(row)}: skew wrong with counts {bad[0][0]}, {bad[0][1]} ({len(bad)} pairs)"))
-        ratio = [(n, p) for n in n_counts for p in p_counts
+        ratio = [(n, p) for n_set, p_set in spread for n in n_set for p in p_set
                  if 1024 * n < pins["r_min"] * p or 1024 * n > pins["r_max"] * p]
         if ratio:
             wrong.append(("weighted", f"{where(row)}: R outside [r_min, r_max] with counts {ratio[0][0]}, {ratio[0][1]}"))
@@ -215,6 +253,8 @@ def main(argv=None):
     for key, value in shared.items():
         print(f"{key} = {value}")
     half_gap = math.sqrt(class_gap(grid)) - 1
+    error = model_error(grid)
+    print(f"model_error_pct = {error * 100:.4f}")
     chosen, wrong = {}, []
     for mode, targets in MODES.items():
         pins, least = choose_mode(grid, shared, targets)
@@ -228,16 +268,18 @@ def main(argv=None):
                   for key in ("f_n", "f_p", "f_b")}
         for key, value in counts.items():
             print(f"{mode}_count_{key[-1]}_min = {value}")
-        # margin line, with no model error term until the model exists
+        # margin line: half the class gap against quantization, the model's error and mismatch
+        mismatch = targets["sigmas"] * max(math.hypot(row["sigma_n"], row["sigma_p"]) for row in grid)
         print(f"{mode}_margin_half_gap_pct = {half_gap * 100:.3f}")
         print(f"{mode}_margin_quantization_pct = {(1 / counts['f_n'] + 1 / counts['f_p'] + 2 ** -11) * 100:.3f}")
-        failed = failures(grid, pins)
+        print(f"{mode}_margin_model_error_pct = {error * 100:.3f}")
+        print(f"{mode}_margin_mismatch_pct = {mismatch * 100:.3f}")
+        failed = failures(grid, pins, error, targets["sigmas"])
         wrong += [f"{mode}: {text}" for _, text in failed]
         print(f"{mode}_failed_points = {len(failed)}")
         missed = misdivisions_missed(grid, pins)
         wrong += [f"{mode}: {text}" for text in missed]
         print(f"{mode}_misdivisions_missed = {len(missed)}")
-    print("margin line: model error term not included (no model yet)")
     for line in wrong:
         print(f"failed: {line}")
     if wrong:

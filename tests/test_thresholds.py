@@ -15,13 +15,17 @@ BASE = {"tt": (400e6, 390e6, 350e6), "ss": (330e6, 320e6, 290e6), "ff": (490e6, 
         "sf": (380e6, 420e6, 345e6), "fs": (430e6, 350e6, 345e6)}
 POINTS = [(1.80, 27.0, 1.00), (1.71, -20.0, 0.92), (1.89, 85.0, 1.05), (1.71, 85.0, 0.90), (1.89, -20.0, 1.10)]
 T_REF = 4e-9
+# mismatch sigma/mean of each weighted ring, and the model's error where transistors were run
+SIGMA_N, SIGMA_P, ERROR_PCT = 0.003, 0.001, 0.05
+COLUMNS = ["process", "vdd", "temp", "f_n", "f_p", "f_b", "r", "sigma_n", "sigma_p", "r_error_pct"]
 
 
 def grid(change=None):
     rows = []
     for process, (f_n, f_p, f_b) in BASE.items():
         for vdd, temp, scale in POINTS:
-            row = {"process": process, "vdd": vdd, "temp": temp, "f_n": f_n * scale, "f_p": f_p * scale, "f_b": f_b * scale}
+            row = {"process": process, "vdd": vdd, "temp": temp, "f_n": f_n * scale, "f_p": f_p * scale, "f_b": f_b * scale,
+                   "sigma_n": SIGMA_N, "sigma_p": SIGMA_P, "r_error_pct": ERROR_PCT if scale in (1.00, 0.92, 1.05) else None}
             if change:
                 change(row)
             row["r"] = row["f_n"] / row["f_p"]
@@ -29,9 +33,11 @@ def grid(change=None):
     return rows
 
 
-def write(path, rows):
-    path.write_text("# synthetic\nprocess,vdd,temp,f_n,f_p,f_b,r\n"
-                    + "".join(f"{r['process']},{r['vdd']},{r['temp']},{r['f_n']},{r['f_p']},{r['f_b']},{r['r']}\n" for r in rows))
+def write(path, rows, columns=COLUMNS):
+    def text(value):
+        return "" if value is None else str(value)
+    path.write_text("# synthetic\n" + ",".join(columns) + "\n"
+                    + "".join(",".join(text(row[key]) for key in columns) + "\n" for row in rows))
     return path
 
 
@@ -150,8 +156,22 @@ def test_header_holds_both_modes_and_check_compares_it(tmp_path):
 
 
 def test_missing_or_garbled_grid_fails(tmp_path):
+    assert len(thresholds.read_grid(write(tmp_path / "whole.csv", grid()))) == 25
     with pytest.raises(SystemExit):
         thresholds.read_grid(tmp_path / "absent.csv")
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(write(tmp_path / "no_sigma.csv", grid(), [key for key in COLUMNS if key != "sigma_p"]))
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(write(tmp_path / "no_error.csv", grid(), COLUMNS[:-1]))
+    unmeasured = grid()
+    for row in unmeasured:
+        row["r_error_pct"] = None
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(write(tmp_path / "unmeasured.csv", unmeasured))
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(write(tmp_path / "short_grid.csv", grid()[:-1]))
+    with pytest.raises(SystemExit):
+        thresholds.read_grid(write(tmp_path / "twice.csv", grid()[:-1] + grid()[:1]))
     bad = tmp_path / "bad.csv"
     bad.write_text("process,vdd,temp,f_n,f_p,f_b,r\ntt,1.8,27,x,1,1,1\n")
     with pytest.raises(SystemExit):
@@ -178,3 +198,33 @@ def test_every_single_misdivision_is_caught_and_a_wide_balance_band_misses_one()
     wide = {**pins, "balance_min": 1, "balance_max": 4095}
     missed = thresholds.misdivisions_missed(rows, wide)
     assert missed and all("f_b at" in line for line in missed)
+
+
+def near_threshold(rows, factor):
+    """Moves the sf point at 1.71 V 85 C to `factor` times thr_lo of the unmoved grid."""
+    shared = thresholds.choose_shared(grid())
+    for row in rows:
+        if row["process"] == "sf" and (row["vdd"], row["temp"]) == (1.71, 85.0):
+            row["f_n"] = row["f_p"] * shared["thr_lo"] / 1024 * factor
+            row["r"] = row["f_n"] / row["f_p"]
+    return rows
+
+
+def test_the_model_error_moves_r_toward_the_nearer_threshold():
+    rows = near_threshold(grid(), 0.994)
+    pins = {**thresholds.choose_shared(grid()), **thresholds.pins_at(rows, 6000, 2000)}
+    assert thresholds.failures(rows, pins, error=0.0) == []
+    wrong = thresholds.failures(rows, pins, error=0.01)
+    assert [kind for kind, _ in wrong] == ["weighted"] and "sf 1.71 V 85 C" in wrong[0][1]
+    assert thresholds.model_error(grid()) == pytest.approx(ERROR_PCT / 100)
+
+
+def test_production_mode_stands_three_sigma_of_mismatch():
+    rows = near_threshold(grid(), 0.99)
+    pins = {**thresholds.choose_shared(grid()), **thresholds.pins_at(rows, 6000, 2000)}
+    # 3 sigma of R is 3 * hypot(0.003, 0.001) = 0.95 %, past the 1 % left to thr_lo with the error
+    assert thresholds.failures(rows, pins, error=0.0005, sigmas=0) == []
+    assert [kind for kind, _ in thresholds.failures(rows, pins, error=0.0005, sigmas=3)] == ["weighted"]
+    # mismatch in the direction that hurts: an sf point only up, toward thr_lo
+    up = thresholds.variants(rows[0] | {"process": "sf"}, 0.0, 3)
+    assert max(f_n / f_p for f_n, f_p in up) == pytest.approx(rows[0]["f_n"] / rows[0]["f_p"] * (1 + 3 * math.hypot(SIGMA_N, SIGMA_P)), rel=1e-4)
