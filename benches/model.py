@@ -44,16 +44,22 @@ class Ring:
     select: int
 
 
+# the extraction names a ring net of the core xn_n5 and the inner net X of its stage 5 xn_x5_x;
+# the balanced ring's nets are those of its schematic
 RINGS = {
-    "n": Ring("n", 21, "skewring_nnand", "skewring_ninv", "skewring_tap", 0, "xn_", "EN_N", "OUT_N", "skewring_core", 0),
-    "p": Ring("p", 21, "skewring_pnand", "skewring_pinv", "skewring_tap", 0, "xp_", "EN_P", "OUT_P", "skewring_core", 1),
-    "b": Ring("b", 41, "skewring_bnand", "skewring_binv", "skewring_btap", 39, "", "EN", "OUT", "skewring_bring", 2),
+    "n": Ring("n", 21, "skewring_nnand", "skewring_ninv", "skewring_tap", 0, "xn_", "EN_N", "OUT_N",
+              "skewring_core", 0),
+    "p": Ring("p", 21, "skewring_pnand", "skewring_pinv", "skewring_tap", 0, "xp_", "EN_P", "OUT_P",
+              "skewring_core", 1),
+    "b": Ring("b", 41, "skewring_bnand", "skewring_binv", "skewring_btap", 39, "", "EN", "OUT",
+              "skewring_bring", 2),
 }
 
 # the wire from each tap to its mux input, and the mux output's load: the prescaler's clock
 # input and its wire, as in the ratio bench
 TAP_WIRE = "3f"
-MUX_LOAD = """xload_p{tag} load{tag} mux{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+MUX_LOAD = """xload_p{tag} load{tag} mux{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58
++ pd=2.58
 xload_n{tag} load{tag} mux{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 Cw_mux{tag} mux{tag} 0 1f
 Cw_load{tag} load{tag} 0 0.5f
@@ -185,7 +191,8 @@ def chain(ring, cells, caps, tag, width, select=True, lead=3):
     fixed = {"VDD": "vdd", "VSS": "0", ring.enable: "0"}
 
     def near(net, position):
-        places = [(abs(where - position), node) for where, node in instances.get(net, []) if abs(where - position) <= 1]
+        places = [(abs(where - position), node) for where, node in instances.get(net, [])
+                  if abs(where - position) <= 1]
         return min(places)[1] if places else None
 
     count = 0
@@ -245,7 +252,8 @@ def noise_cases(rings, cells, vdd):
                 inner = " ".join(f"noise_{name}_{node.lower()}" for node in opened(cell, cells)[1])
                 lines.append(NOISE_CIRCUIT.format(id=f"_{name}", level=level, half=vdd / 2, inner=inner, cell=cell,
                                                   enable="en " if cell == ring.nand else ""))
-                commands += [f"let current_{name} = abs(i(vhold_{name}))", f"echo \"current_{name} = $&current_{name}\""]
+                commands += [f"let current_{name} = abs(i(vhold_{name}))",
+                             f"echo \"current_{name} = $&current_{name}\""]
                 cases.append(name)
     noise = []
     for name in cases:
@@ -313,6 +321,40 @@ def mismatch_header(header, seed):
     return text
 
 
+def stage_jobs(label, vdd, header, netlist, cells, cell_text, caps):
+    """The stage deck, the noise deck and each seed's mismatch deck of one point, as
+    (kind, folder name, deck, what its log holds)."""
+    circuits, nodes, idle = [], {}, []
+    for name, ring in RINGS.items():
+        text, spare, nodes[name] = chain(ring, cells, caps[name], name, PULSE_WIDTH)
+        circuits.append(text)
+        idle += spare
+    circuits.append(idle_muxes(idle, "_idle"))
+    measures = edge_measures([node for ring in nodes.values() for node in ring], vdd)
+    yield "stages", f"{label}_stages", STAGE_DECK.format(
+        label=label, header=header, netlist=netlist, cells=cell_text, circuit="\n".join(circuits),
+        tmax=STAGE_TMAX, stop=STAGE_STOP, measures=measures), nodes
+
+    cases, circuit, commands = noise_cases(RINGS.values(), cells, vdd)
+    yield "noise", f"{label}_noise", NOISE_DECK.format(
+        label=label, header=header, cells=cell_text, circuit=circuit, commands=commands), cases
+
+    for seed in SEEDS:
+        circuits, copies, idle = [], {}, []
+        for name in ("n", "p"):
+            for copy in range(COPIES):
+                sample = SEEDS.index(seed) * COPIES + copy + 1
+                text, spare, copies[(name, sample)] = chain(RINGS[name], cells, caps[name], f"{name}{copy}",
+                                                            MISMATCH_WIDTH, select=False, lead=1)
+                circuits.append(text)
+                idle += spare
+        circuits.append(idle_muxes(idle, "_idle"))
+        measures = edge_measures([node for ring in copies.values() for node in ring], vdd)
+        yield "mismatch", f"{label}_seed{seed}", STAGE_DECK.format(
+            label=f"{label} seed {seed}", header=mismatch_header(header, seed), netlist=netlist, cells=cell_text,
+            circuit="\n".join(circuits), tmax=MISMATCH_TMAX, stop=MISMATCH_STOP, measures=measures), copies
+
+
 def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
@@ -325,6 +367,7 @@ def main():
     if expected is not None and int(expected) != measure.SKEW_CLASS[process]:
         raise SystemExit(f"error: the corner's skew class {expected} is not that of process {process}")
 
+    # stage cells of the weighted rings from the core's schematic, the rest as signoff gives them
     given = subcircuits(netlist.read_text())
     cells = {**given, **subcircuits(CORE_SCHEMATIC.read_text())}
     caps = {name: wiring(given, ring.wiring_cell) for name, ring in RINGS.items()}
@@ -335,43 +378,15 @@ def main():
     for vdd, temp in runs.POINTS + runs.CROSS_POINTS:
         label = runs.point_label(process, vdd, temp)
         point_header = runs.header_at(header, vdd, temp)
-        circuits, nodes, idle = [], {}, []
-        for name, ring in RINGS.items():
-            text, spare, nodes[name] = chain(ring, cells, caps[name], name, PULSE_WIDTH)
-            circuits.append(text)
-            idle += spare
-        circuits.append(idle_muxes(idle, "_idle"))
-        deck = STAGE_DECK.format(label=label, header=point_header, netlist=netlist, cells=cell_text,
-                                 circuit="\n".join(circuits), tmax=STAGE_TMAX, stop=STAGE_STOP,
-                                 measures=edge_measures([n for ring in nodes.values() for n in ring], vdd))
-        jobs.append((folder / f"{label}_stages", deck))
-        plan.append(("stages", (vdd, temp), nodes, None))
-        cases, noise_lines, noise_commands = noise_cases(RINGS.values(), cells, vdd)
-        deck = NOISE_DECK.format(label=label, header=point_header, cells=cell_text, circuit=noise_lines,
-                                 commands=noise_commands)
-        jobs.append((folder / f"{label}_noise", deck))
-        plan.append(("noise", (vdd, temp), None, cases))
-        for seed in SEEDS:
-            circuits, copies, idle = [], {}, []
-            for name in ("n", "p"):
-                for copy in range(COPIES):
-                    text, spare, copies[(name, copy)] = chain(RINGS[name], cells, caps[name], f"{name}{copy}", MISMATCH_WIDTH,
-                                                                select=False, lead=1)
-                    circuits.append(text)
-                    idle += spare
-            circuits.append(idle_muxes(idle, "_idle"))
-            measures = edge_measures([n for ring in copies.values() for n in ring], vdd)
-            deck = STAGE_DECK.format(label=f"{label} seed {seed}", header=mismatch_header(point_header, seed),
-                                     netlist=netlist, cells=cell_text, circuit="\n".join(circuits), tmax=MISMATCH_TMAX,
-                                     stop=MISMATCH_STOP, measures=measures)
-            jobs.append((folder / f"{label}_seed{seed}", deck))
-            plan.append(("mismatch", (vdd, temp), copies, seed))
+        for kind, name, deck, holds in stage_jobs(label, vdd, point_header, netlist, cells, cell_text, caps):
+            jobs.append((folder / name, deck))
+            plan.append((kind, (vdd, temp), holds))
         if (vdd, temp) in runs.POINTS:
             muxes = "\n".join(mux_instance(ring, f"tap_{name}", f"_{name}") for name, ring in RINGS.items())
-            deck = RING_DECK.format(label=label, header=point_header, netlist=netlist, wire=TAP_WIRE, muxes=muxes,
-                                    tmax=RING_TMAX, stop=RING_STOP)
-            jobs.append((folder / f"{label}_rings", deck))
-            plan.append(("rings", (vdd, temp), None, None))
+            jobs.append((folder / f"{label}_rings", RING_DECK.format(
+                label=label, header=point_header, netlist=netlist, wire=TAP_WIRE, muxes=muxes, tmax=RING_TMAX,
+                stop=RING_STOP)))
+            plan.append(("rings", (vdd, temp), None))
 
     results = runs.run_all(jobs, WORKERS)
     cpu = {}
@@ -379,21 +394,20 @@ def main():
         cpu[kind] = cpu.get(kind, 0.0) + seconds
 
     tables = {}
-    for (kind, point, nodes, extra), (place, _), (log, _) in zip(plan, jobs, results):
+    for (kind, point, holds), (place, _), (log, _) in zip(plan, jobs, results):
         entry = tables.setdefault(point, {"delays": [], "mismatch": [], "noise": []})
         if kind == "stages":
-            for name, ring_nodes in nodes.items():
-                entry["delays"] += [[name, 0, stage, *edges] for stage, edges in enumerate(stage_delays(log, ring_nodes))]
+            for name, nodes in holds.items():
+                entry["delays"] += [[name, 0, stage, *edges] for stage, edges in enumerate(stage_delays(log, nodes))]
         elif kind == "mismatch":
-            for (name, copy), copy_nodes in nodes.items():
-                sample = SEEDS.index(extra) * COPIES + copy + 1
+            for (name, sample), nodes in holds.items():
                 entry["mismatch"] += [[name, sample, stage, *edges]
-                                      for stage, edges in enumerate(stage_delays(log, copy_nodes))]
+                                      for stage, edges in enumerate(stage_delays(log, nodes))]
         elif kind == "noise":
-            for name in extra:
-                ring, cell, edge = name.split("_")
-                entry["noise"].append([ring, cell, edge, read_value(log, f"noise_{name}") ** 2,
-                                       read_value(log, f"current_{name}")])
+            for case in holds:
+                ring, cell, edge = case.split("_")
+                entry["noise"].append([ring, cell, edge, read_value(log, f"noise_{case}") ** 2,
+                                       read_value(log, f"current_{case}")])
         else:
             time, waves = measure.read_wrdata(place / "wave.txt")
             entry["transistors"] = {name: measure.frequency(time, wave, point[0] / 2, SETTLE)
@@ -455,7 +469,8 @@ def report(process, figures, folder):
             wrong = model.class_error({"process": process, **point}, thresholds)
             print(f"class_wrong_{label} = {int(wrong)}")
             class_errors += wrong
-        rows.append([process, vdd, temp, *(f"{point[key]:.6f}" if key == "r" else f"{point[key]:.6e}" for key in GRID_COLUMNS[3:-1]), error])
+        values = [f"{point[key]:.6f}" if key == "r" else f"{point[key]:.6e}" for key in GRID_COLUMNS[3:-1]]
+        rows.append([process, vdd, temp, *values, error])
     with open(folder / "model_grid.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(GRID_COLUMNS)

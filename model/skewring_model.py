@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from model.measure import FS, SF, SKEW_CLASS, TT, counts_over_phase, skew_code
+from model.measure import FS, SF, SKEW_CLASS, counts_over_phase, skew_code
 
 T_REF = 4e-9
 DIVIDE = 4
@@ -61,8 +61,8 @@ def read_delays(path, stages):
             raise ModelError(f"{path}: no delays of ring {ring}")
     for (ring, sample), delays in table.items():
         if sorted(delays) != list(range(stages[ring])):
-            raise ModelError(f"{path}: ring {ring} sample {sample} lacks stages: "
-                             f"{sorted(set(range(stages[ring])) - set(delays))}")
+            raise ModelError(f"{path}: ring {ring} sample {sample} has stages {sorted(delays)[:3]}..., "
+                             f"not 0 to {stages[ring] - 1}")
     return {key: [delays[stage] for stage in sorted(delays)] for key, delays in table.items()}
 
 

@@ -151,10 +151,14 @@ def test_missing_or_garbled_delay_table_raises(tmp_path):
         model.read_delays(garbled, STAGES)
     lacking = write_delays(tmp_path / "lacking.csv", "npb")
     lacking.write_text("\n".join(line for line in lacking.read_text().splitlines() if not line.startswith("p,0,7,")) + "\n")
-    with pytest.raises(model.ModelError, match="lacks stages"):
+    with pytest.raises(model.ModelError, match="not 0 to 20"):
         model.read_delays(lacking, STAGES)
     with pytest.raises(model.ModelError, match="no delays of ring b"):
         model.read_delays(write_delays(tmp_path / "two.csv", "np"), STAGES)
+    extra = write_delays(tmp_path / "extra.csv", "npb")
+    extra.write_text(extra.read_text() + "n,0,21,6e-11,4e-11\n")
+    with pytest.raises(model.ModelError, match="not 0 to 20"):
+        model.read_delays(extra, STAGES)
     twice = write_delays(tmp_path / "twice.csv", "npb")
     twice.write_text(twice.read_text() + "n,0,4,6e-11,4e-11\n")
     with pytest.raises(model.ModelError, match="twice"):
