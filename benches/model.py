@@ -174,8 +174,8 @@ def chain(ring, cells, caps, tag, width, select=True, lead=3):
         before = f"in{tag}" if position == 0 else f"{tag}_{position - 1}"
         cell = ring.nand if stage == 0 else ring.inverter
         inner_nodes = [f"{node}_{name.lower()}" for name in inner_of[cell]]
-        enable = "en " if stage == 0 else ""
-        lines.append(f"X{node} {enable}{before} {node} vdd 0 {' '.join(inner_nodes)} {cell}_open")
+        enable = ["en"] if stage == 0 else []
+        lines.append(" ".join([f"X{node}", *enable, before, node, "vdd", "0", *inner_nodes, f"{cell}_open"]))
         instances.setdefault(f"{ring.prefix}n{stage}", []).append((position, node))
         for name, inner_node in zip(inner_of[cell], inner_nodes):
             instances.setdefault(f"{ring.prefix}x{stage}_{name.lower()}", []).append((position, inner_node))

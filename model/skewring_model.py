@@ -2,6 +2,7 @@ import csv
 import itertools
 import math
 import re
+import statistics
 from pathlib import Path
 
 from model.measure import FS, SF, SKEW_CLASS, counts_over_phase, skew_code
@@ -96,21 +97,19 @@ def count(f, cycles, phase):
 
 def relative_sigma(samples):
     """sigma_T / T of a ring from per-stage delays of seeded mismatch samples, each a list of
-    (rise, fall): the variance of each stage's share of the period, plus the covariance of
-    neighbouring stages, which a slow edge passes on to the next stage as a slow input."""
+    (rise, fall): the variances of the stages' shares of the period, summed as independent. A slow
+    edge also lengthens the next stage's delay, but with delays taken from mid-swing to mid-swing
+    the covariances of all the stage pairs largely cancel, while the nearest neighbours' alone do
+    not; the whole-ring sums of the samples show both."""
     samples = list(samples)
     if len(samples) < 3:
         raise ModelError(f"{len(samples)} mismatch samples: at least 3 are needed")
-    stages = len(samples[0])
+    if len({len(sample) for sample in samples}) != 1:
+        raise ModelError("mismatch samples of different stage counts")
     shares = [[rise + fall for rise, fall in sample] for sample in samples]
-    mean = [sum(sample[k] for sample in shares) / len(shares) for k in range(stages)]
-
-    def covariance(j, k):
-        return sum((sample[j] - mean[j]) * (sample[k] - mean[k]) for sample in shares) / (len(shares) - 1)
-
-    variance = sum(covariance(k, k) for k in range(stages))
-    variance += 2 * sum(covariance(k, (k + 1) % stages) for k in range(stages))
-    return math.sqrt(max(variance, 0.0)) / sum(mean)
+    by_stage = list(zip(*shares))
+    variance = sum(statistics.variance(stage) for stage in by_stage)
+    return math.sqrt(variance) / sum(statistics.fmean(stage) for stage in by_stage)
 
 
 def ratio_sigma(sigma_n, sigma_p):

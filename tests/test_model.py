@@ -67,10 +67,9 @@ def test_mismatch_of_one_stage_and_of_neighbours():
                 for step in (-1e-12, 0.0, 1e-12)]
     # one stage moving by 1 ps: sigma_T = 1 ps
     assert model.relative_sigma(samples({5: 1})) == pytest.approx(1e-12 / 2.1e-9)
-    # two neighbours moving together add linearly, not in quadrature
-    assert model.relative_sigma(samples({5: 1, 6: 1})) == pytest.approx(2e-12 / 2.1e-9)
-    # and against each other they cancel
-    assert model.relative_sigma(samples({5: 1, 6: -1})) == pytest.approx(0.0, abs=1e-12)
+    # two stages of 1 ps each add as independent, whichever way they move together
+    assert model.relative_sigma(samples({5: 1, 6: 1})) == pytest.approx(math.sqrt(2) * 1e-12 / 2.1e-9)
+    assert model.relative_sigma(samples({5: 1, 9: -1})) == pytest.approx(math.sqrt(2) * 1e-12 / 2.1e-9)
     assert model.ratio_sigma(0.003, 0.004) == pytest.approx(0.005)
     with pytest.raises(model.ModelError):
         model.relative_sigma(samples({5: 1})[:2])
@@ -194,3 +193,74 @@ def test_thresholds_header_must_hold_the_mode(tmp_path):
     assert model.read_thresholds(header, "production") == {"thr_lo": 1185, "thr_hi": 1391, "win_w": 9572}
     with pytest.raises(model.ModelError, match="FAST_WIN_W"):
         model.read_thresholds(header, "fast")
+
+
+def bench():
+    """benches/model.py, which shares its name with the model package."""
+    import importlib.util
+    import sys
+    from pathlib import Path
+    folder = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(folder))
+    spec = importlib.util.spec_from_file_location("model_bench", folder / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_stage_delays_from_the_edges_of_a_log():
+    model_bench = bench()
+    nodes = ["n_2", "n_3", "n_4"]
+    # n_2 (even) falls first, so its timed edges are its first rise and second fall
+    log = "\n".join(["n_2_rise = 1.000e-09", "n_2_fall = 2.600e-09", "n_3_rise = 2.680e-09",
+                     "n_3_fall = 1.050e-09", "n_4_rise = 1.110e-09", "n_4_fall = 2.740e-09"])
+    assert model_bench.stage_delays(log, nodes) == [
+        (pytest.approx(80e-12), pytest.approx(50e-12)), (pytest.approx(60e-12), pytest.approx(60e-12))]
+    measures = model_bench.edge_measures(nodes, 1.8)
+    assert "meas tran n_2_rise when v(n_2)=0.9 rise=1" in measures
+    assert "meas tran n_3_rise when v(n_3)=0.9 rise=2" in measures
+    assert "meas tran n_3_fall when v(n_3)=0.9 fall=1" in measures
+    with pytest.raises(SystemExit):
+        model_bench.stage_delays(log.replace("n_4_fall", "n_4_fell"), nodes)
+
+
+def test_wiring_of_the_opened_ring():
+    model_bench = bench()
+    cells = model_bench.subcircuits("""* cells
+.subckt inv IN OUT VDD VSS
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1
++ l=0.15
+XN OUT IN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+Cw_x X VSS 0.1f
+.ends inv
+.subckt nand EN IN OUT VDD VSS
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends
+.subckt tap IN OUT VDD VSS
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends
+.subckt ring EN OUT VDD VSS
+C1 xr_n4 VSS 2f
+C2 xr_n4 xr_n5 0.5f
+C3 xr_n4 xr_n9 0.25f
+C4 xr_n5 xr_x5_x 3e-16
+.ends
+""")
+    assert cells["inv"][1][0].split()[-2:] == ["w=1", "l=0.15"]
+    assert model_bench.opened("inv", cells)[1] == ["X"]
+    caps = model_bench.wiring(cells, "ring")
+    assert caps[0] == ("xr_n4", "VSS", pytest.approx(2e-15))
+    ring = model_bench.Ring("r", 7, "nand", "inv", "tap", 0, "xr_", "EN", "OUT", "ring", 0)
+    text, idle, nodes = model_bench.chain(ring, cells, caps, "r", 1e-9, select=False, lead=1)
+    lines = text.splitlines()
+    # ring order 6, 0, 1, ..., 6, 0: stage 4 at position 5, stage 5 at position 6
+    assert "Cwr_0 r_5 0 2e-15" in lines
+    assert any(line.endswith("r_5 r_6 5e-16") for line in lines)
+    assert any(line.endswith("r_5 0 2.5e-16") for line in lines)
+    assert any(line.endswith("r_6 r_6_x 3e-16") for line in lines)
+    assert sum(line.startswith("Cw") and " r_5 r_6 " in line for line in lines) == 1
+    assert nodes == [f"r_{position}" for position in range(0, 8)]
+    assert idle == ["r_1_tap"]
+    assert model_bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(ValueError):
+        model_bench.spice_number("x1f")
