@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check pytest signoff demo thresholds tables step-table crossings clean layout extracted layout-png
+.PHONY: check pytest signoff demo thresholds tables step-table crossings clean layout extracted layout-png flow
 
 include tb/tb.mk
 
@@ -64,6 +64,10 @@ CROSSINGS := x_ss_cold,x_ff_low_hot,x_ss_rc_low,x_ff_rc_high
 
 crossings:
 	signoff sim benches/crossings.toml startup power leakage --corner $(CROSSINGS) -j 3 --out build/crossings
+
+# the logic through the stock OpenROAD flow into build/flow: violations and slack of both corners
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,36 @@
+export DESIGN_NAME     = skewring_ctrl
+export DESIGN_NICKNAME = skewring_ctrl
+export PLATFORM        = sky130hd
+
+SKEWRING_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+SKEWRING_ROOT := $(abspath $(SKEWRING_FLOW)/..)
+
+export VERILOG_FILES      = $(SKEWRING_ROOT)/rtl/skewring_ctrl.sv
+export SDC_FILE           = $(SKEWRING_FLOW)/skewring_ctrl.sdc
+export SKEWRING_SDC       = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# wide adds and compares would otherwise map to ripple chains of the kit's adder cells
+export SYNTH_ARGS = -noabc
+
+# the kit's full adder takes over a nanosecond from input to sum at the slow corner, so even the
+# two-bit adds of the count check are left to gates
+export ADDER_MAP_FILE :=
+
+# slow: low supply and hot, below and above the rail's 1.71 V and 85 C; fast: high supply and cold
+SKEWRING_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.65
+
+# the flow's own repair after the tree would time the ports against the clock's source
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SKEWRING_FLOW)/post_cts.tcl
+
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+export OR_SEED = 1
