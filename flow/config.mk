@@ -30,6 +30,11 @@ export PLACE_DENSITY    = 0.65
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SKEWRING_FLOW)/post_cts.tcl
 
+# pin access set most of the flow's time: it is found once, before global routing, and the
+# router keeps what the database holds
+export PRE_GLOBAL_ROUTE_TCL = $(SKEWRING_FLOW)/pre_global_route.tcl
+export DETAILED_ROUTE_ARGS  = -or_seed $(OR_SEED) -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 

@@ -1,5 +1,3 @@
-# figures of the routed block: its own checks of the final layout, and timing of both corners
-# on parasitics extracted afresh, slow with the kit's maximum RC and fast with its minimum
 set results $::env(RESULTS_DIR)
 set reports $::env(REPORTS_DIR)
 set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
@@ -33,7 +31,7 @@ if {$category eq "NULL"} { error "the design rule check left no marker category"
 puts $figures "route_drc_violations = [$category getMarkerCount]"
 puts $figures "antenna_violations = [check_antennas -report_file $reports/final_antennas.rpt]"
 
-# parasitics
+# parasitics: the kit's maximum RC for the slow corner, its minimum for the fast one
 define_process_corner -ext_model_index 0 X
 foreach {corner limit} {slow max fast min} {
   extract_parasitics -ext_model_file $rules.$limit.calibre

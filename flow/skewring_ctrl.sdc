@@ -26,6 +26,9 @@ set_input_delay {*}$outside -min 0.1 $data_inputs
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
+# reset: the release of every asynchronous clear is timed, recovery and removal
+set ::sta_recovery_removal_checks_enabled 1
+
 # The ring clock is asynchronous to clk_ref. Every path between them ends on a two-flop
 # synchroniser (the open and close toggles, ready, closed, and rst_n into each counter's reset
 # synchroniser) or reads a count that is static by then, so each keeps a bound of one period
