@@ -83,15 +83,17 @@ def main():
 
     config = ROOT / "flow" / "config.mk"
     environment = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
-    start = time.monotonic()
-    run(["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
-         f"NUM_CORES={CORES}", "finish"], work / "flow.log", environment)
 
-    # the flow's own `run` target gives the script the flow's variables; it hides the exit status,
-    # so only a figures file that the script completed counts
-    run(["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
-         f"NUM_CORES={CORES}", "run", f"RUN_SCRIPT={ROOT / 'flow' / 'report.tcl'}", "RUN_LOG_NAME_STEM=7_figures"],
-        work / "report.log", environment)
+    def flow(log, *targets):
+        run(["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
+             f"NUM_CORES={CORES}", *targets], work / log, environment)
+
+    start = time.monotonic()
+    flow("flow.log", "finish")
+
+    # the flow's own `run` target gives the script the flow's variables but hides its exit
+    # status, so only a figures file that the script completed counts
+    flow("report.log", "run", f"RUN_SCRIPT={ROOT / 'flow' / 'report.tcl'}", "RUN_LOG_NAME_STEM=7_figures")
     figures = read_figures(work / "reports" / "sky130hd" / "skewring_ctrl" / "base" / "figures.txt")
     for name, value in figures.items():
         print(f"{name} = {value:g}")

@@ -17,10 +17,11 @@ export SYNTH_ARGS = -noabc
 # two-bit adds of the count check are left to gates
 export ADDER_MAP_FILE :=
 
-# slow: low supply and hot, below and above the rail's 1.71 V and 85 C; fast: high supply and cold
-SKEWRING_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# The rail is 1.71 to 1.89 V over -20 to 85 C. Slow is ss at 1.60 V and -40 C, since at that
+# supply the kit's cells are slower cold than hot; fast is ff at 1.95 V and -40 C.
+SKEWRING_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 55
@@ -34,6 +35,9 @@ export POST_CTS_TCL           = $(SKEWRING_FLOW)/post_cts.tcl
 # router keeps what the database holds
 export PRE_GLOBAL_ROUTE_TCL = $(SKEWRING_FLOW)/pre_global_route.tcl
 export DETAILED_ROUTE_ARGS  = -or_seed $(OR_SEED) -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# the figures come from the script's own timing of the final layout
+export SKIP_REPORT_METRICS = 1
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05

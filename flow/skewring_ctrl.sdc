@@ -29,15 +29,19 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # reset: the release of every asynchronous clear is timed, recovery and removal
 set ::sta_recovery_removal_checks_enabled 1
 
-# The ring clock is asynchronous to clk_ref. Every path between them ends on a two-flop
-# synchroniser (the open and close toggles, ready, closed, and rst_n into each counter's reset
-# synchroniser) or reads a count that is static by then, so each keeps a bound of one period
-# without clock latency and has no hold check.
+# ring_clk is asynchronous to clk_ref, and the two meet only through two-flop synchronisers
+# and the counts. Each crossing keeps a bound of one period without clock latency, and has no
+# hold check.
+
+# the open and close toggles, and rst_n into each counter's reset synchroniser
 set_max_delay -ignore_clock_latency $period -from [get_clocks clk_ref] -to [get_clocks ring_clk]
-set_max_delay -ignore_clock_latency $period -from [get_clocks ring_clk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks ring_clk]
+
+# ready and closed into their synchronisers, and the counts, which stand still from the close
+# on and are read only after its acknowledge
+set_max_delay -ignore_clock_latency $period -from [get_clocks ring_clk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks ring_clk] -to [get_clocks clk_ref]
 
-# derate
+# derate, early and late, on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -248,7 +248,7 @@ module skewring_ctrl #(
         end
 
         FINISHING: begin
-          if (!check_busy && !ratio_busy) begin
+          if (!check_busy) begin
             if (result_fault) begin
               err   <= 1'b1;
               skew  <= 2'd0;
@@ -350,9 +350,10 @@ module skewring_ctrl #(
       check_count       <= 16'd0;
       {min_shift, max_shift, slow_shift, fast_shift} <= 64'd0;
       sum_carry         <= 1'b0;
-      difference_carry  <= 1'b1;
-      difference_zero   <= 1'b1;
-      difference_ones   <= 1'b1;
+      // set at each capture; a flop that resets to 0 is faster than one that sets
+      difference_carry  <= 1'b0;
+      difference_zero   <= 1'b0;
+      difference_ones   <= 1'b0;
       difference_first  <= 1'b0;
       difference        <= 2'd0;
       {below, above, below_slow, above_fast, below_balance, above_balance} <= 6'd0;
@@ -379,7 +380,8 @@ module skewring_ctrl #(
       adding_next       <= capture || add_step[5:0] != 6'd0;
       comparing         <= adding;
       comparing_balance <= adding && check_ring == 2'd2;
-      check_busy        <= stop || check_waiting || capture || adding || compare_last;
+      // the ratio products too, so that the finish waits on one flop
+      check_busy        <= stop || check_waiting || capture || adding || compare_last || ratio_busy;
       started           <= starting;
 
       if (starting) fault <= window_zero;
@@ -570,12 +572,13 @@ module skewring_serial_products #(
     assign next_carry[k] = (sum[k] & carry[k]) | (sum[k] & addend[k]) | (carry[k] & addend[k]);
   end
 
-  assign busy = stepping || valid;
-
   // counting without an adder: the kit's adder cells would ripple through every bit
   function automatic logic [4:0] count_up(input logic [4:0] value);
     for (int i = 0; i < 5; i++) count_up[i] = value[i] ^ &(value | ~((5'd1 << i) - 5'd1));
   endfunction
+
+  // busy from the next cycle on: stepping then, or valid
+  assign busy = load || stepping;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -629,25 +632,28 @@ module skewring_timer (
 
   logic [5:0] count;
   logic [2:0] empty, borrow;           // digit k reads 00; digit k steps down
+  logic       running;
 
+  // zero is kept inverted, since a flop that resets to 0 is faster than one that sets
+  assign zero   = !running;
   assign borrow = {&empty[1:0], empty[0], 1'b1};
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      count <= 6'd0;
-      empty <= 3'b111;
-      zero  <= 1'b1;
+      count   <= 6'd0;
+      empty   <= 3'b111;
+      running <= 1'b0;
     end else if (load) begin
-      count <= value;
+      count   <= value;
       for (int k = 0; k < 3; k++) empty[k] <= value[2*k +: 2] == 2'd0;
-      zero  <= value == 6'd0;
-    end else if (!zero) begin
+      running <= value != 6'd0;
+    end else if (running) begin
       for (int k = 0; k < 3; k++)
         if (borrow[k]) begin
           count[2*k +: 2] <= count[2*k +: 2] - 2'd1;
           empty[k]        <= count[2*k +: 2] == 2'd1;
         end
-      zero <= count == 6'd1;
+      running <= count != 6'd1;
     end
 
 endmodule

@@ -44,19 +44,28 @@ def test_missing_corner_fails():
         flow.read_figures(CASES / "figures_missing_corner.txt")
 
 
-@pytest.mark.parametrize("line, message", [
-    ("setup_slack_fast_ns = slack", "not a number"),
-    ("setup_slack_fast_ns = inf", "is inf"),
-    ("setup_slack_slow_ns = 0.2", "given twice"),
-    ("route_drc_violations = 2.5", None),
-])
-def test_bad_value_fails(tmp_path, line, message):
+def write_changed(tmp_path, name, text, append=False):
     lines = (CASES / "figures_known.txt").read_text().splitlines()
-    name = line.split(" = ")[0]
-    lines = [line if entry.startswith(name + " ") and "twice" not in (message or "") else entry for entry in lines]
-    if message == "given twice":
-        lines.append(line)
+    if append:
+        lines.append(f"{name} = {text}")
+    else:
+        lines = [f"{name} = {text}" if line.startswith(name + " ") else line for line in lines]
     path = tmp_path / "figures.txt"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError, match=message or "not a count"):
-        flow.read_figures(path)
+    return path
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("setup_slack_fast_ns", "slack", "not a number"),
+    ("setup_slack_fast_ns", "inf", "is inf"),
+    ("route_drc_violations", "2.5", "not a count"),
+    ("antenna_violations", "-1", "not a count"),
+])
+def test_bad_value_fails(tmp_path, name, text, message):
+    with pytest.raises(ValueError, match=message):
+        flow.read_figures(write_changed(tmp_path, name, text))
+
+
+def test_repeated_figure_fails(tmp_path):
+    with pytest.raises(ValueError, match="given twice"):
+        flow.read_figures(write_changed(tmp_path, "setup_slack_slow_ns", "0.2", append=True))
