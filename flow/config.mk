@@ -10,7 +10,7 @@ export SDC_FILE           = $(SKEWRING_FLOW)/skewring_ctrl.sdc
 export SKEWRING_SDC       = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
-# wide adds and compares would otherwise map to ripple chains of the kit's adder cells
+# synthesis's own mapping would turn adds and compares into slow ripple chains on this kit
 export SYNTH_ARGS = -noabc
 
 # the kit's full adder takes over a nanosecond from input to sum at the slow corner, so even the
@@ -31,8 +31,8 @@ export PLACE_DENSITY    = 0.65
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SKEWRING_FLOW)/post_cts.tcl
 
-# pin access set most of the flow's time: it is found once, before global routing, and the
-# router keeps what the database holds
+# Pin access is most of the flow's time. It runs once, before global routing, and the router
+# reuses the access points that the database holds.
 export PRE_GLOBAL_ROUTE_TCL = $(SKEWRING_FLOW)/pre_global_route.tcl
 export DETAILED_ROUTE_ARGS  = -or_seed $(OR_SEED) -verbose 1 -drc_report_iter_step 5 -no_pin_access
 

@@ -49,6 +49,7 @@ read_parasitics
 set ::clock_tree_built 1
 source $::env(SKEWRING_SDC)
 read_parasitics
+if {![check_setup -verbose]} { error "the constraints leave paths untimed" }
 
 # timing
 foreach corner {slow fast} {
