@@ -26,7 +26,7 @@ set_input_delay {*}$outside -min 0.1 $data_inputs
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# reset: the release of every asynchronous clear is timed, recovery and removal
+# reset: recovery and removal at every asynchronous clear
 set ::sta_recovery_removal_checks_enabled 1
 
 # ring_clk is asynchronous to clk_ref, and the two meet only through two-flop synchronisers
