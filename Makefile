@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png
+.PHONY: check pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow
 
 include tb/tb.mk
 
@@ -79,6 +79,10 @@ CROSSINGS := x_ss_cold,x_ff_low_hot,x_ss_rc_low,x_ff_rc_high
 
 crossings:
 	signoff sim benches/crossings.toml startup power leakage --corner $(CROSSINGS) -j 3 --out build/crossings
+
+# the logic through the stock OpenROAD flow into build/flow: violations and slack of both corners
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build
