@@ -8,10 +8,12 @@ from pathlib import Path
 import runs
 from model import measure
 from model import skewring_model as model
+from model.thresholds import read_grid
 
 ROOT = runs.ROOT
 CORE_SCHEMATIC = ROOT / "ip/skewring_core.spice"
 THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
+GRID = ROOT / "model/grid.csv"
 
 STAGE_TMAX = 3e-12
 PULSE_WIDTH = 1.6e-9
@@ -374,8 +376,10 @@ def main():
     needed = sorted({cell for ring in RINGS.values() for cell in (ring.nand, ring.inverter, ring.tap)})
     cell_text = "\n".join(opened(cell, cells)[0] for cell in needed)
 
+    # the cross points serve the thresholds (make thresholds), not the rows
+    points = runs.POINTS + (runs.CROSS_POINTS if os.environ.get("MODEL_CROSS_POINTS") else [])
     jobs, plan = [], []
-    for vdd, temp in runs.POINTS + runs.CROSS_POINTS:
+    for vdd, temp in points:
         label = runs.point_label(process, vdd, temp)
         point_header = runs.header_at(header, vdd, temp)
         for kind, name, deck, holds in stage_jobs(label, vdd, point_header, netlist, cells, cell_text, caps):
@@ -478,6 +482,20 @@ def report(process, figures, folder):
     print(f"r_error_pct = {max(errors):.4f}")
     print(f"f_b_error_pct = {max(balanced_errors):.4f}")
     print(f"class_errors = {class_errors}")
+    print(f"grid_change_pct = {grid_change(process, figures):.4f}")
+
+
+def grid_change(process, figures):
+    """Largest change, in %, of R, f_N, f_P or f_B at this run's points from the committed table
+    that set the thresholds: a ring changed since `make thresholds` shows here."""
+    committed = {(row["process"], row["vdd"], row["temp"]): row for row in read_grid(GRID)}
+    change = 0.0
+    for (vdd, temp), point in figures.items():
+        row = committed.get((process, vdd, temp))
+        if row is None:
+            raise SystemExit(f"error: {GRID} has no row for {process} {vdd} V {temp} C")
+        change = max(change, *(abs(point[key] / row[key] - 1) * 100 for key in ("r", "f_n", "f_p", "f_b")))
+    return change
 
 
 GRID_COLUMNS = ["process", "vdd", "temp", "f_n", "f_p", "f_b", "r", "sigma_r", "sigma_n", "sigma_p",

@@ -1,6 +1,7 @@
 OSS-Skewring ratio: f_N and f_P of the matched core through the output mux, and R = f_N/f_P
 
 Vdd vdd 0 {vdd}
+.option bypass=1 klu
 Vsel_n sel_n 0 PULSE(0 {vdd} 0.5n 100p 100p 1 2)
 Vsel_p sel_p 0 PULSE(0 0 0.5n 100p 100p 1 2)
 Vsel_b sel_b 0 0
