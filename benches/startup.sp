@@ -9,6 +9,7 @@ skewring start-up, each ring's period at the mux output to 1 % of its final valu
 
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
+.option bypass=1 klu
 
 Vsel_n sel_n_s 0 PWL(0 0 1n 0 1.1n {on_n})
 Vsel_p sel_p_s 0 PWL(0 0 1n 0 1.1n {on_p})
