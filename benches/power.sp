@@ -9,6 +9,7 @@ skewring active power, each ring with the mux and prescaler running
 
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
+.option bypass=1 klu
 
 * select at 1 ns, enable and hold release at 2 ns, through kit buffers on the bench supply
 Vsel_n sel_n_s 0 PWL(0 0 1n 0 1.1n {on_n})
