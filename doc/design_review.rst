@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed three times by reviewers who had no part in it and got only the
 specification and the plan: once before any circuit existed (DR-1 to DR-9), once after the first
-cut (SR-1, then DR-10 to DR-16), and once on the ratio check added to the balanced ring (BR-1 to
-BR-6). Each row gives the failing case, its severity, the fix or the reason for none, and the test
+cut (SR-1, then DR-10 to DR-16), once on the ratio check added to the balanced ring (BR-1 to
+BR-6), and once on the model, the thresholds it sets, the logic bench and the OpenROAD flow (MR-1 to
+MR-7), that review reading the parts as well. Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
 ``logic`` runs it (row ``logic_bench``), and "thresholds check" is ``model/thresholds.py --check``
 under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml`` or
@@ -172,5 +173,62 @@ under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml
        about 19 % fast.
      - low
      - No change in the logic: the checks bound counts and ratios, not which ring drives the mux
-       input; the limitation goes into the datasheet, which is not written yet.
-     - none; the datasheet is on the open list.
+       input; the datasheet states the limitation.
+     - ``doc/datasheet.md``, section "Using the monitor".
+   * - MR-1
+     - The flow timed one slow Liberty corner. At 1.60 V the kit's rising edges are slower cold and
+       its falling edges slower hot, so on an earlier layout ss, 100 C gave +0.239 ns while ss,
+       -40 C gave -0.634 ns (ratio products to ``skew[1]``).
+     - high
+     - The routed logic is timed at ss -40 C and 100 C, 1.60 V, and ff -40 C and 100 C, 1.95 V,
+       and the bench prints the worst of the four.
+     - rows ``flow_setup_slack`` and ``flow_hold_slack``; pytest cases of the worst slack over the
+       corners in every order.
+   * - MR-2
+     - Before the model's table landed, the logic bench stopped on the missing jitter columns, and
+       with the directed test dropped no RTL test ran in CI; the logic fault could not be caught.
+     - medium
+     - The model's table landed with the logic bench; every directed case runs in the logic bench.
+     - rows ``logic_bench`` and ``logic_reset``; the fault ``ctrl_close_before_acknowledge``.
+   * - MR-3
+     - ``class_errors`` is taken at the corner's three points, while three of the four class-edge
+       extremes of R lie at the cross points (1.71 V 85 C and 1.89 V -20 C).
+     - medium
+     - No change in the bench: the row holds the specification's grid of 15 points, and the cross
+       points would add 35 % to a bench that runs twice in CI. The thresholds check tests all 25
+       points of the model's table at 3 sigma in the production mode, and the row on the committed
+       table keeps that table current.
+     - thresholds check; row ``model_table_current``.
+   * - MR-4
+     - sigma(R) comes from five mismatch copies at each point (seed 1), so its 90 % interval runs
+       from 0.65 to 2.37 times the estimate and "3 sigma" may be 1.3 sigma.
+     - medium
+     - No change: the first wrong class over the 25 points appears at 10 sigma of the model's
+       estimate, so even 2.37 times the estimate leaves every class right at 3 sigma. The model's
+       sigma(R) at tt is compared with the 30-sample ratio bench in the README.
+     - the reviewer's sweep of the mismatch multiple over the 25 points (first wrong class at
+       10.0 sigma, ss 1.71 V 85 C); rows ``model_classes`` and ``r_sigma``.
+   * - MR-5
+     - The model bench, the logic bench and the flow took about 29 CPU-minutes with their faults,
+       against their share of 20.
+     - medium
+     - The model bench runs the corner's three points (the cross points only under
+       ``make thresholds``); to keep the whole run within 200 CPU-minutes the ratio, start-up and
+       power decks use device bypass and KLU and the system bench tmax 13 ps.
+     - the whole CI run's minutes per bench in the README.
+   * - MR-6
+     - Nothing remade or checked the thresholds when a ring changed: a stale ``model/grid.csv``
+       passed the thresholds check.
+     - medium
+     - The model bench compares its fresh R, f_N, f_P and f_B with the committed table at every
+       corner. The Makefile does not remake the table by itself, because that is a 9 CPU-minute
+       run which CI must not start unasked.
+     - row ``model_table_current`` (at most 0.1 %).
+   * - MR-7
+     - ``r_error_pct`` cannot see an error common to both weighted rings, yet the windows, count
+       bounds and speed thresholds rest on the absolute frequencies; a 2.3 % error in f_B gives a
+       wrong speed code in the fast mode.
+     - low
+     - A row on the model's f_B against the transistors at every corner, at a quarter of that
+       margin.
+     - row ``model_speed_agreement`` (at most 0.5 %).

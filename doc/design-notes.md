@@ -121,8 +121,8 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     built every add or compare wider than two bits from full-adder cells, ABC picked wide OR
     cells, and one acknowledge drove about 100 loads. Fix: two-bit steps throughout, registered
     flags and acknowledge, bounds in shift registers, the window end compared in two registered
-    halves. The estimate then gave +0.22 to +0.33 ns (ideal clocks, 5 % derate); the flow's rows
-    are still open.
+    halves. The estimate then gave +0.22 to +0.33 ns (ideal clocks, 5 % derate); the routed figures are
+    in the README.
 33. **Two bugs of the reworked logic** caught by the directed test: the window timer started with
     a stale digit flag (815 failures), and err was lost on a zero window when the fault flag came
     a cycle late.
@@ -136,6 +136,52 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     to 0.013 % in R) they gave sigma(R) 0.2754 % against 0.2756 %, start-up 5.2524 ns against
     5.2521 ns at ss_cold, and power 0.91484 mW against 0.91495 mW, in well under half the time,
     so those three decks run at 5 ps.
+
+37. **A single pulse through the model's chain read both weighted rings 1.2 % slow** (schematic
+    core: 434.3 against 439.5 MHz): the stack's inner nodes started from their DC level, not
+    from the level the running ring leaves them at. The stimulus is now a pulse, a gap and a
+    second edge, and the second and third edges are timed: 439.55 against 439.48 MHz, and on the
+    extracted core f_N 368.71 against 368.67 MHz.
+38. **The model bench read the kit's section name as the process**, so at corner sf it judged
+    classes against the wrong process (class_errors 3); it maps the section back to the project's
+    process and checks it against the corner's skew class.
+39. **The model's first mismatch estimate added the neighbouring stages' covariance**, which on 30
+    samples put sigma of the N-ring 14 % above the spread of whole-ring sums; the variances alone
+    come within 2 %.
+40. **The model bench took 10 CPU-minutes for one corner** at first. Stage runs at tmax 3 ps,
+    mismatch runs of five chain copies at 8 ps, only the timed stage's mux input selected, the
+    `.noise` runs in a deck of their own, and the cross points left to `make thresholds` bring the
+    five corners to about 6 CPU-minutes.
+41. **The first planted model fault could not be simulated.** A stack finger count off its twin
+    (8 against 9) in the core's schematic made signoff refuse the extracted netlist as not an
+    extraction of that cell, so the row was not measured, which is no catch. The planted slip is
+    now junction areas copied from the twin device, which LVS does not compare
+    (`core_stack_twin_junctions`: r_error_pct 2.3 to 3.3 % at the five corners).
+42. **The logic bench froze DIV** when it forced the rising-edge counter's clock, because Icarus
+    merges that port with `ring_clk`; a lost edge is now made on the falling counter. A variable
+    declared inside a loop of a function that returns from the loop crashed vvp; it is declared at
+    the top of the function.
+43. **A single lost DIV edge sets err only at half the start phases**, when the rising and falling
+    counts were already one apart the other way; otherwise it reads one count low, which the
+    thresholds allow for (the thresholds check adds -1 to 1 on each counter). Logic that sees only
+    DIV cannot do better, since any clean wave gives rising and falling counts within one. The
+    logic bench checks both cases.
+44. **Ports timed from the clock source** in the flow: with plain input and output delays, global
+    routing stopped at -0.966 ns on 83 endpoints and the tree step added 472 hold buffers. The port
+    delays now count from the mean clock arrival and the constraints are read again after the tree.
+45. **The kit's full adder** made one sum 1.10 ns at the slow corner (-0.088 ns); the adds are
+    left to ordinary gates.
+46. **Pin access ran twice** in the flow (about 2 CPU-minutes each); it runs once before global
+    routing, which took the flow from 10.4 to 5.7 CPU-minutes with the same slack.
+47. **Setup failed at ss, -40 C, 1.60 V by up to 0.37 ns**, the slowest library for this block's
+    rising edges: set-type flops (1.35 to 1.47 ns clock-to-Q) drove wide OR gates into the codes
+    and the count check. The timer's zero flag is an inverted flop that resets to 0, the products'
+    busy flag comes from a flop, the difference flags reset to 0, and the last state waits on one
+    flop; the behaviour is the same cycle for cycle.
+
+48. **Device bypass and KLU in the ratio, start-up and power decks**, where two rings stand idle,
+    moved R by -0.013 % on every mismatch sample (sigma(R) 0.27495 % against 0.27542 %), the
+    start-up times by under 1 ps and the power by 0.01 %, and cut their CPU time by 24 to 28 %.
 
 ## The system bench's step
 
