@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CORES = 2
 TOOLS = ("make", "yosys", "openroad", "klayout")
-CORNERS = ("slow", "fast")
+CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
+CHECKS = ("setup", "hold")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 REQUIRED = ["route_drc_violations", "antenna_violations"] + [
-    f"{check}_slack_{corner}_ns" for check in ("setup", "hold") for corner in CORNERS
+    f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS
 ]
 
 
@@ -39,6 +40,8 @@ def read_figures(path):
             raise ValueError(f"{path}:{number}: {name} is not a number: {text!r}") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}:{number}: {name} is {text}")
+        if name not in REQUIRED:
+            raise ValueError(f"{path}:{number}: unknown figure {name}")
         if name in figures:
             raise ValueError(f"{path}:{number}: {name} given twice")
         figures[name] = value
@@ -52,12 +55,11 @@ def read_figures(path):
 
 
 def summary(figures):
-    """The bench's figures: violations of both kinds, and the worst slack of either corner."""
-    return {
-        "violations": int(figures["route_drc_violations"] + figures["antenna_violations"]),
-        "setup_slack_ns": min(figures[f"setup_slack_{corner}_ns"] for corner in CORNERS),
-        "hold_slack_ns": min(figures[f"hold_slack_{corner}_ns"] for corner in CORNERS),
-    }
+    """The bench's figures: violations of both kinds, and the worst slack over every corner."""
+    result = {"violations": int(figures["route_drc_violations"] + figures["antenna_violations"])}
+    for check in CHECKS:
+        result[f"{check}_slack_ns"] = min(figures[f"{check}_slack_{corner}_ns"] for corner in CORNERS)
+    return result
 
 
 def run(command, log, environment):

@@ -17,8 +17,10 @@ export SYNTH_ARGS = -noabc
 # two-bit adds of the count check are left to gates
 export ADDER_MAP_FILE :=
 
-# The rail is 1.71 to 1.89 V over -20 to 85 C. Slow is ss at 1.60 V and -40 C, since at that
-# supply the kit's cells are slower cold than hot; fast is ff at 1.95 V and -40 C.
+# The rail is 1.71 to 1.89 V over -20 to 85 C. At 1.60 V the kit's rising edges are slower cold
+# but its falling edges slower hot, so neither slow library bounds every path, and the report
+# script times the routed layout at ss 1.60 V and ff 1.95 V, each at -40 and 100 C. The flow
+# itself repairs at ss 1.60 V -40 C and ff 1.95 V -40 C.
 SKEWRING_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKEWRING_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -1,17 +1,25 @@
 set results $::env(RESULTS_DIR)
 set reports $::env(REPORTS_DIR)
 set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+set libraries $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Neither slow library is the slower for every edge (rises are slower cold, falls hot), so both
+# are timed, and both fast ones. A slow corner takes the kit's maximum RC, a fast one its minimum.
+set corners {
+  ss_n40C_1v60 max
+  ss_100C_1v60 max
+  ff_n40C_1v95 min
+  ff_100C_1v95 min
+}
 
 # the figures appear under their name only once every one is written
 file delete $reports/figures.txt
 set figures [open $reports/figures.partial w]
 
 read_db $results/6_final.odb
-define_corners slow fast
-foreach corner {slow fast} {
-  foreach library $::env([string toupper $corner]_LIB_FILES) {
-    read_liberty -corner $corner $library
-  }
+define_corners {*}[dict keys $corners]
+foreach corner [dict keys $corners] {
+  read_liberty -corner $corner $libraries/sky130_fd_sc_hd__$corner.lib
 }
 
 # routing
@@ -31,28 +39,28 @@ if {$category eq "NULL"} { error "the design rule check left no marker category"
 puts $figures "route_drc_violations = [$category getMarkerCount]"
 puts $figures "antenna_violations = [check_antennas -report_file $reports/final_antennas.rpt]"
 
-# parasitics: the kit's maximum RC for the slow corner, its minimum for the fast one
+# parasitics: one extraction for each set of rules
 define_process_corner -ext_model_index 0 X
-foreach {corner limit} {slow max fast min} {
+foreach limit [lsort -unique [dict values $corners]] {
   extract_parasitics -ext_model_file $rules.$limit.calibre
-  write_spef $reports/final_$corner.spef
+  write_spef $reports/final_$limit.spef
 }
 
 # A load set after the parasitics is timed wrongly until they are read again, and the port
 # delays need the parasitics to find the clock's mean arrival: read them before and after.
-proc read_parasitics {} {
-  foreach corner {slow fast} {
-    read_spef -corner $corner $::env(REPORTS_DIR)/final_$corner.spef
+proc read_parasitics {corners} {
+  dict for {corner limit} $corners {
+    read_spef -corner $corner $::env(REPORTS_DIR)/final_$limit.spef
   }
 }
-read_parasitics
+read_parasitics $corners
 set ::clock_tree_built 1
 source $::env(SKEWRING_SDC)
-read_parasitics
+read_parasitics $corners
 if {![check_setup -verbose]} { error "the constraints leave paths untimed" }
 
 # timing
-foreach corner {slow fast} {
+foreach corner [dict keys $corners] {
   foreach {check side} {setup max hold min} {
     set slack [worst_slack -$side -corner $corner]
     if {abs($slack) > 1e3} { error "no constrained $check path at the $corner corner" }
@@ -62,7 +70,7 @@ foreach corner {slow fast} {
 close $figures
 file rename $reports/figures.partial $reports/figures.txt
 
-foreach corner {slow fast} {
+foreach corner [dict keys $corners] {
   report_checks -path_delay max -corner $corner -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout}
   report_checks -path_delay min -corner $corner -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout}
 }
