@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow
+.PHONY: check pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow datasheet
 
 include tb/tb.mk
 
@@ -45,6 +45,14 @@ thresholds: layout extracted
 CORNER ?= tt
 model: layout extracted
 	signoff sim signoff/skewring.toml model --corner $(CORNER)
+
+# doc/datasheet.md and its plots from the model's table, a whole sign-off run (WHOLE_RUN, its build
+# folder) and make demo; each label names the run that made those figures
+WHOLE_RUN ?= build
+datasheet:
+	$(PYTHON) model/datasheet.py --values $(WHOLE_RUN)/signoff/skewring/spec/values.csv \
+	  --core-report $(WHOLE_RUN)/signoff/core/report.json --run "$(RUN_LABEL)" \
+	  --model-run "$(MODEL_LABEL)" --demo-run "$(DEMO_LABEL)"
 
 # cpu time and accuracy of the system bench's step settings against tmax 5 ps
 step-table: layout extracted
