@@ -41,7 +41,8 @@ def main():
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/core"))
     points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP)
-    runs.run_all(jobs, int(os.environ.get("CORE_WORKERS", "2")))
+    # one run at a time: signoff counts a command bench as one core
+    runs.run_all(jobs, int(os.environ.get("CORE_WORKERS", "1")))
 
     table = {}
     for point, (place, _) in zip(points + [None], jobs):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-CORES = 2
+# one core: signoff counts a command bench as one
+CORES = int(os.environ.get("FLOW_CORES", "1"))
 TOOLS = ("make", "yosys", "openroad", "klayout")
 CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 CHECKS = ("setup", "hold")

@@ -39,7 +39,8 @@ def main():
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/grid"))
     points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP)
-    runs.run_all(jobs, int(os.environ.get("GRID_WORKERS", "2")))
+    # one run at a time: signoff counts a command bench as one core
+    runs.run_all(jobs, int(os.environ.get("GRID_WORKERS", "1")))
 
     table = {}
     for (process, vdd, temp), (place, _) in zip(points + [("tt_half", 1.80, 27)], jobs):

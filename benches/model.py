@@ -28,7 +28,8 @@ SETTLE = 5e-9
 SEEDS = [int(seed) for seed in os.environ.get("MODEL_SEEDS", "1").split()]
 COPIES = 5
 NOISE_FREQUENCY = 1e9
-WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+# one run at a time: signoff counts a command bench as one core
+WORKERS = int(os.environ.get("MODEL_WORKERS", "1"))
 
 
 @dataclass

@@ -121,7 +121,9 @@ def main():
         body = LOGIC.format(tmax=TMAX, stop=f"{stop:.4g}", half=vdd / 2, waves_saved=WAVES if keep else "",
                             waves_written=f"wrdata waves.txt {WAVES}" if keep else "")
         jobs.append((place, deck(f"system point {label}", runs.header_at(header, vdd, temp), netlist, body)))
-    results = runs.run_all(jobs, len(jobs))
+    # signoff counts a command bench as one core; points run side by side took a fifth more CPU
+    # time in a whole run, so they run one after another unless SYSTEM_WORKERS says otherwise
+    results = runs.run_all(jobs, int(os.environ.get("SYSTEM_WORKERS", "1")))
 
     wrong = wrong_nominal = 0
     weighted, balanced, missing = [], [], []

@@ -12,7 +12,9 @@ The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, for a re
 1.71 to 1.89 V over -20 to 85 C. The two weighted rings form one matched core, drawn by a gdstk
 script and simulated from its extraction. The logic is synthesisable SystemVerilog that runs
 inside ngspice through d_cosim with Verilator, so the whole circuit is simulated on transistors
-together with its logic.
+together with its logic. A Python model of the three rings, built from per-stage delays, mismatch
+and noise simulated at each corner, sets the thresholds, and `doc/datasheet.md` tells a user what
+the monitor reports and how well.
 
 ## Block diagram
 
@@ -109,18 +111,19 @@ Parameters: SETTLE (10 to 39 cycles from enable to window, default 10) and LAP (
 disable to HOLD, default 1).
 
 The pin values for the two modes are generated into `rtl/skewring_thresholds.svh` by
-`model/thresholds.py` from the grid bench's table of the extracted core (`model/grid.csv`):
+`model/thresholds.py` from the model's table over the 25 grid points (`model/grid.csv`, made by
+`make thresholds`):
 
 | pin | fast mode (system bench) | production mode |
 |---|---|---|
-| win_w / win_b | 328 / 69 | 9572 / 1956 |
-| least counts at the slowest grid point (N, P, B) | 177, 140, 36 | 5166, 4096, 1024 |
+| win_w / win_b | 328 / 69 | 9571 / 1953 |
+| least counts at the slowest grid point (N, P, B), model | 177, 140, 36 | 5168, 4096, 1024 |
 | thr_slow / thr_fast | 44 / 53 | 1237 / 1510 |
-| cnt_min_w / cnt_max_w | 119 / 368 | 3481 / 10733 |
-| cnt_min_b / cnt_max_b | 30 / 76 | 870 / 2122 |
+| cnt_min_w / cnt_max_w | 119 / 370 | 3481 / 10740 |
+| cnt_min_b / cnt_max_b | 30 / 76 | 870 / 2125 |
 | balance_min / balance_max | 156 / 258 | 151 / 250 |
-| thr_lo / thr_hi, shared | 1185 / 1391 (1.157 / 1.358) | |
-| r_min / r_max, shared | 988 / 1758 | |
+| thr_lo / thr_hi, shared | 1185 / 1392 (1.157 / 1.359) | |
+| r_min / r_max, shared | 988 / 1759 | |
 
 ## Results
 
@@ -213,16 +216,22 @@ On a machine with the tools below:
 
 `make check` is the test command that `.ci/run` calls after installing what the project uses.
 Other targets: `make layout` (the core's GDS in build/gds), `make extracted` (its extraction with
-the parallel fingers merged, in build/merged), `make layout-png`, `make thresholds` (grid bench,
-then `model/grid.csv` and `rtl/skewring_thresholds.svh`), `make step-table` (cost and accuracy
-of the system bench's step settings), `make crossings` (start-up, power and leakage at the
-crossings of process, supply, temperature and passives), `make tables` (gm/ID and stage-delay
-tables in build/tables), `make cosim` (the logic's d_cosim library).
+the parallel fingers merged, in build/merged), `make layout-png`, `make thresholds` (the model at
+the 25 grid points, then `model/grid.csv` and `rtl/skewring_thresholds.svh`; about 9 CPU-minutes,
+and needed whenever a ring changes, which the row `model_table_current` detects), `make model
+CORNER=...` (the model bench at one corner), `make logic` (the logic bench), `make flow` (the
+logic through the OpenROAD flow), `make datasheet` (`doc/datasheet.md` and its plots from a whole
+run, the model's table and `make demo`), `make step-table` (cost and accuracy of the system
+bench's step settings), `make crossings` (start-up, power and leakage at the crossings of
+process, supply, temperature and passives), `make tables` (gm/ID and stage-delay tables in
+build/tables), `make cosim` (the logic's d_cosim library).
 
 ### Tools the project needs
 
-ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout,
-Python 3 with pytest, numpy and gdstk, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the
+ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys
+with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the system's Python 3
+with PyYAML for its scripts), Python 3 with pytest, numpy, gdstk and matplotlib, the SKY130 kit
+under `$PDK_ROOT` with sky130_fd_sc_hd, and **`signoff`**, the
 sign-off command that judges the project's benches, layout and rows against the specification's
 locked limits (`signoff help`). Only a run whose last line is **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI
@@ -231,8 +240,9 @@ prints after each run.
 ## Layout of the project
 
 `ip/` circuits · `layout/` the core's layout script, the finger merge and the picture script ·
-`rtl/` logic · `tb/` the logic's directed test, the d_cosim wrapper and its make rules ·
-`benches/` ngspice decks and bench commands · `model/` measurement code and thresholds ·
+`rtl/` logic · `tb/` the logic bench, the d_cosim wrapper and its make rules · `flow/` the
+logic's OpenROAD configuration, constraints and report script · `benches/` ngspice decks and
+bench commands · `model/` the model, measurement code, thresholds and the datasheet generator ·
 `tools/` gm/ID and stage-delay tables · `signoff/` configurations, locked limits, open list ·
-`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` design notes, the
-review table `design_review.rst`, the layout picture.
+`tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` the datasheet and its
+plots, design notes, the review table `design_review.rst`, the layout picture.
