@@ -15,8 +15,8 @@ from a balanced 41-stage ring. One ring runs at a time, through a transmission-g
 true-single-phase-clock divide-by-4 prescaler, into the logic `skewring_ctrl`, which counts both
 edges of the divided ring over a window of the 250 MHz reference clock.
 
-Sources of the figures below: "model" is `model/skewring_model.py` (make thresholds after commit 3182868); "transistors"
-is the whole sign-off run of .ci/run on a fresh clone of commit a2c72df, with the matched core simulated from its extraction and the
+Sources of the figures below: "model" is `model/skewring_model.py` (make thresholds after commit 3182868; the model bench of the whole run below gave the same table); "transistors"
+is the whole sign-off run of .ci/run on a fresh clone of commit b70870a, with the matched core simulated from its extraction and the
 balanced ring, mux and prescaler from their schematics; "demo" is make demo at commit a891c68.
 
 ## Using the monitor

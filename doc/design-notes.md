@@ -183,6 +183,13 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     moved R by -0.013 % on every mismatch sample (sigma(R) 0.27495 % against 0.27542 %), the
     start-up times by under 1 ps and the power by 0.01 %, and cut their CPU time by 24 to 28 %.
 
+49. **Points side by side cost a fifth more CPU time.** signoff starts as many benches as there
+    are cores and counts a command bench as one core, so the system bench's three points, the
+    model's and the grid's two workers each ran about 20 ngspice processes on 8 cores: a
+    whole-circuit point used 581 to 625 CPU-seconds in the whole run of commit dca720d against
+    498 alone, and the run took 202.9 CPU-minutes. Every command bench now runs one simulation at
+    a time.
+
 ## The system bench's step
 
 The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
@@ -262,7 +269,12 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
   bench, tt, extracted core); attempt 1 gave 0.853 mW. The first cut's attempts are below.
 - **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (R 0.276 %, within its 0.3 % target).
   About 16 fingers would reach it, at more power and a lower frequency.
-- **One whole-circuit point within 8 CPU-minutes**: see the README's run time.
+- **One whole-circuit point within 8 CPU-minutes**: 466 to 536 CPU-seconds in the whole run of
+  commit b70870a, 11 of 15 points over. The next cheaper step (14 ps) moves R by 0.23 %.
+- **`make demo` within 8 minutes**: 8 minutes 19 seconds at commit a891c68.
+- **Setup slack of the routed logic** is met by 16 ps only, at ss, -40 C, 1.60 V (`state[0]` to
+  `skew[0]`, a set-type flop with 1.35 ns clock-to-Q); the flow repairs at the two -40 C corners
+  and is timed at all four.
 
 ## The crossings
 
