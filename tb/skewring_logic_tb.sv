@@ -519,6 +519,33 @@ module skewring_logic_tb;
   // icarus forces no automatic variable, so the forced count is static
   logic [15:0] forced_fall;
 
+  // P's falling count set `difference` from its rising count once both counters have closed
+  task automatic counts_apart(input int difference, input string name);
+    fork
+      begin
+        fork : apart
+          begin
+            wait (en_p === 1'b1);
+            wait (dut.close_toggle !== dut.rise_counter.closed);
+            wait (dut.close_toggle === dut.rise_counter.closed && dut.close_toggle === dut.fall_counter.closed);
+            #0.1;
+            forced_fall = 16'(int'(dut.rise_counter.count) - difference);
+            force dut.fall_counter.count = forced_fall;
+            wait (en_p === 1'b0);
+            release dut.fall_counter.count;
+          end
+          begin
+            repeat (bound_cycles() + 100) @(posedge clk_ref);
+            check(1'b0, {name, ": never forced"});
+          end
+        join_any
+        disable apart;
+      end
+      measure(name, difference != 1, difference != 1 ? 0 : -1, -1);
+    join
+    release dut.fall_counter.count;
+  endtask
+
   // error cases at one mode's pins: each must end with err, code 0 and done
   task automatic mode_errors(input int mode);
     string prefix;
@@ -638,29 +665,7 @@ module skewring_logic_tb;
       set_mode(mode);
       set_point(typical);
       judge_counts = 1'b0;
-      fork
-        begin
-          fork : apart
-            begin
-              wait (en_p === 1'b1);
-              wait (dut.close_toggle !== dut.rise_counter.closed);
-              wait (dut.close_toggle === dut.rise_counter.closed && dut.close_toggle === dut.fall_counter.closed);
-              #0.1;
-              forced_fall = 16'(int'(dut.rise_counter.count) - difference);
-              force dut.fall_counter.count = forced_fall;
-              wait (en_p === 1'b0);
-              release dut.fall_counter.count;
-            end
-            begin
-              repeat (bound_cycles() + 100) @(posedge clk_ref);
-              check(1'b0, $sformatf("%s: rise - fall %0d never forced", prefix, difference));
-            end
-          join_any
-          disable apart;
-        end
-        measure($sformatf("%s: rise - fall of %0d on P", prefix, difference), difference != 1, difference != 1 ? 0 : -1, -1);
-      join
-      release dut.fall_counter.count;
+      counts_apart(difference, $sformatf("%s: rise - fall of %0d on P", prefix, difference));
       judge_counts = 1'b1;
     end
 
@@ -722,7 +727,6 @@ module skewring_logic_tb;
   // tests
   initial begin
     int  nw, np, w, odd, even, low_sum, difference;
-    logic [15:0] forced;
     real fp, fn, r, x;
     $timeformat(-9, 3, " ns", 0);
     read_points();
@@ -798,29 +802,7 @@ module skewring_logic_tb;
       difference = j == 0 ? 2 : j == 1 ? -2 : 1;
       set_config(175, 200, 922, 1126, 150, 250);
       set_rings(150.0, 150.0, 120.0);
-      fork
-        begin
-          fork : apart
-            begin
-              wait (en_p === 1'b1);
-              wait (dut.close_toggle !== dut.rise_counter.closed);
-              wait (dut.close_toggle === dut.rise_counter.closed && dut.close_toggle === dut.fall_counter.closed);
-              #0.1;
-              forced = 16'(int'(dut.rise_counter.count) - difference);
-              force dut.fall_counter.count = forced;
-              wait (en_p === 1'b0);
-              release dut.fall_counter.count;
-            end
-            begin
-              repeat (bound_cycles() + 100) @(posedge clk_ref);
-              check(1'b0, $sformatf("rise - fall %0d never forced", difference));
-            end
-          join_any
-          disable apart;
-        end
-        measure($sformatf("rise - fall of %0d on P", difference), difference != 1, difference != 1 ? 0 : -1, -1);
-      join
-      release dut.fall_counter.count;
+      counts_apart(difference, $sformatf("rise - fall of %0d on P", difference));
     end
     judge_counts = 1'b1;
 
