@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import SKEW_CLASS, SPEED_CLASS, counts_over_phase, speed_code  # noqa: E402
+from model.measure import SKEW_CLASS, SPEED_CLASS, MeasureError, counts_over_phase, read_header, speed_code  # noqa: E402
 from model.thresholds import NOMINAL, T_REF  # noqa: E402
 
 RTL = ROOT / "rtl/skewring_ctrl.sv"
@@ -92,20 +92,10 @@ def read_grid(path):
 
 def read_pins(path):
     """{mode: {pin: value}} from the threshold header: the shared pins and each mode's own."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no threshold header")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.startswith("`define SKEWRING_") or line.split()[1] == "SKEWRING_THRESHOLDS_SVH":
-            continue
-        match = re.fullmatch(r"`define SKEWRING_(\w+) (\d+)'d(\d+)", line.strip())
-        if not match:
-            raise BenchError(f"{path}:{number}: unreadable define: {line.strip()!r}")
-        name, width, value = match[1].lower(), int(match[2]), int(match[3])
-        if value >= 2 ** width:
-            raise BenchError(f"{path}:{number}: {value} does not fit {width} bits")
-        found[name] = value
+    try:
+        found = {name.lower(): value for name, value in read_header(path).items()}
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
     wanted = list(SHARED) + [f"{mode}_{pin}" for mode in MODES for pin in PER_MODE]
     if missing := [name for name in wanted if name not in found]:
         raise BenchError(f"{path}: no SKEWRING_{', SKEWRING_'.join(name.upper() for name in missing)}")

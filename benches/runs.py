@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import kit_section  # noqa: E402
+from model.measure import MeasureError, kit_section, read_header  # noqa: E402
 
 # The specification's supply-temperature points, and the two cross points that the grid adds
 # (low supply hot, high supply cold), where supply and temperature no longer move together.
@@ -24,7 +24,10 @@ THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
 def committed_thresholds():
     """{WIN_W: int, ...}: the fast mode's windows, thresholds and bounds, which the logic is built
     with in the system bench, and the skew and ratio thresholds shared by both modes."""
-    found = {name: int(value) for name, value in re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", THRESHOLDS.read_text())}
+    try:
+        found = read_header(THRESHOLDS)
+    except MeasureError as error:
+        raise SystemExit(f"error: {error}") from None
     shared = ("THR_LO", "THR_HI", "R_MIN", "R_MAX")
     per_mode = ("WIN_W", "WIN_B", "THR_SLOW", "THR_FAST", "CNT_MIN_W", "CNT_MAX_W", "CNT_MIN_B", "CNT_MAX_B",
                 "BALANCE_MIN", "BALANCE_MAX")

@@ -48,12 +48,7 @@ def figure(figures, row, pick=max):
 
 
 def read_header(path):
-    text = Path(path).read_text()
-    pins = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "`define" and words[1].startswith("SKEWRING_"):
-            pins[words[1][len("SKEWRING_"):]] = int(words[2].split("'d")[-1])
+    pins = measure.read_header(path)
     if "THR_LO" not in pins:
         raise DatasheetError(f"{path}: no thresholds")
     return pins
@@ -90,15 +85,14 @@ def class_margins(grid, pins):
 
 
 def read_grid(path):
+    """The thresholds' reading of the model's table, with the columns that only the datasheet uses."""
     grid = thresholds.read_grid(path)
     with open(path, newline="") as stream:
         extra = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))]
     for row, more in zip(grid, extra):
         try:
-            for key in ("sigma_r", "sigma_n", "sigma_p", "jitter_n", "jitter_p", "jitter_b"):
+            for key in ("sigma_r", "jitter_n", "jitter_p", "jitter_b"):
                 row[key] = float(more[key])
-            # the cross points have no ring transient to compare with
-            row["r_error_pct"] = float(more["r_error_pct"]) if more["r_error_pct"].strip() else None
         except (KeyError, TypeError, ValueError) as error:
             raise DatasheetError(f"{path}: the model's table lacks {error}") from None
     return grid

@@ -1,6 +1,7 @@
 """Ring frequency, ratio, counts and class codes from ngspice waveforms, as the monitor measures them."""
 
 import math
+import re
 from pathlib import Path
 
 # Codes of the monitor: skew 1 = sf, 2 = tt, 3 = fs; speed 1 = slow, 2 = typical, 3 = fast.
@@ -18,6 +19,25 @@ SPEED_CLASS = {"ss": SLOW, "tt": TYPICAL, "sf": TYPICAL, "fs": TYPICAL, "ff": FA
 
 class MeasureError(ValueError):
     """A waveform that is missing, garbled, or holds too few edges to measure."""
+
+
+def read_header(path):
+    """{NAME: value} of every SKEWRING_NAME pin that rtl/skewring_thresholds.svh defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no threshold header")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.startswith("`define SKEWRING_") or line.split()[1] == "SKEWRING_THRESHOLDS_SVH":
+            continue
+        match = re.fullmatch(r"`define SKEWRING_(\w+) (\d+)'d(\d+)", line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable define: {line.strip()!r}")
+        name, width, value = match[1], int(match[2]), int(match[3])
+        if value >= 2 ** width:
+            raise MeasureError(f"{path}:{number}: {value} does not fit {width} bits")
+        found[name] = value
+    return found
 
 
 def kit_section(process):

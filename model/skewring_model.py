@@ -1,11 +1,11 @@
 import csv
 import itertools
 import math
-import re
 import statistics
 from pathlib import Path
 
-from model.measure import FS, SF, SKEW_CLASS, counts_over_phase, skew_code
+from model import measure
+from model.measure import FS, SF, SKEW_CLASS, MeasureError, counts_over_phase, ratio, read_header, skew_code
 
 T_REF = 4e-9
 DIVIDE = 4
@@ -79,20 +79,12 @@ def frequency(delays):
     return 1 / (2 * sum(t_pd))
 
 
-def ratio(f_n, f_p):
-    """R = f_N / f_P."""
-    if not (f_n > 0 and f_p > 0):
-        raise ModelError(f"frequencies must be positive: f_N = {f_n}, f_P = {f_p}")
-    return f_n / f_p
-
-
 def count(f, cycles, phase):
     """Both edges of f/4 over `cycles` reference cycles, the divided wave at `phase` of its period
     (0 <= phase < 1/2) when the window opens: floor(f/4 T_w + phase) + floor(f/4 T_w + phase + 1/2)."""
     if not 0 <= phase < 0.5:
         raise ModelError(f"start phase {phase} outside [0, 1/2)")
-    x = f / DIVIDE * cycles * T_REF
-    return math.floor(x + phase) + math.floor(x + phase + 0.5)
+    return measure.count(f, cycles * T_REF, DIVIDE, phase)
 
 
 def relative_sigma(samples):
@@ -175,10 +167,10 @@ def evaluate(folder, stages):
 
 def read_thresholds(path, mode):
     """{thr_lo, thr_hi, win_w}: the shared skew thresholds (Q2.10) and the mode's weighted window."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no thresholds header")
-    found = {name: int(value) for name, value in re.findall(r"`define SKEWRING_(\w+) \d+'d(\d+)", path.read_text())}
+    try:
+        found = read_header(path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
     keys = {"thr_lo": "THR_LO", "thr_hi": "THR_HI", "win_w": f"{mode.upper()}_WIN_W"}
     missing = [name for name in keys.values() if name not in found]
     if missing:
