@@ -128,7 +128,7 @@ The pin values for the two modes are generated into `rtl/skewring_thresholds.svh
 ## Results
 
 From the last whole CI run: `.ci/run` under `/usr/bin/time -v` in a fresh clone of commit
-b70870a with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
+e02a62e with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
 for the core and `SIGNOFF PASS` for the monitor, with nothing on the open list. The matched core
 is simulated from its **extraction** (Magic, capacitance only, parallel fingers merged); the
 balanced ring, mux, prescaler and the bench's kit cells from their **schematics**, with junction
@@ -200,29 +200,32 @@ covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-Measured in the run above: the whole of `.ci/run` took 33.2 minutes on 8 cores and 168.4
+Measured in the run above: the whole of `.ci/run` took 35.7 minutes on 8 cores and 184.2
 CPU-minutes (user and system time of `/usr/bin/time -v`), within the 200 CPU-minutes that a
-2-core machine allows inside CI's 120-minute stop. The specification aims CI at 30 minutes; the
+2-core machine allows inside CI's 120-minute stop. The run before it, of commit b70870a, which
+differs only in the logic bench's test code and the thresholds header's reader, gave the same figures in 33.2 minutes and
+168.4 CPU-minutes, so the machine's own load moves the total by about a tenth. The specification aims CI at 30 minutes; the
 system bench's three points per corner, run one after another, set the wall time.
 
 | bench or step | CPU-minutes | how measured |
 |---|---|---|
-| system (15 whole-circuit points) | 123.0 | its ngspice children's CPU seconds, printed per point in the run above |
-| model (five corners) | 5.8 | printed by the bench in the run above |
-| everything else | 39.6 | the run's total less the two lines above |
+| system (15 whole-circuit points) | 132.6 | its ngspice children's CPU seconds, printed per point in the run above |
+| model (five corners) | 7.1 | printed by the bench in the run above |
+| everything else | 44.5 | the run's total less the two lines above |
 
 The last line breaks down as follows, each measured alone on an 8-core machine with other work
 running: grid 9.9 (commit a2c72df), ratio 6.1 and power 1.2 (with device bypass, commit a891c68),
 start-up 5.2, the core configuration 3.3, the flow 5.1 to 5.4, the logic bench 1.6, and the planted
-faults, which rerun the model (about 5.8), the logic bench (1.7) and the leakage deck; the
+faults, which rerun the model (as much again as the model line), the logic bench (1.7) and the leakage deck; the
 co-simulation library, layout, extraction, pytest and the thresholds check take under a minute
-together. The plan's shares are met: system 123 of 130; grid, ratio and core within 15, 15 and
-10; the model, the logic bench and the flow with their faults about 20 of 20.
+together. The plan's shares: grid, ratio and core within 15, 15 and
+10; the model, the logic bench and the flow with their faults about 20 of 20. The system bench
+took 132.6 of its 130 in this run and 123.0 in the run of b70870a.
 
 A whole-circuit point simulates about 3.2 us (reset, three rings with windows of 328, 328 and
 69 reference cycles, the handshakes and the code) at tmax 13 ps with device bypass and the KLU
-solver, the settings that the step table admits (`doc/design-notes.md`). Inside the whole run a point used 466 to 536 CPU-seconds, 11 of the 15 over the 8 CPU-minutes
-targeted: the extracted core's slowest ring (214 MHz against 292 MHz in the first cut) lengthens
+solver, the settings that the step table admits (`doc/design-notes.md`). Inside the whole run a point used 506 to 570 CPU-seconds (466 to 536 in the run of b70870a),
+every one over the 8 CPU-minutes targeted: the extracted core's slowest ring (214 MHz against 292 MHz in the first cut) lengthens
 the windows, and 14 ps, the next cheaper step, moved R by 0.23 % at tt. `make demo`
 runs the one point at tt, 1.80 V, 27 C: at commit a891c68 it took 8 minutes 19 seconds and
 8.3 CPU-minutes, over its 8-minute target by 19 seconds.

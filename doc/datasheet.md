@@ -16,7 +16,7 @@ true-single-phase-clock divide-by-4 prescaler, into the logic `skewring_ctrl`, w
 edges of the divided ring over a window of the 250 MHz reference clock.
 
 Sources of the figures below: "model" is `model/skewring_model.py` (make thresholds after commit 3182868; the model bench of the whole run below gave the same table); "transistors"
-is the whole sign-off run of .ci/run on a fresh clone of commit b70870a, with the matched core simulated from its extraction and the
+is the whole sign-off run of .ci/run on a fresh clone of commit e02a62e, with the matched core simulated from its extraction and the
 balanced ring, mux and prescaler from their schematics; "demo" is make demo at commit a891c68.
 
 ## Using the monitor

@@ -269,8 +269,8 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
   bench, tt, extracted core); attempt 1 gave 0.853 mW. The first cut's attempts are below.
 - **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (R 0.276 %, within its 0.3 % target).
   About 16 fingers would reach it, at more power and a lower frequency.
-- **One whole-circuit point within 8 CPU-minutes**: 466 to 536 CPU-seconds in the whole run of
-  commit b70870a, 11 of 15 points over. The next cheaper step (14 ps) moves R by 0.23 %.
+- **One whole-circuit point within 8 CPU-minutes**: 506 to 570 CPU-seconds in the whole run of
+  commit e02a62e (466 to 536 in that of b70870a, with 11 of 15 over). The next cheaper step (14 ps) moves R by 0.23 %.
 - **`make demo` within 8 minutes**: 8 minutes 19 seconds at commit a891c68.
 - **Setup slack of the routed logic** is met by 16 ps only, at ss, -40 C, 1.60 V (`state[0]` to
   `skew[0]`, a set-type flop with 1.35 ns clock-to-Q); the flow repairs at the two -40 C corners
