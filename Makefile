@@ -63,20 +63,24 @@ tables:
 	$(PYTHON) tools/gmid.py --out build/tables
 	$(PYTHON) tools/stage_delay.py --out build/tables
 
+# drawn leaves: layout/skewring_BLOCK.py draws build/gds/skewring_BLOCK.gds, judged by signoff/BLOCK.toml
+BLOCKS := core
+LEAF_GDS := $(BLOCKS:%=build/gds/skewring_%.gds)
+LEAF_MERGED := $(BLOCKS:%=build/merged/skewring_%.spice)
 CORE_GDS := build/gds/skewring_core.gds
-CORE_MERGED := build/merged/skewring_core.spice
 
-layout: $(CORE_GDS)
+layout: $(LEAF_GDS)
 
-$(CORE_GDS): layout/skewring_core.py
-	$(PYTHON) layout/skewring_core.py $@
+build/gds/skewring_%.gds: layout/skewring_%.py layout/strip.py
+	$(PYTHON) layout/skewring_$*.py $@
 
-# Magic writes every finger as a device; the merged netlist is the one signoff/core.toml names.
-extracted: $(CORE_MERGED)
+# Magic writes every finger as a device; the merged netlist is the one each block's configuration
+# names, extracted here with its merged variable set empty
+extracted: $(LEAF_MERGED)
 
-$(CORE_MERGED): $(CORE_GDS) layout/merge_fingers.py ip/skewring_core.spice signoff/core.toml
-	signoff extract -D merged= --out build/signoff/core.extract signoff/core.toml skewring_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/skewring_core.spice $@
+build/merged/skewring_%.spice: build/gds/skewring_%.gds layout/merge_fingers.py ip/skewring_%.spice signoff/%.toml
+	signoff extract -D merged= --out build/signoff/$*.extract signoff/$*.toml skewring_$*
+	$(PYTHON) layout/merge_fingers.py build/extracted/skewring_$*.spice $@
 
 layout-png: $(CORE_GDS)
 	GDS=$(CORE_GDS) PNG=doc/skewring_core_layout.png klayout -zz -r layout/skewring_core_png.py

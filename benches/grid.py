@@ -22,7 +22,7 @@ Vhold hold 0 0
 xcore en en n_out p_out vdd 0 skewring_core
 xbring en b_out vdd 0 skewring_bring
 * The mux passes the N ring to the prescaler, which the kit buffer of the logic loads.
-xmux n_out p_out b_out seln 0 0 mux_out vdd 0 skewring_mux
+xmux n_out p_out b_out 0 seln 0 0 0 mux_out vdd 0 skewring_mux
 xpre mux_out hold div vdd 0 skewring_prescaler
 xload div 0 0 vdd vdd div_buf sky130_fd_sc_hd__buf_1
 .save v(n_out) v(p_out) v(b_out)

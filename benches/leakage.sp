@@ -3,6 +3,7 @@ skewring disabled current, every ring disabled, hold high, no select
 * beside it, each block's sum of off width x off current per um at ff, 1.89 V, 85 C (DR-8), from
 * the netlists: pfet L 0.15 44 nA/um, L 0.18 2.2, L 0.20 0.12, two-stack L 0.15 1.1; nfet 0.04
 .include ../ip/skewring.spice
+.include ../benches/top_wires.spice
 
 .param off_core_na = 75.97
 .param off_bring_na = 53.35
@@ -32,7 +33,7 @@ Xben_p  en_p_s  0 0 vddb vddb en_p  sky130_fd_sc_hd__buf_2
 Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
 Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
 
-xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
+xdut en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
 Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
 
 .control

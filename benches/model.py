@@ -129,19 +129,19 @@ def wiring(cells, cell):
 
 
 def mux_instance(ring, source, tag):
-    inputs = ["0", "0", "0"]
-    selects = ["0", "0", "0"]
+    inputs = ["0", "0", "0", "0"]
+    selects = ["0", "0", "0", "0"]
     inputs[ring.select], selects[ring.select] = source, "vdd"
     return (f"xmux{tag} {' '.join(inputs)} {' '.join(selects)} mux{tag} vdd 0 skewring_mux\n"
             + MUX_LOAD.format(tag=tag))
 
 
 def idle_muxes(taps, tag):
-    """Taps that no measured stage drives, three to a mux with no input selected."""
+    """Taps that no measured stage drives, four to a mux with no input selected."""
     lines = []
-    for index in range(0, len(taps), 3):
-        inputs = (taps[index:index + 3] + ["0", "0"])[:3]
-        lines.append(f"xmux{tag}{index} {' '.join(inputs)} 0 0 0 mux{tag}{index} vdd 0 skewring_mux")
+    for index in range(0, len(taps), 4):
+        inputs = (taps[index:index + 4] + ["0", "0", "0"])[:4]
+        lines.append(f"xmux{tag}{index} {' '.join(inputs)} 0 0 0 0 mux{tag}{index} vdd 0 skewring_mux")
         lines.append(MUX_LOAD.format(tag=f"{tag}{index}"))
     return "\n".join(lines)
 

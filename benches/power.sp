@@ -1,5 +1,6 @@
 skewring active power, each ring with the mux and prescaler running
 .include ../ip/skewring.spice
+.include ../benches/top_wires.spice
 
 * ring 1 n-weighted, 2 p-weighted, 3 balanced
 .param ring=1
@@ -27,7 +28,7 @@ Xben_p  en_p_s  0 0 vddb vddb en_p  sky130_fd_sc_hd__buf_2
 Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
 Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
 
-xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
+xdut en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
 * counter input buffer
 Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
 

@@ -1,5 +1,6 @@
 skewring start-up, each ring's period at the mux output to 1 % of its final value
 .include ../ip/skewring.spice
+.include ../benches/top_wires.spice
 
 * ring 1 n-weighted, 2 p-weighted, 3 balanced
 .param ring=1
@@ -26,12 +27,12 @@ Xben_p  en_p_s  0 0 vddb vddb en_p  sky130_fd_sc_hd__buf_2
 Xben_b  en_b_s  0 0 vddb vddb en_b  sky130_fd_sc_hd__buf_2
 Xbhold  hold_s  0 0 vddb vddb hold  sky130_fd_sc_hd__buf_2
 
-xip en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
+xdut en_n en_p en_b sel_n sel_p sel_b hold div vdd 0 skewring
 Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(xip.muxo) v(en_n) v(en_p) v(en_b) v(vddb)
+save v(xdut.muxo) v(en_n) v(en_p) v(en_b) v(vddb)
 let st = vector(3)
 let fr = vector(3)
 let k = 0
@@ -51,16 +52,16 @@ foreach r 1 2 3
     meas tran ten when v(en_b)=$&vh rise=1
   end
   let tref = ten + 25n
-  meas tran tf0 when v(xip.muxo)=$&vh rise=1 td=$&tref
-  meas tran tf5 when v(xip.muxo)=$&vh rise=6 td=$&tref
+  meas tran tf0 when v(xdut.muxo)=$&vh rise=1 td=$&tref
+  meas tran tf5 when v(xdut.muxo)=$&vh rise=6 td=$&tref
   let pfin = (tf5 - tf0)/5
   let j = 1
-  meas tran ta when v(xip.muxo)=$&vh rise=1 td=$&ten
+  meas tran ta when v(xdut.muxo)=$&vh rise=1 td=$&ten
   let settle = ta - ten
   let tprev = ta
   while tprev < tref
     let j = j + 1
-    meas tran tb when v(xip.muxo)=$&vh rise=$&j td=$&ten
+    meas tran tb when v(xdut.muxo)=$&vh rise=$&j td=$&ten
     if abs((tb - tprev)/pfin - 1) > 0.01
       let settle = tb - ten
     end

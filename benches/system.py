@@ -25,7 +25,7 @@ WATCHDOG_CYCLES = 242
 
 CIRCUIT = """{header}
 .include "{netlist}"
-.include "{root}/ip/skewring.spice"
+{top}
 {options}
 
 * ip and bench standard cells on separate supplies
@@ -83,9 +83,18 @@ echo "done_time_ns = $&done_ns"
 """
 
 
+def top_includes(netlist):
+    """The analog top's schematic and its estimated wires, or nothing where signoff's netlist is the
+    drawn macro itself, which defines skewring with its wires extracted (DR-17)."""
+    if re.search(r"(?mi)^\.subckt\s+skewring\s", Path(netlist).read_text()):
+        return ""
+    return f'.include "{ROOT}/ip/skewring.spice"\n.include "{ROOT}/benches/top_wires.spice"'
+
+
 def deck(label, header, netlist, body, options=OPTIONS):
     """A point's deck: title, the shared circuit, then the bench's own part."""
-    return f"* {label}\n" + CIRCUIT.format(header=header, netlist=netlist, root=ROOT, options=options) + body
+    return f"* {label}\n" + CIRCUIT.format(header=header, netlist=netlist, top=top_includes(netlist),
+                                           options=options) + body
 
 
 def read_point(log):
@@ -108,7 +117,8 @@ def main():
 
     # the watchdog's bound is the fixed end; a point normally stops at done
     stop = START + T_REF * (WATCHDOG_CYCLES + 2 * win_w + win_b + 8)
-    points = runs.POINTS[:1] if os.environ.get("SKEWRING_POINTS") == "nominal" else runs.POINTS
+    nominal = os.environ.get("SKEWRING_POINTS") == "nominal" or "--nominal" in sys.argv[1:]
+    points = runs.POINTS[:1] if nominal else runs.POINTS
     jobs = []
     for vdd, temp in points:
         label = runs.point_label(os.environ.get("SIGNOFF_CORNER", "x"), vdd, temp)

@@ -1,4 +1,4 @@
-.subckt skewring_mux IN_N IN_P IN_B SEL_N SEL_P SEL_B OUT VDD VSS
+.subckt skewring_mux IN_N IN_P IN_B IN_R SEL_N SEL_P SEL_B SEL_R OUT VDD VSS
 
 * select complements, minimum: one tg gate and one stack gate each
 Xsi_n_p selb_n SEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -7,19 +7,25 @@ Xsi_p_p selb_p SEL_P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 Xsi_p_n selb_p SEL_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xsi_b_p selb_b SEL_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xsi_b_n selb_b SEL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xsi_r_p selb_r SEL_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xsi_r_n selb_r SEL_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* transmission gates, 1 um each way; pfet L 0.20 because it is off while stopped (DR-8)
+* transmission gates, 1 um each way and one per input, so every tap sees the same load;
+* pfet L 0.20 because it is off while stopped (DR-8)
 Xtg_n_n IN_N SEL_N  mx VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtg_n_p IN_N selb_n mx VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtg_p_n IN_P SEL_P  mx VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtg_p_p IN_P selb_p mx VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtg_b_n IN_B SEL_B  mx VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtg_b_p IN_B selb_b mx VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xtg_r_n IN_R SEL_R  mx VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xtg_r_p IN_R selb_r mx VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * idle pull-down: on only with no select, so mx never floats; it only has to beat leakage
 Xpd1 mx   selb_n pd_a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0882 ad=0.1218 ps=1.26 pd=1.42
 Xpd2 pd_a selb_p pd_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0882 ad=0.0882 ps=1.26 pd=1.26
-Xpd3 pd_b selb_b VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.0882 ps=1.42 pd=1.26
+Xpd3 pd_b selb_b pd_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0882 ad=0.0882 ps=1.26 pd=1.26
+Xpd4 pd_c selb_r VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.0882 ps=1.42 pd=1.26
 
 * output buffer: a small first inverter loads mx lightly; the second drives the prescaler clock
 * input, its pfet at L 0.20 because it is off while stopped (DR-8)
@@ -28,12 +34,14 @@ Xb1_n mxb mx VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 p
 Xb2_p OUT mxb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xb2_n OUT mxb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire loads, 0.1 fF/um: selb 8 um, mx 12 um, stack nodes 1 um, mxb 3 um
+* wire loads, 0.1 fF/um: selb 8 um, mx 14 um, stack nodes 1 um, mxb 3 um
 Cw_selb_n selb_n VSS 0.8f
 Cw_selb_p selb_p VSS 0.8f
 Cw_selb_b selb_b VSS 0.8f
-Cw_mx     mx     VSS 1.2f
+Cw_selb_r selb_r VSS 0.8f
+Cw_mx     mx     VSS 1.4f
 Cw_pd_a   pd_a   VSS 0.1f
 Cw_pd_b   pd_b   VSS 0.1f
+Cw_pd_c   pd_c   VSS 0.1f
 Cw_mxb    mxb    VSS 0.3f
 .ends skewring_mux

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import gdstk
 
+from strip import (BAR, BAR_CLEAR, CONTACT_PITCH, DIFF_SPACE, IMPLANT_HALF, STRIP, TRACK, TRACK_PITCH,
+                   VIA, RAIL_HALF, Device, box, box_pin, draw_device, rail, snap, square)
+
 # sizes: device group -> (fingers, finger width um, length um), as in the core's schematic
 SIZES = {
     "n_stack": (9, 0.42, 0.15),          # N-ring pull-down, two stacked nfet a finger
@@ -20,35 +23,6 @@ SIZES = {
 # stacks of an even finger count are drawn in pairs that share their OUT region
 STACKS_PER_STRIP = 2
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-}
-LABEL = {"met1": (68, 5), "met2": (69, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16)}
-
-# rules of the kit (um)
-GRID = 0.005
-CONTACT = 0.17
-CONTACT_PITCH = 0.34
-CONTACT_GATE = 0.055
-DIFF_END = 0.06
-GAP = CONTACT + 2 * CONTACT_GATE
-END = DIFF_END + CONTACT / 2
-ENDCAP = 0.13
-POLY_SPACE = 0.21
-DIFF_SPACE = 0.27
-BAR = 0.27
-BAR_CLEAR = ENDCAP + POLY_SPACE
-VIA = 0.15
-STRIP = 0.26
-TRACK = 0.26
-TRACK_PITCH = 0.40
-TAP_HALF = 0.205
-RAIL_HALF = 0.24
-IMPLANT_HALF = 0.33
-
 # cell frame: VSS rail at y = 0, VDD rail at the top, nfet below the gate bar, pfet above
 EN_X = 0.20
 IN_X = 0.62
@@ -60,35 +34,6 @@ TOP_GAP = 1.0
 # output strip this far inside the cell's edge, where it faces the mirrored neighbour's strip
 OUT_BAR_INSET = 0.2
 OUT_STRIP_INSET = 0.3
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
-
-
-def square(cell, layer, x, y, size=CONTACT):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-class Device:
-    """Diffusion strips stacked under common poly columns, with the nets of the contacted regions
-    from left to right and of the gates between them."""
-
-    def __init__(self, kind, width, length, regions, gates, strips):
-        self.kind, self.width, self.length = kind, width, length
-        self.regions, self.gates, self.strips = regions, gates, strips
-        self.span = 2 * END + len(gates) * (length + GAP)
-        self.height = strips * width + (strips - 1) * DIFF_SPACE
-
-    def place(self, x, y):
-        self.x, self.y = x, y
-        self.columns = [x + END + i * (self.length + GAP) for i in range(len(self.regions))]
-        self.gate_x = [c + GAP / 2 for c in self.columns[:-1]]
-        return self
 
 
 def stacked(group, kind, top, bottom, supply, middle):
@@ -144,30 +89,6 @@ def pitch():
     return snap(max(Frame(ring).device_right for ring in "np") + 0.5)
 
 
-def draw_device(cell, device, frame, low, high):
-    kind = device.kind
-    y0 = device.y
-    for s in range(device.strips):
-        bottom = y0 + s * (device.width + DIFF_SPACE)
-        box(cell, "diff", device.x, bottom, device.x + device.span, bottom + device.width)
-        count = max(1, int((device.width - 2 * DIFF_END - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
-        first = bottom + device.width / 2 - (count - 1) * CONTACT_PITCH / 2
-        for column in device.columns:
-            for k in range(count):
-                square(cell, "licon", column, first + k * CONTACT_PITCH)
-    top = y0 + device.height
-    for gx in device.gate_x:
-        box(cell, "poly", gx, y0 - ENDCAP, gx + device.length, top + ENDCAP)
-
-    # li straps: supplies run to their rail, other nets span the whole block
-    for net, column in zip(device.regions, device.columns):
-        if net in ("VSS", "VDD"):
-            bottom, upper = (0, top + 0.05) if kind == "n" else (y0 - 0.05, frame.height)
-        else:
-            bottom, upper = low - 0.05, high + 0.05
-        box(cell, "li", column - 0.085, bottom, column + 0.085, upper)
-
-
 def draw_cell(name, ring, stage, frame, width, dummy=False):
     cell = gdstk.Cell(name)
     nfets, pfets = stage_devices(ring, stage)
@@ -193,17 +114,11 @@ def draw_cell(name, ring, stage, frame, width, dummy=False):
         low, high = min(d.y for d in devices), max(d.y + d.height for d in devices)
         ranges[id(devices)] = (low, high)
         for device in devices:
-            draw_device(cell, device, frame, low, high)
+            draw_device(cell, device, (0, frame.height), low, high)
 
     # rails with their taps
     for y in (0, frame.height):
-        box(cell, "tap", 0, y - TAP_HALF, width, y + TAP_HALF)
-        box(cell, "li", 0, y - TAP_HALF, width, y + TAP_HALF)
-        box(cell, "met1", 0, y - RAIL_HALF, width, y + RAIL_HALF)
-        for k in range(int((width - 0.2 - CONTACT) / CONTACT_PITCH) + 1):
-            square(cell, "licon", 0.185 + k * CONTACT_PITCH, y)
-        for k in range(int((width - 0.2 - CONTACT) / 0.36) + 1):
-            square(cell, "mcon", 0.185 + k * 0.36, y)
+        rail(cell, y, 0, width)
     psdm_top = IMPLANT_HALF
     n_to_p = frame.bar + BAR + 0.1
     p_to_n = frame.p_top + 0.2
@@ -254,8 +169,8 @@ def draw_cell(name, ring, stage, frame, width, dummy=False):
             square(cell, "licon", EN_X, y + BAR / 2)
             box(cell, "npc", EN_X - 0.185, y + BAR / 2 - 0.185, EN_X + 0.31, y + BAR / 2 + 0.185)
             if dummy:
-                rail = 0 if low else frame.height
-                box(cell, "li", EN_X - 0.085, min(rail, y + BAR / 2), EN_X + 0.085, max(rail, y + BAR / 2))
+                level = 0 if low else frame.height
+                box(cell, "li", EN_X - 0.085, min(level, y + BAR / 2), EN_X + 0.085, max(level, y + BAR / 2))
                 box(cell, "li", EN_X - 0.085, y + BAR / 2 - 0.165, EN_X + 0.085, y + BAR / 2 + 0.165)
             else:
                 box(cell, "li", EN_X - 0.175, y + BAR / 2 - 0.085, EN_X + 0.175, y + BAR / 2 + 0.085)
@@ -376,12 +291,6 @@ def main(target):
     library.add(top)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
-
-
-def box_pin(cell, layer, net, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *PIN[layer]))
-    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=LABEL[layer][0],
-                         texttype=LABEL[layer][1]))
 
 
 if __name__ == "__main__":
