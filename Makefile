@@ -4,24 +4,37 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow datasheet
+.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow datasheet
 
 include tb/tb.mk
 
-check: pytest thresholds-check cosim signoff
+# the Python packages that the project's scripts import, installed where one is missing
+PACKAGES := pytest numpy gdstk matplotlib
+packages:
+	@$(PYTHON) -c "import pytest, numpy, gdstk, matplotlib" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-pytest:
+check: packages pytest thresholds-check cosim signoff
+
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-thresholds-check:
+thresholds-check: packages
 	$(PYTHON) model/thresholds.py model/grid.csv --check
 
+# every configuration at once, each printing its report when it ends; the monitor's system bench
+# sets the wall time
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
 signoff: cosim layout extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@$(MAKE) --no-print-directory -k -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+signoff-%:
+	signoff run signoff/$*.toml
+
 # one whole-circuit point at tt; build/demo keeps its timing diagram's nodes (waves.txt)
-demo: cosim layout extracted
+demo: packages cosim layout extracted
 	SKEWRING_POINTS=nominal SKEWRING_WAVES=1 signoff sim signoff/skewring.toml system --corner tt --out build/demo
 
 # The model at the 25 grid points (its bench at each of the five corners), kept as model/grid.csv,
@@ -49,7 +62,7 @@ model: layout extracted
 # doc/datasheet.md and its plots from the model's table, a whole sign-off run (WHOLE_RUN, its build
 # folder) and make demo; each label names the run that made those figures
 WHOLE_RUN ?= build
-datasheet:
+datasheet: packages
 	$(PYTHON) model/datasheet.py --values $(WHOLE_RUN)/signoff/skewring/spec/values.csv \
 	  --core-report $(WHOLE_RUN)/signoff/core/report.json --run "$(RUN_LABEL)" \
 	  --model-run "$(MODEL_LABEL)" --demo-run "$(DEMO_LABEL)"
@@ -69,7 +82,7 @@ LEAF_GDS := $(BLOCKS:%=build/gds/skewring_%.gds)
 LEAF_MERGED := $(BLOCKS:%=build/merged/skewring_%.spice)
 CORE_GDS := build/gds/skewring_core.gds
 
-layout: $(LEAF_GDS)
+layout: packages $(LEAF_GDS)
 
 build/gds/skewring_%.gds: layout/skewring_%.py layout/strip.py
 	$(PYTHON) layout/skewring_$*.py $@

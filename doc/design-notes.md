@@ -228,7 +228,8 @@ speed margin's distance to its threshold: margins 1.181 and 1.225 put the neares
 way and move nothing; reltol 1e-3 is ngspice's default already and 2e-3 gains 2 %; gear costs
 accuracy; at tmax 40 ps the balanced ring locks to the time grid (312.5 MHz exactly). On the
 schematic 15 ps was admitted, but on the extracted core it moved R by 0.23 % at tt, so the system
-bench runs at tmax 12 ps with device bypass and KLU.
+bench runs at tmax 13 ps with device bypass and KLU, the largest step in the table that moves R
+by less than 0.2 % at both corners.
 
 ## Corners and mismatch: attempts on the matched core
 
