@@ -5,7 +5,8 @@ The plan was reviewed three times by reviewers who had no part in it and got onl
 specification and the plan: once before any circuit existed (DR-1 to DR-9), once after the first
 cut (SR-1, then DR-10 to DR-16), once on the ratio check added to the balanced ring (BR-1 to
 BR-6), and once on the model, the thresholds it sets, the logic bench and the OpenROAD flow (MR-1 to
-MR-7), that review reading the parts as well. Each row gives the failing case, its severity, the fix or the reason for none, and the test
+MR-7), that review reading the parts as well, and once on the plan for the drawn blocks, the macro,
+the CI budget and the reference ring (DR-17 to DR-22). Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
 ``logic`` runs it (row ``logic_bench``), and "thresholds check" is ``model/thresholds.py --check``
 under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml`` or
@@ -133,6 +134,55 @@ under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml
      - The step is admitted on R (< 0.2 %) and on f_B (< a quarter of the smaller speed margin's
        distance).
      - step table in the design notes (tt and ss_cold).
+   * - DR-17
+     - The macro's configuration could not judge the drawn macro: LVS against a top schematic with
+       four ideal wire capacitors fails, the system bench would define ``skewring`` twice (signoff's
+       flat netlist and the top's schematic), and the macro's corners carried no expected classes.
+     - high
+     - The estimated inter-block loads live in ``benches/top_wires.spice``, which only the monitor's
+       decks include; ``benches/system.py`` includes the top's schematic only when signoff's
+       netlist does not define ``skewring``; the macro's corners carry ``skew_class`` and
+       ``speed_class``; its flat extraction has its fingers merged as the core's.
+     - ``signoff run signoff/macro.toml`` (DRC, LVS, LEF, row ``codes_drawn``).
+   * - DR-18
+     - The CI shares summed to 247 CPU-minutes against a cap of 240 and left out power, start-up
+       and leakage; the configurations ran one after another, so the macro's point would lift the
+       wall time to about 35 minutes.
+     - high
+     - Shares that sum to 240 with every bench in them; ``make signoff`` starts every
+       configuration side by side and fails if any fails; the system bench keeps its points in
+       series.
+     - the whole ``.ci/run`` under ``/usr/bin/time -v``, minutes per bench in the README.
+   * - DR-19
+     - A self-biased rail tracks process: on a threshold-referenced or beta-multiplier rail the
+       reference ring reads ss/tt = 0.90 to 0.93, the slow margin falls to 1.05 to 1.09, and ss
+       reads typical.
+     - high
+     - The rail comes from a reference that is flat over process; the model's class margin of f_R
+       at least 1.10 with a window in which one count is under a quarter of it.
+     - not built yet: the ``reference`` bench (rail at the five processes, ``speed_codes_wrong``),
+       row ``reference_speed_codes``; pending in ``signoff/pending``.
+   * - DR-20
+     - A source-follower regulator has no headroom at ss, 1.71 V, -20 C: the rail settles near
+       0.6 V.
+     - high
+     - A pfet pass device with an error amplifier, its loop stability with the running ring as load
+       a row at every corner.
+     - not built yet: row ``reference_stability``, the ``reference`` bench at ss_cold; pending in
+       ``signoff/pending``.
+   * - DR-21
+     - A reference ring counted at half rate passes absolute bounds: an ff die at 350 MHz whose
+       reference path drops alternate edges reads 175 counts, in bounds, with err = 0.
+     - high
+     - A ratio bound on cnt_r/cnt_b (two Q2.10 pins, the grid's span over supply +-10 %).
+     - not built yet: logic-bench cases of the reference ring at half and at double rate at the
+       fastest and slowest grid points.
+   * - DR-22
+     - The leakage bench printed each block's sum of off width times off current as typed-in
+       constants beside the simulated disabled current, so a redrawn block kept an older figure.
+     - medium
+     - The sums left the bench; it prints only the simulated ``disabled_ua``.
+     - ``leakage`` bench, row ``disabled_current``.
    * - BR-1
      - The thresholds check was said to perturb the balanced count only at 1.80 V 27 C and never to
        require that a misdivided ring sets err.
