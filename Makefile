@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted layout-png flow datasheet
+.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro layout-png flow datasheet
 
 include tb/tb.mk
 
@@ -26,7 +26,7 @@ thresholds-check: packages
 # sets the wall time
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-signoff: cosim layout extracted
+signoff: cosim layout extracted macro
 	@$(MAKE) --no-print-directory -k -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -95,8 +95,27 @@ build/merged/skewring_%.spice: build/gds/skewring_%.gds layout/merge_fingers.py 
 	signoff extract -D merged= --out build/signoff/$*.extract signoff/$*.toml skewring_$*
 	$(PYTHON) layout/merge_fingers.py build/extracted/skewring_$*.spice $@
 
-layout-png: $(CORE_GDS)
-	GDS=$(CORE_GDS) PNG=doc/skewring_core_layout.png klayout -zz -r layout/skewring_core_png.py
+layout-png: $(CORE_GDS) build/gds/skewring.gds
+	GDS=$(CORE_GDS) PNG=doc/skewring_core_layout.png klayout -zz -r layout/picture.py
+	GDS=build/gds/skewring.gds PNG=doc/skewring_layout.png klayout -zz -r layout/picture.py
+
+# the analog macro: the drawn leaves placed and wired by layout/skewring.py, its LEF from Magic, and
+# its flat extraction with the fingers merged, judged by signoff/macro.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+macro: packages build/gds/skewring.gds build/lef/skewring.lef build/merged/skewring.spice
+
+build/gds/skewring.gds: layout/skewring.py layout/strip.py $(LEAF_GDS)
+	$(PYTHON) layout/skewring.py $@
+
+build/lef/skewring.lef: build/gds/skewring.gds layout/skewring_lef.tcl
+	mkdir -p build/lef
+	$(MAGIC) layout/skewring_lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	test -s $@
+
+build/merged/skewring.spice: build/gds/skewring.gds layout/merge_fingers.py $(wildcard ip/*.spice) signoff/macro.toml
+	signoff extract -D merged= --out build/signoff/macro.extract signoff/macro.toml skewring
+	$(PYTHON) layout/merge_fingers.py build/extracted/skewring.spice $@
 
 # Outside CI: each block's shortest benches at the crossings of process, supply, temperature and
 # passives that the specification's ranges allow.

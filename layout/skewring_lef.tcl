@@ -1,0 +1,4 @@
+gds read build/gds/skewring.gds
+load skewring
+lef write build/lef/skewring.lef -hide
+quit -noprompt
