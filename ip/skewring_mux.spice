@@ -34,14 +34,4 @@ Xb1_n mxb mx VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 p
 Xb2_p OUT mxb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xb2_n OUT mxb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire loads, 0.1 fF/um: selb 8 um, mx 14 um, stack nodes 1 um, mxb 3 um
-Cw_selb_n selb_n VSS 0.8f
-Cw_selb_p selb_p VSS 0.8f
-Cw_selb_b selb_b VSS 0.8f
-Cw_selb_r selb_r VSS 0.8f
-Cw_mx     mx     VSS 1.4f
-Cw_pd_a   pd_a   VSS 0.1f
-Cw_pd_b   pd_b   VSS 0.1f
-Cw_pd_c   pd_c   VSS 0.1f
-Cw_mxb    mxb    VSS 0.3f
 .ends skewring_mux
