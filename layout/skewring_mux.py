@@ -31,7 +31,7 @@ MX_Y = P_BOTTOM + 0.5
 SLICE = 3.45
 SEL_X = 0.35
 INVERTER_X = 0.65
-GATE_X = 1.70
+PASS_X = 1.70
 STACK_X = 2.70
 
 # output buffer
@@ -82,28 +82,28 @@ def slice_cell():
     The stack's link enters from the left edge and leaves at the right edge, so abutted slices
     chain it; every slice has the same wires."""
     cell = gdstk.Cell("skewring_mux_slice")
-    inv_n = Device("n", 0.42, 0.15, ["VSS", "selb"], ["SEL"], 1).place(INVERTER_X, N_TOP - 0.42)
-    inv_p = Device("p", 0.42, 0.15, ["VDD", "selb"], ["SEL"], 1).place(INVERTER_X, P_BOTTOM)
-    gate_n = Device("n", 1.0, 0.15, ["IN", "mx"], ["SEL"], 1).place(GATE_X, N_BOTTOM)
+    select_n = Device("n", 0.42, 0.15, ["VSS", "selb"], ["SEL"], 1).place(INVERTER_X, N_TOP - 0.42)
+    select_p = Device("p", 0.42, 0.15, ["VDD", "selb"], ["SEL"], 1).place(INVERTER_X, P_BOTTOM)
+    pass_n = Device("n", 1.0, 0.15, ["IN", "mx"], ["SEL"], 1).place(PASS_X, N_BOTTOM)
     # pfet gate centred over the nfet gate: each column is 0.025 um off its twin
-    gate_p = Device("p", 1.0, 0.20, ["IN", "mx"], ["selb"], 1).place(GATE_X - 0.025, P_BOTTOM)
+    pass_p = Device("p", 1.0, 0.20, ["IN", "mx"], ["selb"], 1).place(PASS_X - 0.025, P_BOTTOM)
     stack = Device("n", 0.42, 0.15, ["previous", "next"], ["selb"], 1).place(STACK_X, N_TOP - 0.42)
-    draw(cell, [inv_n, gate_n, stack], [inv_p, gate_p])
+    draw(cell, [select_n, pass_n, stack], [select_p, pass_p])
 
     # SEL: the middle bar joins the inverter's gates and the nfet gate
-    box(cell, "poly", SEL_X - 0.165, BAR_Y, gate_n.gate_x[0] + 0.15, BAR_Y + BAR)
-    gate_up(cell, inv_n, 0, BAR_Y + 0.01)
-    gate_down(cell, inv_p, 0, BAR_Y + BAR - 0.01)
-    gate_up(cell, gate_n, 0, BAR_Y + 0.01)
+    box(cell, "poly", SEL_X - 0.165, BAR_Y, pass_n.gate_x[0] + 0.15, BAR_Y + BAR)
+    gate_up(cell, select_n, 0, BAR_Y + 0.01)
+    gate_down(cell, select_p, 0, BAR_Y + BAR - 0.01)
+    gate_up(cell, pass_n, 0, BAR_Y + 0.01)
     poly_contact(cell, SEL_X, MIDDLE, npc=False)
     via_pad(cell, SEL_X, MIDDLE)
 
     # selb: the inverter's output column up to the top bar of the pfet gate, and along the middle
     # to the stack device's gate
-    selb_x = inv_n.columns[1]
+    selb_x = select_n.columns[1]
     box(cell, "li", selb_x - 0.085, N_BOTTOM - 0.05, selb_x + 0.085, TOP_MIDDLE)
-    box(cell, "poly", selb_x - 0.165, TOP_BAR_Y, gate_p.gate_x[0] + 0.20, TOP_BAR_Y + BAR)
-    gate_up(cell, gate_p, 0, TOP_BAR_Y + 0.01)
+    box(cell, "poly", selb_x - 0.165, TOP_BAR_Y, pass_p.gate_x[0] + 0.20, TOP_BAR_Y + BAR)
+    gate_up(cell, pass_p, 0, TOP_BAR_Y + 0.01)
     poly_contact(cell, selb_x, TOP_MIDDLE)
     stack_gate = stack.gate_x[0] + 0.075
     gate_up(cell, stack, 0, BAR_Y + 0.01)
@@ -116,13 +116,13 @@ def slice_cell():
 
     # IN and mx: li columns from the nfet to the pfet across the middle
     for k in range(2):
-        left = min(gate_n.columns[k], gate_p.columns[k]) - 0.085
-        right = max(gate_n.columns[k], gate_p.columns[k]) + 0.085
+        left = min(pass_n.columns[k], pass_p.columns[k]) - 0.085
+        right = max(pass_n.columns[k], pass_p.columns[k]) + 0.085
         box(cell, "li", left, N_TOP, right, P_BOTTOM)
-    in_x = gate_n.columns[0]
+    in_x = pass_n.columns[0]
     via_pad(cell, in_x, IN_Y)
     box(cell, "met2", in_x - STRIP / 2, BOTTOM_EDGE, in_x + STRIP / 2, IN_Y + 0.16)
-    square(cell, "mcon", gate_p.columns[1], MX_Y)
+    square(cell, "mcon", pass_p.columns[1], MX_Y)
 
     # the stack's link: from the left edge to the device's first region, from its second to the right
     for x in stack.columns:
@@ -181,11 +181,10 @@ def main(target):
     for k, name in enumerate(INPUTS):
         x = start + k * SLICE
         top.add(gdstk.Reference(piece, (x, 0)))
-        box_pin(top, "met2", f"IN_{name}", x + pins["IN"] - STRIP / 2, BOTTOM_EDGE,
-                x + pins["IN"] + STRIP / 2, BOTTOM_EDGE + 0.4)
-        box(top, "met2", x + SEL_X - STRIP / 2, MIDDLE - 0.16, x + SEL_X + STRIP / 2, TOP_EDGE)
-        box_pin(top, "met2", f"SEL_{name}", x + SEL_X - STRIP / 2, TOP_EDGE - 0.4,
-                x + SEL_X + STRIP / 2, TOP_EDGE)
+        in_x, sel_x = x + pins["IN"], x + pins["SEL"]
+        box_pin(top, "met2", f"IN_{name}", in_x - STRIP / 2, BOTTOM_EDGE, in_x + STRIP / 2, BOTTOM_EDGE + 0.4)
+        box(top, "met2", sel_x - STRIP / 2, MIDDLE - 0.16, sel_x + STRIP / 2, TOP_EDGE)
+        box_pin(top, "met2", f"SEL_{name}", sel_x - STRIP / 2, TOP_EDGE - 0.4, sel_x + STRIP / 2, TOP_EDGE)
     top.add(gdstk.Reference(buffer, (buffer_x, 0)))
 
     # mx: one met1 track over every slice to the buffer, down to the stack's first link at the left
