@@ -14,13 +14,6 @@ Xn4 O  CK s3  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.21 ad=0.29 ps=2.42 p
 Xn5 s3 y  VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.21 ps=2.58 pd=2.42
 * hold: CK is gated low then, so nothing fights this once y has precharged
 Xnh O  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* wire loads, 0.1 fF/um: x, y 2 um, stack nodes 0.5 um, O 5 um
-Cw_x  x  VSS 0.2f
-Cw_y  y  VSS 0.2f
-Cw_s1 s1 VSS 0.05f
-Cw_s2 s2 VSS 0.05f
-Cw_s3 s3 VSS 0.05f
-Cw_O  O  VSS 0.5f
 .ends skewring_prescaler_tspc
 
 .subckt skewring_prescaler CLK HOLD OUT VDD VSS
@@ -50,12 +43,4 @@ Xo1_p b2  o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 Xo1_n b2  o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xo2_p OUT b2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xo2_n OUT b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-
-* wire loads, 0.1 fF/um: ck1 and ck2 8 um, others 2 um; o1 and o2 carry theirs in the stage
-Cw_ckb  ckb  VSS 0.2f
-Cw_cg_s cg_s VSS 0.05f
-Cw_ck1  ck1  VSS 0.8f
-Cw_a1   a1   VSS 0.2f
-Cw_ck2  ck2  VSS 0.8f
-Cw_b2   b2   VSS 0.2f
 .ends skewring_prescaler
