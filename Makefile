@@ -77,7 +77,7 @@ tables:
 	$(PYTHON) tools/stage_delay.py --out build/tables
 
 # drawn leaves: layout/skewring_BLOCK.py draws build/gds/skewring_BLOCK.gds, judged by signoff/BLOCK.toml
-BLOCKS := core mux
+BLOCKS := core mux prescaler
 LEAF_GDS := $(BLOCKS:%=build/gds/skewring_%.gds)
 LEAF_MERGED := $(BLOCKS:%=build/merged/skewring_%.spice)
 CORE_GDS := build/gds/skewring_core.gds
