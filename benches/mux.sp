@@ -31,18 +31,10 @@ Cw_in_b in_b 0 3f
 Cw_in_r in_r 0 3f
 Cw_out out 0 1f
 
-* the prescaler's input as the output's load, sizes and wire estimates as in
-* ip/skewring_prescaler.spice: its clock inverter and the clock gate that it drives, HOLD low,
-* the gate's output with the first stage's four clock gates (about 5 fF)
-xload_ci_p ckb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xload_ci_n ckb out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xload_cg_pa cg_s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.42 ps=4.58 pd=4.42
-xload_cg_pb ck1 0 cg_s vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.42 ad=0.58 ps=4.42 pd=4.58
-xload_cg_na ck1 ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xload_cg_nb ck1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-Cload_ckb ckb 0 0.2f
-Cload_cg_s cg_s 0 0.05f
-Cload_ck1 ck1 0 5.8f
+* the drawn prescaler as the output's load, HOLD low so that it divides, DIV into the counter's
+* input buffer
+xload out 0 div vdd 0 skewring_prescaler
+xdivload div 0 0 vdd vdd div_q sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
