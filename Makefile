@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro layout-png flow datasheet
+.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro top-wires top-wires-check layout-png flow datasheet
 
 include tb/tb.mk
 
@@ -14,7 +14,7 @@ packages:
 	@$(PYTHON) -c "import pytest, numpy, gdstk, matplotlib" 2>/dev/null || \
 	  PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-check: packages pytest thresholds-check cosim signoff
+check: packages pytest thresholds-check cosim top-wires-check signoff
 
 pytest: packages
 	$(PYTHON) -m pytest -q tests
@@ -112,6 +112,13 @@ build/lef/skewring.lef: build/gds/skewring.gds layout/skewring_lef.tcl
 	mkdir -p build/lef
 	$(MAGIC) layout/skewring_lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
 	test -s $@
+
+# the drawn macro's wires between its blocks and to its pins, as the benches' parameters
+top-wires: extracted macro
+	$(PYTHON) layout/top_wires.py
+
+top-wires-check: extracted macro
+	$(PYTHON) layout/top_wires.py --check
 
 build/merged/skewring.spice: build/gds/skewring.gds layout/merge_fingers.py $(wildcard ip/*.spice) signoff/macro.toml
 	signoff extract -D merged= --out build/signoff/macro.extract signoff/macro.toml skewring

@@ -15,6 +15,7 @@ SETTLE = 8e-9       # enable at 0.1 ns; start-up is below 10 ns (startup bench)
 DECK = """* grid point {label}
 {header}
 .include "{netlist}"
+.include "{wires}"
 Vdd vdd 0 {{vdd}}
 Ven en 0 PWL(0 0 100p {{vdd}})
 Vseln seln 0 {{vdd}}
@@ -25,6 +26,12 @@ xbring en b_out vdd 0 skewring_bring
 xmux n_out p_out b_out 0 seln 0 0 0 mux_out vdd 0 skewring_mux
 xpre mux_out hold div vdd 0 skewring_prescaler
 xload div 0 0 vdd vdd div_buf sky130_fd_sc_hd__buf_1
+* the drawn macro's wires
+Cw_n n_out 0 {{wire_out_n}}
+Cw_p p_out 0 {{wire_out_p}}
+Cw_b b_out 0 {{wire_out_b}}
+Cw_mux mux_out 0 {{wire_muxo}}
+Cw_div div 0 {{wire_div}}
 .save v(n_out) v(p_out) v(b_out)
 .control
 tran {tmax} {stop} 0 {tmax}

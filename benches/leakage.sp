@@ -1,6 +1,7 @@
 skewring disabled current, every ring disabled, hold high, no select
 * taken from a settled transient: a failed operating point would silently become a transient one
 .include ../ip/skewring.spice
+.include ../benches/wires.spice
 .include ../benches/top_wires.spice
 
 Vdd  vdd  0 {vdd}

@@ -24,12 +24,13 @@ Vsel_r sel_r 0 PULSE(0 0 1n 100p 100p 1 2)
 
 xmux in_n in_p in_b in_r sel_n sel_p sel_b sel_r out vdd 0 skewring_mux
 
-* the top's wires: taps 30 um to the mux, the mux 10 um to the prescaler (benches/top_wires.spice)
-Cw_in_n in_n 0 3f
-Cw_in_p in_p 0 3f
-Cw_in_b in_b 0 3f
-Cw_in_r in_r 0 3f
-Cw_out out 0 1f
+* the drawn macro's wires: taps to the mux (the fourth as the balanced ring's), the mux to the prescaler
+.include ../benches/wires.spice
+Cw_in_n in_n 0 {wire_out_n}
+Cw_in_p in_p 0 {wire_out_p}
+Cw_in_b in_b 0 {wire_out_b}
+Cw_in_r in_r 0 {wire_out_b}
+Cw_out out 0 {wire_muxo}
 
 * the drawn prescaler as the output's load, HOLD low so that it divides, DIV into the counter's
 * input buffer

@@ -1,5 +1,6 @@
 skewring active power, each ring with the mux and prescaler running
 .include ../ip/skewring.spice
+.include ../benches/wires.spice
 .include ../benches/top_wires.spice
 
 * ring 1 n-weighted, 2 p-weighted, 3 balanced

@@ -14,16 +14,19 @@ Xb1_p mxb mx  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.435  ad=0.435  
 Xb1_n mxb mx  0   0   sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 Xb2_p clk mxb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.20 as=0.58   ad=0.58   ps=4.58 pd=4.58
 Xb2_n clk mxb 0   0   sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 as=0.29   ad=0.29   ps=2.58 pd=2.58
-* the mux-to-prescaler wire of the top, as in benches/top_wires.spice
-Cw_clk clk 0 1f
+* the drawn macro's wires: the mux to the prescaler, HOLD and DIV to the pins
+.include ../benches/wires.spice
+Cw_clk clk 0 {wire_muxo}
 
 * HOLD through a kit buffer, as the logic drives it
 Vhold hold_s 0 PWL(0 {vdd} {release} {vdd} {release+100p} 0)
 Xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+Cw_hold hold 0 {wire_hold}
 
 xdut clk hold div vdd 0 skewring_prescaler
 * the counter's input buffer
 Xload div 0 0 vdd vdd div_q sky130_fd_sc_hd__buf_1
+Cw_div div 0 {wire_div}
 
 .control
 set num_threads=1

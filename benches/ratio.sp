@@ -9,14 +9,16 @@ Ven_n  en_n  0 PULSE(0 {vdd} 1n 100p 100p 1 2)
 Ven_p  en_p  0 PULSE(0 0 1n 100p 100p 1 2)
 
 xcore en_n en_p out_n out_p vdd 0 skewring_core
-Cw_out_n out_n 0 3f
-Cw_out_p out_p 0 3f
+* the drawn macro's tap wires
+.include ../benches/wires.spice
+Cw_out_n out_n 0 {wire_out_n}
+Cw_out_p out_p 0 {wire_out_p}
 * the balanced and reference rings' mux inputs, stopped: low
 xmux out_n out_p 0 0 sel_n sel_p sel_b 0 muxo vdd 0 skewring_mux
-* the prescaler's clock input and 1 fF of wire
+* the prescaler's clock input and the macro's wire to it
 xlp ckb muxo vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xln ckb muxo 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-Cw_muxo muxo 0 1f
+Cw_muxo muxo 0 {wire_muxo}
 Cw_ckb ckb 0 0.5f
 
 .control

@@ -19,6 +19,8 @@ SECTION_FILES = (r"parameters_fet_{}\.spice", r"corners/{}\.spice", r"corners/{}
 
 
 THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
+# the drawn macro's wires between the blocks, as ngspice parameters (layout/top_wires.py)
+WIRES = ROOT / "benches/wires.spice"
 
 
 def committed_thresholds():
@@ -74,7 +76,7 @@ def grid_jobs(folder, header, netlist, deck, tmax, stop):
     points = [(process, vdd, temp) for process in PROCESSES for vdd, temp in POINTS + CROSS_POINTS]
     jobs = [(Path(folder) / point_label(process, vdd, temp),
              deck.format(label=point_label(process, vdd, temp), header=header_at(header, vdd, temp, process, base),
-                         netlist=netlist, tmax=tmax, stop=stop))
+                         netlist=netlist, wires=WIRES, tmax=tmax, stop=stop))
             for process, vdd, temp in points]
     halved = jobs[0][1].replace(f"tran {tmax} {stop} 0 {tmax}", f"tran {tmax / 2} {stop} 0 {tmax / 2}")
     jobs.append((jobs[0][0].with_name(jobs[0][0].name + "_half_tmax"), halved))

@@ -1,5 +1,6 @@
 skewring start-up, each ring's period at the mux output to 1 % of its final value
 .include ../ip/skewring.spice
+.include ../benches/wires.spice
 .include ../benches/top_wires.spice
 
 * ring 1 n-weighted, 2 p-weighted, 3 balanced

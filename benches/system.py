@@ -84,11 +84,12 @@ echo "done_time_ns = $&done_ns"
 
 
 def top_includes(netlist):
-    """The analog top's schematic and its estimated wires, or nothing where signoff's netlist is the
+    """The analog top's schematic and the drawn macro's wires, or nothing where signoff's netlist is the
     drawn macro itself, which defines skewring with its wires extracted (DR-17)."""
     if re.search(r"(?mi)^\.subckt\s+skewring\s", Path(netlist).read_text()):
         return ""
-    return f'.include "{ROOT}/ip/skewring.spice"\n.include "{ROOT}/benches/top_wires.spice"'
+    return "\n".join(f'.include "{ROOT}/{path}"' for path in
+                     ("ip/skewring.spice", "benches/wires.spice", "benches/top_wires.spice"))
 
 
 def deck(label, header, netlist, body, options=OPTIONS):
