@@ -1,23 +1,23 @@
-* NAND enable: nfets two in series at twice Wn to match an inverter's fall
+* NAND enable: nfets two in series at twice Wn to match an inverter's fall; junctions as drawn,
+* each shared middle region split between its two devices
 .subckt skewring_bnand EN IN OUT VDD VSS
-XPA OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XPB OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XNA OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.252 ad=0.348 ps=2.82 pd=2.98
-XNB X   EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.252 ps=2.98 pd=2.82
-Cw_x X VSS 0.1f
+XPA OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.342 ad=0.168 ps=2.97 pd=1.48
+XPB OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.342 ad=0.168 ps=2.97 pd=1.48
+XNA OUT IN X   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.168 ad=0.342 ps=1.48 pd=2.97
+XNB X   EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.342 ad=0.168 ps=2.97 pd=1.48
 .ends skewring_bnand
 
 * inverter: Wp/Wn = 2 puts the skew corners near tt; Wn 0.6 for speed against the wire load;
 * pfet L 0.18 because the odd stages' pull-ups are off while stopped (DR-8)
 .subckt skewring_binv IN OUT VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 as=0.342 ad=0.342 ps=2.97 pd=2.97
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.171 ad=0.171 ps=1.77 pd=1.77
 .ends skewring_binv
 
 * tap from n39, low while stopped, so its pfet stays on
 .subckt skewring_btap IN OUT VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.285 ad=0.285 ps=2.57 pd=2.57
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.1425 ad=0.1425 ps=1.57 pd=1.57
 .ends skewring_btap
 
 * balanced ring: NAND enable, 40 inverters, tap on n39
@@ -64,46 +64,4 @@ X38 n37  n38  VDD VSS skewring_binv
 X39 n38  n39  VDD VSS skewring_binv
 X40 n39  n40  VDD VSS skewring_binv
 Xtap n39 OUT VDD VSS skewring_btap
-* wire loads, 0.1 fF/um: 3 um a stage in a folded row, n40 10 um more for the fold-back
-Cw_n0 n0 VSS 0.3f
-Cw_n1 n1 VSS 0.3f
-Cw_n2 n2 VSS 0.3f
-Cw_n3 n3 VSS 0.3f
-Cw_n4 n4 VSS 0.3f
-Cw_n5 n5 VSS 0.3f
-Cw_n6 n6 VSS 0.3f
-Cw_n7 n7 VSS 0.3f
-Cw_n8 n8 VSS 0.3f
-Cw_n9 n9 VSS 0.3f
-Cw_n10 n10 VSS 0.3f
-Cw_n11 n11 VSS 0.3f
-Cw_n12 n12 VSS 0.3f
-Cw_n13 n13 VSS 0.3f
-Cw_n14 n14 VSS 0.3f
-Cw_n15 n15 VSS 0.3f
-Cw_n16 n16 VSS 0.3f
-Cw_n17 n17 VSS 0.3f
-Cw_n18 n18 VSS 0.3f
-Cw_n19 n19 VSS 0.3f
-Cw_n20 n20 VSS 0.3f
-Cw_n21 n21 VSS 0.3f
-Cw_n22 n22 VSS 0.3f
-Cw_n23 n23 VSS 0.3f
-Cw_n24 n24 VSS 0.3f
-Cw_n25 n25 VSS 0.3f
-Cw_n26 n26 VSS 0.3f
-Cw_n27 n27 VSS 0.3f
-Cw_n28 n28 VSS 0.3f
-Cw_n29 n29 VSS 0.3f
-Cw_n30 n30 VSS 0.3f
-Cw_n31 n31 VSS 0.3f
-Cw_n32 n32 VSS 0.3f
-Cw_n33 n33 VSS 0.3f
-Cw_n34 n34 VSS 0.3f
-Cw_n35 n35 VSS 0.3f
-Cw_n36 n36 VSS 0.3f
-Cw_n37 n37 VSS 0.3f
-Cw_n38 n38 VSS 0.3f
-Cw_n39 n39 VSS 0.3f
-Cw_n40 n40 VSS 1.3f
 .ends skewring_bring
