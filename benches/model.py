@@ -12,6 +12,7 @@ from model.thresholds import read_grid
 
 ROOT = runs.ROOT
 CORE_SCHEMATIC = ROOT / "ip/skewring_core.spice"
+BRING_SCHEMATIC = ROOT / "ip/skewring_bring.spice"
 THRESHOLDS = ROOT / "rtl/skewring_thresholds.svh"
 GRID = ROOT / "model/grid.csv"
 
@@ -47,8 +48,8 @@ class Ring:
     select: int
 
 
-# the extraction names a ring net of the core xn_n5 and the inner net X of its stage 5 xn_x5_x;
-# the balanced ring's nets are those of its schematic
+# the extraction names a ring net of the core xn_n5 and the inner net X of its stage 5 xn_x5_x,
+# and those of the balanced ring n5 and x0_x, as its schematic does
 RINGS = {
     "n": Ring("n", 21, "skewring_nnand", "skewring_ninv", "skewring_tap", 0, "xn_", "EN_N", "OUT_N",
               "skewring_core", 0),
@@ -370,9 +371,10 @@ def main():
     if expected is not None and int(expected) != measure.SKEW_CLASS[process]:
         raise SystemExit(f"error: the corner's skew class {expected} is not that of process {process}")
 
-    # stage cells of the weighted rings from the core's schematic, the rest as signoff gives them
+    # stage cells of the three rings from their schematics, since a drawn ring's extraction is
+    # flat; the wiring of each ring and the mux as signoff gives them
     given = subcircuits(netlist.read_text())
-    cells = {**given, **subcircuits(CORE_SCHEMATIC.read_text())}
+    cells = {**given, **subcircuits(CORE_SCHEMATIC.read_text()), **subcircuits(BRING_SCHEMATIC.read_text())}
     caps = {name: wiring(given, ring.wiring_cell) for name, ring in RINGS.items()}
     needed = sorted({cell for ring in RINGS.values() for cell in (ring.nand, ring.inverter, ring.tap)})
     cell_text = "\n".join(opened(cell, cells)[0] for cell in needed)
