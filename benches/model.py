@@ -59,13 +59,13 @@ RINGS = {
               "skewring_bring", 2),
 }
 
-# the wire from each tap to its mux input, and the mux output's load: the prescaler's clock
-# input and its wire, as in the ratio bench
-TAP_WIRE = "3f"
+# the drawn macro's wire from each tap to its mux input (benches/wires.spice), and the mux
+# output's load: the prescaler's clock input and its wire, as in the ratio bench
+TAP_WIRE = {"n": "{wire_out_n}", "p": "{wire_out_p}", "b": "{wire_out_b}"}
 MUX_LOAD = """xload_p{tag} load{tag} mux{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58
 + pd=2.58
 xload_n{tag} load{tag} mux{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-Cw_mux{tag} mux{tag} 0 1f
+Cw_mux{tag} mux{tag} 0 {{wire_muxo}}
 Cw_load{tag} load{tag} 0 0.5f
 """
 
@@ -186,7 +186,7 @@ def chain(ring, cells, caps, tag, width, select=True, lead=3):
         if stage == ring.tap_stage and (select or position in timed):
             tap = f"{node}_tap"
             lines.append(f"X{tap} {node} {tap} vdd 0 {ring.tap}_open")
-            lines.append(f"Cw_{tap} {tap} 0 {TAP_WIRE}")
+            lines.append(f"Cw_{tap} {tap} 0 {TAP_WIRE[ring.name]}")
             if position in timed and select:
                 lines.append(mux_instance(ring, tap, node))
             else:
@@ -269,6 +269,7 @@ def noise_cases(rings, cells, vdd):
 STAGE_DECK = """* model stages {label}
 {header}
 .include "{netlist}"
+.include "{wires}"
 {cells}
 Vdd vdd 0 {{vdd}}
 Ven en_source 0 {{vdd}}
@@ -298,15 +299,16 @@ Ren en_source en 1k
 RING_DECK = """* model reference {label}
 {header}
 .include "{netlist}"
+.include "{wires}"
 .option klu
 Vdd vdd 0 {{vdd}}
 Ven en_source 0 PWL(0 0 100p {{vdd}})
 Ren en_source en 1k
 xcore en en tap_n tap_p vdd 0 skewring_core
 xbring en tap_b vdd 0 skewring_bring
-Cw_tap_n tap_n 0 {wire}
-Cw_tap_p tap_p 0 {wire}
-Cw_tap_b tap_b 0 {wire}
+Cw_tap_n tap_n 0 {{wire_out_n}}
+Cw_tap_p tap_p 0 {{wire_out_p}}
+Cw_tap_b tap_b 0 {{wire_out_b}}
 {muxes}
 .save v(tap_n) v(tap_p) v(tap_b)
 .control
@@ -336,7 +338,7 @@ def stage_jobs(label, vdd, header, netlist, cells, cell_text, caps):
     circuits.append(idle_muxes(idle, "_idle"))
     measures = edge_measures([node for ring in nodes.values() for node in ring], vdd)
     yield "stages", f"{label}_stages", STAGE_DECK.format(
-        label=label, header=header, netlist=netlist, cells=cell_text, circuit="\n".join(circuits),
+        label=label, header=header, netlist=netlist, wires=runs.WIRES, cells=cell_text, circuit="\n".join(circuits),
         tmax=STAGE_TMAX, stop=STAGE_STOP, measures=measures), nodes
 
     cases, circuit, commands = noise_cases(RINGS.values(), cells, vdd)
@@ -355,7 +357,7 @@ def stage_jobs(label, vdd, header, netlist, cells, cell_text, caps):
         circuits.append(idle_muxes(idle, "_idle"))
         measures = edge_measures([node for ring in copies.values() for node in ring], vdd)
         yield "mismatch", f"{label}_seed{seed}", STAGE_DECK.format(
-            label=f"{label} seed {seed}", header=mismatch_header(header, seed), netlist=netlist, cells=cell_text,
+            label=f"{label} seed {seed}", header=mismatch_header(header, seed), netlist=netlist, wires=runs.WIRES, cells=cell_text,
             circuit="\n".join(circuits), tmax=MISMATCH_TMAX, stop=MISMATCH_STOP, measures=measures), copies
 
 
@@ -391,7 +393,7 @@ def main():
         if (vdd, temp) in runs.POINTS:
             muxes = "\n".join(mux_instance(ring, f"tap_{name}", f"_{name}") for name, ring in RINGS.items())
             jobs.append((folder / f"{label}_rings", RING_DECK.format(
-                label=label, header=point_header, netlist=netlist, wire=TAP_WIRE, muxes=muxes, tmax=RING_TMAX,
+                label=label, header=point_header, netlist=netlist, wires=runs.WIRES, muxes=muxes, tmax=RING_TMAX,
                 stop=RING_STOP)))
             plan.append(("rings", (vdd, temp), None))
 

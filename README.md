@@ -9,8 +9,10 @@ supply and temperature move both rings alike and largely cancel in R, while proc
 The speed class (slow, typical, fast) comes from a balanced 41-stage ring (Wp/Wn = 2).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, for a regulated rail of
-1.71 to 1.89 V over -20 to 85 C. The two weighted rings form one matched core, drawn by a gdstk
-script and simulated from its extraction. The logic is synthesisable SystemVerilog that runs
+1.71 to 1.89 V over -20 to 85 C. The two weighted rings form one matched core; it, the balanced
+ring, the mux and the prescaler are each drawn by a short gdstk script and simulated from their
+extractions, and `layout/skewring.py` places them and wires them by hand into one macro with its
+LEF. The logic is synthesisable SystemVerilog that runs
 inside ngspice through d_cosim with Verilator, so the whole circuit is simulated on transistors
 together with its logic. A Python model of the three rings, built from per-stage delays, mismatch
 and noise simulated at each corner, sets the thresholds, and `doc/datasheet.md` tells a user what
@@ -33,10 +35,10 @@ the monitor reports and how well.
 | block | file | ports |
 |---|---|---|
 | matched core: NMOS- and PMOS-weighted rings, 21 stages each, NAND enables, equal taps | `ip/skewring_core.spice`, drawn by `layout/skewring_core.py` | `EN_N EN_P OUT_N OUT_P VDD VSS` |
-| balanced ring, NAND and 40 inverters | `ip/skewring_bring.spice` | `EN OUT VDD VSS` |
-| transmission-gate mux, output held low with no select | `ip/skewring_mux.spice` | `IN_N IN_P IN_B SEL_N SEL_P SEL_B OUT VDD VSS` |
-| TSPC divide-by-4, every dynamic node static while HOLD | `ip/skewring_prescaler.spice` | `CLK HOLD OUT VDD VSS` |
-| analog top | `ip/skewring.spice` | `EN_N EN_P EN_B SEL_N SEL_P SEL_B HOLD DIV VDD VSS` |
+| balanced ring, NAND and 40 inverters | `ip/skewring_bring.spice`, drawn by `layout/skewring_bring.py` | `EN OUT VDD VSS` |
+| transmission-gate mux, four inputs loaded alike, output held low with no select | `ip/skewring_mux.spice`, drawn by `layout/skewring_mux.py` | `IN_N IN_P IN_B IN_R SEL_N SEL_P SEL_B SEL_R OUT VDD VSS` |
+| TSPC divide-by-4, every dynamic node static while HOLD | `ip/skewring_prescaler.spice`, drawn by `layout/skewring_prescaler.py` | `CLK HOLD OUT VDD VSS` |
+| analog top, one drawn macro; the mux's fourth input and select tied low until the reference ring exists | `ip/skewring.spice`, drawn by `layout/skewring.py` | `EN_N EN_P EN_B SEL_N SEL_P SEL_B HOLD DIV VDD VSS` |
 | measurement sequence, counters, checks and code | `rtl/skewring_ctrl.sv` | below |
 
 ## Operation

@@ -190,6 +190,48 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     498 alone, and the run took 202.9 CPU-minutes. Every command bench now runs one simulation at
     a time.
 
+50. **The drawn balanced ring runs about 10 % slower than its schematic.** Each ring net extracts
+    at about 0.68 fF (0.53 fF to the rails and 0.075 fF to each neighbouring stage, which switches
+    the other way) against the schematic's 0.3 fF estimate: f_B at tt fell from 347.4 to
+    313.1 MHz (`signoff run signoff/bring.toml`, extracted), and on the committed fast-mode pins
+    tt, sf, fs and ff read one class low (speed_codes_wrong = 4). A delay estimate put the widths
+    needed to win the speed back at 2.8 times, at too much power. Fix: the sizes stay and
+    `make thresholds` remakes the windows and thresholds from the model with the drawn ring; in
+    the model's grid only f_B moved (-9.5 to -10.4 %), f_N, f_P and R within 0.002 %.
+51. **n40 of the drawn balanced ring shorted to VDD in LVS**: the met1 pad that carries its via
+    over the tap also had an mcon, which landed on the tap's VDD strap. The pad has no mcon.
+52. **Poly contacts 0.225 um from p-diffusion** in the balanced ring's gate channel (licon.9 and
+    psdm.5a need 0.235): the gap between contact and pfet was widened from 0.31 to 0.33 um.
+53. **The mux's output via failed via.5a and m2.5**: its met1 and met2 pads were too small; it
+    takes the 0.26 x 0.34 um pads of the other vias.
+54. **`alter @vsrc_$input[pulse]` changed nothing** in the mux bench, without an error: ngspice
+    read `$input[pulse]` as an index into the variable, and every count was 0. It is
+    `@vsrc_{$input}[pulse]`. Scalars made before a `tran` are lost in its plot, so they are
+    carried as `set` variables.
+55. **The mux bench's load was at first a copy of the prescaler's input stage**, since an undrawn
+    prescaler in the mux's configuration made the row "met on the schematic". Once the prescaler
+    was drawn, its extraction is the load (edges_wrong = 0 at tt, ss_cold and ff_hot,
+    `signoff sim signoff/mux.toml mux`).
+56. **A poly notch of 0.165 um in each TSPC stage** (poly.2 in Magic and KLayout): a 0.15 um
+    column carried y up to p4's 0.20 um gate. The column is 0.20 um wide from the contact up.
+57. **The macro's ring corners failed via3.4, via3.5 and m4.3**: the via3 arrays started at the
+    bar's edge. They are centred in each corner with 0.15 um of metal round them.
+58. **DIV coupled 5.1 fF into HOLD** in the first macro, the two running 0.4 um apart on met3
+    across the bottom channel (Magic's extraction of the macro). DIV now runs two tracks above the
+    N tap's bus, 4.45 um from HOLD: HOLD's wiring fell from 11.1 to 7.9 fF, DIV's from 10.4 to
+    8.1 fF.
+59. **The macro's wires are three times the estimates**: 9.3, 10.4 and 9.2 fF on the N, P and B
+    taps (3 fF estimated), 0.30 fF from the mux to the prescaler (1 fF). `layout/top_wires.py`
+    makes `benches/wires.spice` from the macro's extraction, each top net less its blocks' own
+    capacitance, and every bench that loads a block with the top's wires reads it; the N and P
+    tap wires are as long by construction, and differ by 1.1 fF in their coupling to what they
+    cross.
+60. **The mux loads its inputs alike but not its shared node**: selecting P, B or R joins one,
+    two or three nodes of the idle pull-down stack to the shared node through the stack devices
+    still on, so the mux's rising delay grows from 563 ps (N) to 617 ps (R) at ss_cold, 600 MHz
+    (extracted mux). It moves R by 5.6e-6 (ratio deck with the extracted core and mux, against
+    the mux with the stack removed), under the 0.05 % that a step may move it.
+
 ## The system bench's step
 
 The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
