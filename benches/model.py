@@ -59,9 +59,9 @@ RINGS = {
               "skewring_bring", 2),
 }
 
-# the drawn macro's wire from each tap to its mux input (benches/wires.spice), and the mux
-# output's load: the prescaler's clock input and its wire, as in the ratio bench
-TAP_WIRE = {"n": "{wire_out_n}", "p": "{wire_out_p}", "b": "{wire_out_b}"}
+# the drawn macro's wire from each ring's tap to its mux input is wire_out_NAME of
+# benches/wires.spice; the mux output's load is the prescaler's clock input and its wire, as in
+# the ratio bench
 MUX_LOAD = """xload_p{tag} load{tag} mux{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58
 + pd=2.58
 xload_n{tag} load{tag} mux{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -186,7 +186,7 @@ def chain(ring, cells, caps, tag, width, select=True, lead=3):
         if stage == ring.tap_stage and (select or position in timed):
             tap = f"{node}_tap"
             lines.append(f"X{tap} {node} {tap} vdd 0 {ring.tap}_open")
-            lines.append(f"Cw_{tap} {tap} 0 {TAP_WIRE[ring.name]}")
+            lines.append(f"Cw_{tap} {tap} 0 {{wire_out_{ring.name}}}")
             if position in timed and select:
                 lines.append(mux_instance(ring, tap, node))
             else:
