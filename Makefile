@@ -64,7 +64,8 @@ model: layout extracted
 WHOLE_RUN ?= build
 datasheet: packages
 	$(PYTHON) model/datasheet.py --values $(WHOLE_RUN)/signoff/skewring/spec/values.csv \
-	  --core-report $(WHOLE_RUN)/signoff/core/report.json --run "$(RUN_LABEL)" \
+	  --core-report $(WHOLE_RUN)/signoff/core/report.json --macro-report $(WHOLE_RUN)/signoff/macro/report.json \
+	  --run "$(RUN_LABEL)" \
 	  --model-run "$(MODEL_LABEL)" --demo-run "$(DEMO_LABEL)"
 
 # cpu time and accuracy of the system bench's step settings against tmax 5 ps

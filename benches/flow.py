@@ -85,7 +85,11 @@ def main():
     work.mkdir(parents=True)
 
     config = ROOT / "flow" / "config.mk"
-    environment = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
+    # the flow's own make starts afresh: flags and a job server inherited from `make check`, which
+    # runs the configurations side by side, would reach its recursive calls
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment.update(FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
 
     def flow(log, *targets):
         run(["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",

@@ -147,6 +147,7 @@ def main(argv=None):
     parser.add_argument("--header", default=ROOT / "rtl/skewring_thresholds.svh", type=Path)
     parser.add_argument("--values", required=True, type=Path, help="spec/values.csv of a whole sign-off run")
     parser.add_argument("--core-report", required=True, type=Path, help="report.json of signoff/core.toml")
+    parser.add_argument("--macro-report", required=True, type=Path, help="report.json of signoff/macro.toml")
     parser.add_argument("--run", required=True, help="the whole run that made --values and --core-report")
     parser.add_argument("--model-run", required=True, help="the run that made the model's grid table")
     parser.add_argument("--demo", default=ROOT / "build/demo/spec/system/tt", type=Path)
@@ -158,6 +159,7 @@ def main(argv=None):
     pins = read_header(args.header)
     figures = read_values(args.values)
     core = json.loads(args.core_report.read_text())["figures"]
+    macro = json.loads(args.macro_report.read_text())["figures"]
     demo_point = args.demo / "tt_1v80_27c"
     waves = demo_point / "waves.txt"
     demo_log = next(iter(sorted(demo_point.glob("*.log"))), None)
@@ -205,8 +207,8 @@ true-single-phase-clock divide-by-4 prescaler, into the logic `skewring_ctrl`, w
 edges of the divided ring over a window of the 250 MHz reference clock.
 
 Sources of the figures below: "model" is `model/skewring_model.py` ({args.model_run}); "transistors"
-is the whole sign-off run {args.run}, with the matched core simulated from its extraction and the
-balanced ring, mux and prescaler from their schematics; "demo" is {args.demo_run}.
+is the whole sign-off run {args.run}, with every block simulated from its extraction and the
+wires between them from the drawn macro's; "demo" is {args.demo_run}.
 
 ## Using the monitor
 
@@ -362,10 +364,12 @@ the ranges.
 
 ## Layout
 
-The matched core (both weighted rings and their enables) covers {core['skewring_core.area_um2']:.1f} um^2 and
-holds {core['skewring_core.wiring_fF']:.0f} fF of extracted wiring. The balanced ring, mux and prescaler are not drawn yet.
+The analog top is one drawn macro of {macro['skewring.area_um2']:.1f} um^2 with its LEF, every pin on met3 at its
+left edge and a rail ring on met3 and met4; it holds {macro['skewring.wiring_fF']:.0f} fF of extracted wiring. The matched
+core in it (both weighted rings and their enables) covers {core['skewring_core.area_um2']:.1f} um^2 and holds
+{core['skewring_core.wiring_fF']:.0f} fF; the balanced ring, the mux and the prescaler sit in a row under it.
 
-![The matched core](skewring_core_layout.png)
+![The analog macro](skewring_layout.png)
 """
     (args.out / "datasheet.md").write_text(text)
 

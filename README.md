@@ -86,6 +86,45 @@ kit's section "fs" and fs takes "sf" (`model/measure.py`).
 | DIV | out | | the selected ring divided by 4, to the logic's `ring_clk` |
 | VDD, VSS | supply | | 1.71 to 1.89 V |
 
+### The analog macro `skewring`
+
+`layout/skewring.py` places the four drawn blocks (the core on top; the balanced ring, the mux and
+the prescaler in a row under it) and draws by hand the few wires between them: horizontal wires
+on met3, vertical ones on met2, every pin on met3 at the left edge, and a rail ring on met3 and
+met4 (VSS outside, VDD inside, 1.2 um bars) to which every block's met1 rails are strapped with
+via stacks. The N and P tap wires are as long by construction. The mux's fourth input and select
+are tied to VSS; the free space at the right of the row is where the reference ring will go.
+Magic writes the LEF (`make macro`: `build/gds/skewring.gds`, `build/lef/skewring.lef` and the
+flat extraction with its fingers merged, `build/merged/skewring.spice`). The macro measures
+119.94 x 56.305 um (6753.2 um^2, signoff's area figure) and holds 1308 drawn fingers (281
+instances once merged); its picture is `doc/skewring_layout.png`.
+
+| pin | layer | position (um, centre; x = 0 is the left edge) |
+|---|---|---|
+| DIV | met3, 0.4 um wide | y 6.000 |
+| HOLD | met3 | y 10.455 |
+| EN_B | met3 | y 15.265 |
+| SEL_B | met3 | y 23.655 |
+| SEL_P | met3 | y 24.455 |
+| SEL_N | met3 | y 25.255 |
+| EN_N | met3 | y 33.470 |
+| EN_P | met3 | y 44.630 |
+| VSS | met4 (and met3) | the outer ring, x 0 to 1.2 at the left edge |
+| VDD | met4 (and met3) | the inner ring, x 2.0 to 3.2 at the left edge |
+
+The LEF gives each signal pin as its whole met3 wire, as Magic writes it. The extracted wiring
+between the blocks and to the pins (each top net's capacitance in Magic's extraction of the macro
+less its blocks' own, `benches/wires.spice`, made by `make top-wires`), which every bench that
+loads a block with the top's wires uses:
+
+| net | wiring (fF) | net | wiring (fF) |
+|---|---|---|---|
+| OUT_N (N tap to the mux) | 9.26 | EN_N | 1.30 |
+| OUT_P (P tap to the mux) | 10.4 | EN_P | 1.28 |
+| OUT_B (balanced tap to the mux) | 9.17 | EN_B | 1.24 |
+| MUXO (mux to the prescaler) | 0.301 | SEL_N / SEL_P / SEL_B | 6.52 / 8.61 / 7.14 |
+| DIV | 8.09 | HOLD | 7.90 |
+
 ### Pins of the logic `skewring_ctrl`
 
 | pin | direction | width | active | function |
@@ -237,11 +276,19 @@ runs the one point at tt, 1.80 V, 27 C: at commit a891c68 it took 8 minutes 19 s
 On a machine with the tools below:
 
     make demo     # the whole circuit with its logic at tt, 1.80 V, 27 C: prints counts and codes
-    make check    # pytest, the thresholds check, then signoff on every configuration (the logic bench among them)
+    make check    # pytest, the thresholds and wires checks, then signoff on every configuration side by side
 
-`make check` is the test command that `.ci/run` calls after installing what the project uses.
-Other targets: `make layout` (the core's GDS in build/gds), `make extracted` (its extraction with
-the parallel fingers merged, in build/merged), `make layout-png`, `make thresholds` (the model at
+Each of the two first installs the Python packages that the project's scripts import (pytest,
+numpy, gdstk, matplotlib) with pip where one is missing (`make packages`), as `.ci/run` does;
+`make check` is the test command that `.ci/run` calls after installing the system packages.
+`make check` runs the six configurations (`signoff/core.toml`, `bring.toml`, `mux.toml`,
+`prescaler.toml`, `macro.toml` and the monitor's `skewring.toml`) at once, prints each report as
+it ends, fails if any fails, and prints the open list.
+Other targets: `make layout` (every drawn block's GDS in build/gds), `make extracted` (their
+extractions with the parallel fingers merged, in build/merged), `make macro` (the macro's GDS, LEF
+and merged extraction), `make top-wires` (`benches/wires.spice` from the macro's extraction;
+`make check` fails when the committed one differs), `make layout-png` (the pictures of the core
+and the macro), `make thresholds` (the model at
 the 25 grid points, then `model/grid.csv` and `rtl/skewring_thresholds.svh`; about 9 CPU-minutes,
 and needed whenever a ring changes, which the row `model_table_current` detects), `make model
 CORNER=...` (the model bench at one corner), `make logic` (the logic bench), `make flow` (the
@@ -264,10 +311,11 @@ prints after each run.
 
 ## Layout of the project
 
-`ip/` circuits · `layout/` the core's layout script, the finger merge and the picture script ·
+`ip/` circuits · `layout/` the kit's rules and device strip (`strip.py`), one script for each
+drawn block and the macro's, its LEF script, the finger merge, the wires' parameters and the picture script ·
 `rtl/` logic · `tb/` the logic bench, the d_cosim wrapper and its make rules · `flow/` the
 logic's OpenROAD configuration, constraints and report script · `benches/` ngspice decks and
 bench commands · `model/` the model, measurement code, thresholds and the datasheet generator ·
 `tools/` gm/ID and stage-delay tables · `signoff/` configurations, locked limits, open list ·
 `tests/` pytest (`cases/` own inputs, `faults/` planted faults) · `doc/` the datasheet and its
-plots, design notes, the review table `design_review.rst`, the layout picture.
+plots, design notes, the review table `design_review.rst`, the pictures of the core and the macro.

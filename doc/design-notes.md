@@ -231,6 +231,12 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     still on, so the mux's rising delay grows from 563 ps (N) to 617 ps (R) at ss_cold, 600 MHz
     (extracted mux). It moves R by 5.6e-6 (ratio deck with the extracted core and mux, against
     the mux with the stack removed), under the 0.05 % that a step may move it.
+61. **The flow stopped at the floorplan once the configurations ran side by side**: OpenROAD's
+    flow make inherited `make check`'s flags and job server (-k -O -j) through signoff and failed
+    with "No rule to make target 2_1_floorplan.sdc" (whole `.ci/run` of commit 8331bf9; the flow
+    bench alone under `make -j 6` did the same). `benches/flow.py` starts the flow's make with
+    MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed from its environment, and under
+    `make -j 6` it routes again with the same slack (+0.0156 ns setup, +0.0985 ns hold).
 
 ## The system bench's step
 
