@@ -41,20 +41,27 @@ def top_instances():
             yield block, dict(zip(ports(ROOT / f"ip/{block}.spice", block), words[1:-1]))
 
 
-def wires():
-    """Each top net's extracted capacitance in the drawn macro less what its blocks' own
-    extractions hold on the ports joined to it: the wiring between the blocks and to the pins."""
-    macro = net_capacitance(MACRO)
+def wiring(macro, instances, own):
+    """Each top net's capacitance in the macro's extraction (macro) less what its blocks' own
+    extractions (own, by block) hold on the ports joined to it (instances: block and its ports'
+    top nets): the wiring between the blocks and to the pins."""
     wire = {}
-    for block, joined in top_instances():
-        own = net_capacitance(ROOT / f"build/extracted/{block}.spice")
+    for block, joined in instances:
         for port, net in joined.items():
             if net in SUPPLIES:
                 continue
             if net not in macro:
-                raise SystemExit(f"error: no net {net} in {MACRO.relative_to(ROOT)}")
-            wire[net] = wire.get(net, macro[net]) - own[port]
+                raise SystemExit(f"error: no net {net} in the macro's extraction")
+            if port not in own[block]:
+                raise SystemExit(f"error: no port {port} in the extraction of {block}")
+            wire[net] = wire.get(net, macro[net]) - own[block][port]
     return wire
+
+
+def wires():
+    instances = list(top_instances())
+    own = {block: net_capacitance(ROOT / f"build/extracted/{block}.spice") for block, _ in instances}
+    return wiring(net_capacitance(MACRO), instances, own)
 
 
 def text():

@@ -157,55 +157,63 @@ The pin values for the two modes are generated into `rtl/skewring_thresholds.svh
 
 | pin | fast mode (system bench) | production mode |
 |---|---|---|
-| win_w / win_b | 328 / 69 | 9571 / 1953 |
+| win_w / win_b | 328 / 77 | 9570 / 2164 |
 | least counts at the slowest grid point (N, P, B), model | 177, 140, 36 | 5168, 4096, 1024 |
-| thr_slow / thr_fast | 44 / 53 | 1237 / 1510 |
+| thr_slow / thr_fast | 44 / 54 | 1235 / 1508 |
 | cnt_min_w / cnt_max_w | 119 / 370 | 3481 / 10740 |
-| cnt_min_b / cnt_max_b | 30 / 76 | 870 / 2125 |
-| balance_min / balance_max | 156 / 258 | 151 / 250 |
+| cnt_min_b / cnt_max_b | 30 / 76 | 870 / 2119 |
+| balance_min / balance_max | 156 / 259 | 150 / 249 |
 | thr_lo / thr_hi, shared | 1185 / 1392 (1.157 / 1.359) | |
 | r_min / r_max, shared | 988 / 1759 | |
 
 ## Results
 
 From the last whole CI run: `.ci/run` under `/usr/bin/time -v` in a fresh clone of commit
-e02a62e with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
-for the core and `SIGNOFF PASS` for the monitor, with nothing on the open list. The matched core
-is simulated from its **extraction** (Magic, capacitance only, parallel fingers merged); the
-balanced ring, mux, prescaler and the bench's kit cells from their **schematics**, with junction
-areas and estimated wire loads. signoff labels a row "met on the schematic" when any block of its
-bench is schematic. The **model** is `model/skewring_model.py`; the logic is judged as **RTL** in
-Icarus and as a **routed layout** from the OpenROAD flow. Corners: tt (1.80 V, 27 C), ss_cold
-(ss, 1.71 V, -20 C), ff_hot (ff, 1.89 V, 85 C), sf and fs (1.80 V, 27 C); a bench held over the
-grid runs the three supply-temperature points at its corner's process, and the grid bench adds
-1.71 V 85 C and 1.89 V -20 C at every process.
+cef7522 with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
+for the core, the balanced ring, the mux, the prescaler and the macro, and `SIGNOFF OPEN` for the
+monitor, whose open list holds only the five rows of the reference ring, which is not built yet
+(`signoff/pending`). Every drawn block is simulated from its **extraction** (Magic, capacitance
+only, parallel fingers merged), with the wires between the blocks from the drawn macro's
+extraction (`benches/wires.spice`); the macro's own row simulates the macro's flat extraction. The
+bench's kit standard cells (the buffers that stand for the logic's outputs and inputs) are the
+kit's transistor netlists, which signoff counts as schematics: that is why it labels the monitor's
+rows "met on the schematic". The **model** is `model/skewring_model.py`; the logic is judged as
+**RTL** in Icarus and as a **routed layout** from the OpenROAD flow. Corners: tt (1.80 V, 27 C),
+ss_cold (ss, 1.71 V, -20 C), ff_hot (ff, 1.89 V, 85 C), sf and fs (1.80 V, 27 C); a bench held
+over the grid runs the three supply-temperature points at its corner's process, and the grid
+bench adds 1.71 V 85 C and 1.89 V -20 C at every process.
 
 | row | limit | result | bench | source |
 |---|---|---|---|---|
-| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.3001, met | grid | extracted core |
-| class gap over the 25 grid points | >= 1.05 | 1.0862, met (tt/fs 1.1243) | grid | extracted core |
-| class gap, stretch | >= 1.08 | 1.0862, met | grid | extracted core |
-| R drift at tt over supply and temperature, stretch | <= 2 % | 1.75 %, met | grid | extracted core |
-| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.275 %, met (N-ring 0.255 %, P-ring 0.102 %) | ratio | extracted core |
-| wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system | extracted core, schematic, RTL |
-| wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system | extracted core, schematic, RTL |
-| least count of a weighted ring | >= 128 | 140 (fs, 1.71 V, -20 C, P-ring) | system | extracted core, schematic, RTL |
-| least count of the balanced ring | >= 32 | 37 (ss, 1.71 V, -20 C) | system | extracted core, schematic, RTL |
-| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.915 mW (P-ring; N-ring 0.853 mW), met | power | extracted core, schematic |
-| disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.113 uA, met | leakage | extracted core, schematic |
-| start-up to 1 % of the period, worst ring | <= 20 ns | 5.25 ns (ss_cold), met | startup | extracted core, schematic |
-| model's R against the transistors, each corner's three points | <= 1 % | 0.063 % (fs, 1.80 V, 27 C), met | model | model against extracted core |
+| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.2998, met | grid | extracted blocks |
+| class gap over the 25 grid points | >= 1.05 | 1.0861, met (tt/fs 1.1240) | grid | extracted blocks |
+| class gap, stretch | >= 1.08 | 1.0861, met | grid | extracted blocks |
+| R drift at tt over supply and temperature, stretch | <= 2 % | 1.76 %, met | grid | extracted blocks |
+| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.275 %, met | ratio | extracted core and mux |
+| wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system | extracted blocks, RTL |
+| wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system | extracted blocks, RTL |
+| least count of a weighted ring | >= 128 | 141 (fs, 1.71 V, -20 C, P-ring) | system | extracted blocks, RTL |
+| least count of the balanced ring | >= 32 | 36 (ss, 1.71 V, -20 C) | system | extracted blocks, RTL |
+| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.939 mW (P-ring), met | power | extracted blocks |
+| disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.113 uA, met | leakage | extracted blocks |
+| start-up to 1 % of the period, worst ring | <= 20 ns | 5.52 ns (ss_cold), met | startup | extracted blocks |
+| model's R against the transistors, each corner's three points | <= 1 % | 0.062 % (fs), met | model | model against extracted blocks |
 | wrong skew classes at 3 sigma of mismatch, 4096 counts | 0 | 0, met (15 points) | model | model |
 | failures of the logic bench | 0 | 0, met | logic | RTL |
 | unknown outputs after reset | 0 | 0, met | logic | RTL |
 | routing and antenna violations | 0 | 0, met | flow | routed layout |
 | worst setup slack, 250 MHz, 5 % derate | >= 0 ns | +0.016 ns (ss, -40 C, 1.60 V), met | flow | routed layout |
 | worst hold slack, 5 % derate | >= 0 ns | +0.099 ns (ff, -40 C, 1.95 V), met | flow | routed layout |
-| wrong skew codes at the cross points, +-1 on each counter (own row) | 0 | 0, met | grid | extracted core |
-| model's f_B against the transistors (own row) | <= 0.5 % | 0.161 % (ff_hot), met | model | model against schematic |
+| wrong skew codes at the cross points, +-1 on each counter (own row) | 0 | 0, met | grid | extracted blocks |
+| model's f_B against the transistors (own row) | <= 0.5 % | 0.134 % (ff_hot), met | model | model against extracted balanced ring |
 | model's change from the committed table (own row) | <= 0.1 % | 0 %, met | model | model |
-| core alone: separation over the 25 points (core configuration) | >= 1.25 | 1.3000, met | core | extracted core |
-| core: Magic and KLayout DRC, netgen LVS | 0 errors, match | 0, 0, match | drc, lvs | layout |
+| core alone: separation over the 25 points (core configuration) | >= 1.25 | 1.2999, met | core | extracted core |
+| balanced ring alone: wrong speed classes at 1.80 V 27 C, five processes (bring configuration) | 0 | 0, met | bring | extracted balanced ring |
+| mux alone: edges lost or added at 150 and 600 MHz, each input and none (mux configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | mux | extracted mux and prescaler |
+| prescaler alone: division errors at 150 and 600 MHz and while held (prescaler configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | prescaler | extracted prescaler |
+| the drawn macro: wrong codes at tt, 1.80 V, 27 C (macro configuration) | 0 | 0, met | system | extracted macro, RTL |
+| core, balanced ring, mux, prescaler, macro: Magic and KLayout DRC, netgen LVS | 0 errors, match | 0, match, each | drc, lvs | layout |
+| the macro's LEF against its layout | pass | pass | lef | layout, LEF |
 
 The planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all
 caught:
@@ -213,7 +221,8 @@ caught:
 | fault | slip | caught by |
 |---|---|---|
 | core_stack_node_strap | a column of each stack's inner node left off its bar in the layout script | the core's LVS |
-| bring_pullup_min_length | the balanced ring's pull-ups at L 0.15 um | disabled current 1.102 uA (ff_hot) |
+| mux_pfet_gate_on_select | each transmission gate's pfet gate drawn down to the select's bar, not its complement's | the mux's LVS |
+| bring_pullup_min_length | the balanced ring's pull-ups at L 0.15 um, in its schematic and its layout script alike | disabled current 1.103 uA (ff_hot) |
 | core_stack_twin_junctions | an N-ring stack nfet given its twin's junctions in the schematic, which LVS does not compare | model agreement, 2.26 to 3.33 % |
 | ctrl_close_before_acknowledge | the ring stopped before the close is acknowledged | 2475 failures of the logic bench |
 
@@ -222,54 +231,61 @@ corner's class:
 
 | corner | 1.80 V 27 C | 1.71 V -20 C | 1.89 V 85 C |
 |---|---|---|---|
-| tt | 241 / 192 / 48, 2, 2 | 219 / 174 / 43, 2, 1 | 257 / 206 / 51, 2, 2 |
-| ss | 199 / 161 / 40, 2, 1 | 179 / 143 / 37, 2, 1 | 211 / 174 / 43, 2, 1 |
-| ff | 287 / 228 / 58, 2, 3 | 262 / 210 / 54, 2, 3 | 304 / 241 / 60, 2, 3 |
-| sf | 230 / 210 / 47, 1, 2 | 210 / 197 / 43, 1, 1 | 242 / 219 / 49, 1, 2 |
-| fs | 246 / 165 / 47, 3, 2 | 218 / 140 / 42, 3, 1 | 266 / 185 / 51, 3, 2 |
+| tt | 241 / 192 / 48, 2, 2 | 218 / 174 / 44, 2, 2 | 257 / 206 / 50, 2, 2 |
+| ss | 199 / 161 / 41, 2, 1 | 179 / 142 / 36, 2, 1 | 211 / 175 / 43, 2, 1 |
+| ff | 287 / 228 / 58, 2, 3 | 262 / 210 / 54, 2, 2 | 304 / 242 / 61, 2, 3 |
+| sf | 230 / 209 / 48, 1, 2 | 211 / 197 / 44, 1, 2 | 243 / 219 / 49, 1, 2 |
+| fs | 246 / 165 / 48, 3, 2 | 218 / 141 / 42, 3, 1 | 266 / 185 / 51, 3, 2 |
 
-Other figures of the grid bench: f_N and f_P from 214 to 488 MHz over the grid, f_B from 262
-to 472 MHz; speed margins at 1.80 V 27 C 1.181 (slow) and 1.225 (fast); R moves 0.024 % when
-the grid's tmax halves from 5 ps. The model's sigma(R) at tt is 0.283 % from five seeded copies
-of each stage chain, against 0.275 % from the ratio bench's 30 samples; its period jitter is an
-estimate from per-stage `.noise` (0.24 ps for the N-ring at tt). The matched core covers
-2796.5 um^2 (107.6 x 26.0 um, under the 3000 um^2 target), holds 1162 drawn fingers (137
-instances once merged) and 325 fF of wiring; its picture is `doc/skewring_core_layout.png`. The
-routed logic has about 3,000 cells on a 240.7 x 240.7 um die. The targets still missed and every
-attempt at a target are in `doc/design-notes.md`; the review findings and the test or run that
-covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
+The speed class is defined at 1.80 V, 27 C, where every one is right; away from it the balanced
+ring reads the combined speed of process, supply and temperature (ff at 1.71 V, -20 C reads
+typical). Other figures of the grid bench: f_N and f_P from 214 to 488 MHz over the grid, f_B
+from 237 to 425 MHz, about 10 % under the schematic's since the balanced ring was drawn (design
+notes); speed margins at 1.80 V 27 C 1.180 (slow) and 1.225 (fast); R moves 0.024 % when the
+grid's tmax halves from 5 ps. Blocks: the matched core covers 2796.5 um^2 (107.6 x 26.0 um) with
+325 fF of wiring, the balanced ring 241.6 um^2 (42 fF), the mux 103.0 um^2 (25 fF), the prescaler
+119.6 um^2 (26 fF), and the macro 6753.2 um^2 with 516 fF (the macro above). The routed logic has
+about 3,000 cells on a 240.7 x 240.7 um die. The targets still missed and every attempt at a
+target are in `doc/design-notes.md`; the review findings and the test or run that covers each are
+in `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-Measured in the run above: the whole of `.ci/run` took 35.7 minutes on 8 cores and 184.2
-CPU-minutes (user and system time of `/usr/bin/time -v`), within the 200 CPU-minutes that a
-2-core machine allows inside CI's 120-minute stop. The run before it, of commit b70870a, which
-differs only in the logic bench's test code and the thresholds header's reader, gave the same figures in 33.2 minutes and
-168.4 CPU-minutes, so the machine's own load moves the total by about a tenth. The specification aims CI at 30 minutes; the
-system bench's three points per corner, run one after another, set the wall time.
+Measured in the run above: the whole of `.ci/run` took **38.3 minutes** on 8 cores and **215.2
+CPU-minutes** (user and system time of `/usr/bin/time -v`). The CPU time is within the 240
+CPU-minutes of the budget; **the wall time misses the specification's 30 minutes by 8.3 minutes**.
+The configurations start side by side, so the monitor's configuration sets the wall time, and
+in it the system bench: its three whole-circuit points run one after another at each corner
+(the plan keeps them in series, DR-18), 9.5 to 10.7 minutes each inside the run, 30.1 to 32.1
+minutes a corner, after which signoff reruns the monitor's three planted faults (4.2 minutes);
+the set-up before the configurations (packages, pytest, the checks, the co-simulation library,
+layout, extraction and the macro) takes about half a minute.
 
-| bench or step | CPU-minutes | how measured |
-|---|---|---|
-| system (15 whole-circuit points) | 132.6 | its ngspice children's CPU seconds, printed per point in the run above |
-| model (five corners) | 7.1 | printed by the bench in the run above |
-| everything else | 44.5 | the run's total less the two lines above |
+| bench or step | wall minutes in the run | CPU minutes | share in the plan |
+|---|---|---|---|
+| system (15 whole-circuit points, 5 corners side by side) | 30.1 to 32.1 a corner | 146.6, printed per point (518.7 to 601.0 s) | 135 |
+| grid (26 points in series) | 13.8 | at most 13.8 | 10 |
+| ratio (30 samples) | 0.3 to 0.6 a sample, 11.0 in all | at most 11.0 | 7 |
+| power, start-up (5 corners), leakage | 1.9, 7.6, 0.1 | at most 9.6 | 8 |
+| core, bring, mux, prescaler configurations (their benches) | 5.1, 1.4, 1.1, 1.4 | at most 9.0 | 15 |
+| macro configuration (its one point) | 12.9 | 10.7, printed | 12 |
+| model (5 corners), logic, flow | 8.5, 2.2, 5.5 | 7.5 and 5.35 printed, logic at most 2.2 | 28 with the faults |
+| the monitor's faults (leakage, logic bench, model at 5 corners) | 4.2 | about 10 | (in the line above) |
 
-The last line breaks down as follows, each measured alone on an 8-core machine with other work
-running: grid 9.9 (commit a2c72df), ratio 6.1 and power 1.2 (with device bypass, commit a891c68),
-start-up 5.2, the core configuration 3.3, the flow 5.1 to 5.4, the logic bench 1.6, and the planted
-faults, which rerun the model (as much again as the model line), the logic bench (1.7) and the leakage deck; the
-co-simulation library, layout, extraction, pytest and the thresholds check take under a minute
-together. The plan's shares: grid, ratio and core within 15, 15 and
-10; the model, the logic bench and the flow with their faults about 20 of 20. The system bench
-took 132.6 of its 130 in this run and 123.0 in the run of b70870a.
+A "wall" figure is the time from a bench's run folder being made to its log's last line, summed
+over its runs; each ngspice run has one thread, so its CPU time is at most its wall time, and
+less where more runs than cores were waiting. Only the system, model, macro and flow benches
+print their CPU time. Over the plan's shares: the system bench (146.6 against 135), since the
+drawn blocks' wiring made every point dearer than the 506 to 570 CPU-seconds of the schematic
+blocks, and the grid (about 13.8 against 10) for the same reason; the sum stays within 240.
 
-A whole-circuit point simulates about 3.2 us (reset, three rings with windows of 328, 328 and
-69 reference cycles, the handshakes and the code) at tmax 13 ps with device bypass and the KLU
-solver, the settings that the step table admits (`doc/design-notes.md`). Inside the whole run a point used 506 to 570 CPU-seconds (466 to 536 in the run of b70870a),
-every one over the 8 CPU-minutes targeted: the extracted core's slowest ring (214 MHz against 292 MHz in the first cut) lengthens
-the windows, and 14 ps, the next cheaper step, moved R by 0.23 % at tt. `make demo`
-runs the one point at tt, 1.80 V, 27 C: at commit a891c68 it took 8 minutes 19 seconds and
-8.3 CPU-minutes, over its 8-minute target by 19 seconds.
+A whole-circuit point simulates about 3.26 us (reset, three rings with windows of 328, 328 and
+77 reference cycles, the handshakes and the code) at tmax 13 ps with device bypass and the KLU
+solver, the settings that the step table admits (`doc/design-notes.md`); 14 ps, the next cheaper
+step, moved R by 0.23 % at tt. Running the points side by side would shorten the wall time, at
+about a fifth more CPU time per point (design notes, item 49); the plan keeps them in series, and
+that was not run here. `make demo` runs the one point at tt, 1.80 V, 27 C: at commit cef7522 it took 9 minutes 31 seconds
+and 9.5 CPU-minutes, over its 8-minute target (design notes).
 
 ## Use
 

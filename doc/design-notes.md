@@ -314,13 +314,24 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
 
 ## Targets still missed
 
-- **Power, target 0.8 mW** (limit 1 mW): 0.915 mW on the kept core, set by the P-ring (power
-  bench, tt, extracted core); attempt 1 gave 0.853 mW. The first cut's attempts are below.
-- **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (R 0.276 %, within its 0.3 % target).
-  About 16 fingers would reach it, at more power and a lower frequency.
-- **One whole-circuit point within 8 CPU-minutes**: 506 to 570 CPU-seconds in the whole run of
-  commit e02a62e (466 to 536 in that of b70870a, with 11 of 15 over). The next cheaper step (14 ps) moves R by 0.23 %.
-- **`make demo` within 8 minutes**: 8 minutes 19 seconds at commit a891c68.
+- **Power, target 0.8 mW** (limit 1 mW): 0.939 mW, set by the P-ring (power bench, tt, every
+  block extracted, whole run of commit cef7522; 0.915 mW with the schematic balanced ring, mux and
+  prescaler); attempt 1 gave 0.853 mW. The first cut's attempts are below.
+- **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (ratio bench, whole run of commit
+  e02a62e; R 0.275 % in the run of cef7522, within its 0.3 % target). About 16 fingers would
+  reach it, at more power and a lower frequency.
+- **One whole-circuit point within 8 CPU-minutes**: 518.7 to 601.0 CPU-seconds, all 15 over, in
+  the whole run of commit cef7522 with every block extracted (506 to 570 in that of e02a62e, with
+  the balanced ring, mux and prescaler from their schematics). The next cheaper step (14 ps) moves
+  R by 0.23 %.
+- **CI within 30 minutes** (specification): the whole `.ci/run` of commit cef7522 took 38.3
+  minutes and 215.2 CPU-minutes on 8 cores. The configurations run side by side; the monitor's
+  system bench keeps its three points a corner in series (30.1 to 32.1 minutes a corner), and
+  signoff then reruns the monitor's planted faults (4.2 minutes). The CPU budget of 240 holds.
+- **The plan's CPU shares of the system bench (135) and the grid (10)**: 146.6 and at most 13.8
+  CPU-minutes in the same run, both dearer since the drawn blocks' extracted wiring joined them.
+- **`make demo` within 8 minutes**: 9 minutes 31 seconds and 9.5 CPU-minutes at commit cef7522
+  with every block extracted (8 minutes 19 seconds at a891c68 with the schematic blocks).
 - **Setup slack of the routed logic** is met by 16 ps only, at ss, -40 C, 1.60 V (`state[0]` to
   `skew[0]`, a set-type flop with 1.35 ns clock-to-Q); the flow repairs at the two -40 C corners
   and is timed at all four.
