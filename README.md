@@ -259,7 +259,10 @@ in it the system bench: its three whole-circuit points run one after another at 
 (the plan keeps them in series, DR-18), 9.5 to 10.7 minutes each inside the run, 30.1 to 32.1
 minutes a corner, after which signoff reruns the monitor's three planted faults (4.2 minutes);
 the set-up before the configurations (packages, pytest, the checks, the co-simulation library,
-layout, extraction and the macro) takes about half a minute.
+layout, extraction and the macro) takes about half a minute. A second whole run, of commit 1cccc42
+(this text and a refactor of the wires' generator with its test), printed the same row figures
+in 40.1 minutes and 226.0 CPU-minutes (system bench 154.5, points of 545.8 to 674.5 CPU-seconds,
+32.0 to 33.9 minutes a corner), so the machine's own load moves the totals by about a twentieth.
 
 | bench or step | wall minutes in the run | CPU minutes | share in the plan |
 |---|---|---|---|

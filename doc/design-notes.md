@@ -328,6 +328,7 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
   minutes and 215.2 CPU-minutes on 8 cores. The configurations run side by side; the monitor's
   system bench keeps its three points a corner in series (30.1 to 32.1 minutes a corner), and
   signoff then reruns the monitor's planted faults (4.2 minutes). The CPU budget of 240 holds.
+  The whole run of commit 1cccc42 gave the same rows in 40.1 minutes and 226.0 CPU-minutes.
 - **The plan's CPU shares of the system bench (135) and the grid (10)**: 146.6 and at most 13.8
   CPU-minutes in the same run, both dearer since the drawn blocks' extracted wiring joined them.
 - **`make demo` within 8 minutes**: 9 minutes 31 seconds and 9.5 CPU-minutes at commit cef7522
