@@ -14,6 +14,7 @@ VDD, TEMP = 1.80, 27
 DECK = """* balanced ring {label}
 {header}
 .include "{netlist}"
+.include "{wires}"
 Vdd vdd 0 {{vdd}}
 
 * the enable through a bench source impedance, 100 ps edge
@@ -21,10 +22,10 @@ Ven en_source 0 PWL(0 0 100p {{vdd}})
 Ren en_source en 1k
 xbring en tap vdd 0 skewring_bring
 
-* the tap sees a mux input: a transmission gate, here off, and its wire
+* the tap sees a mux input: a transmission gate, here off, and the drawn macro's wire
 xgate_n tap 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgate_p tap vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwire tap 0 3f
+Cwire tap 0 {{wire_out_b}}
 
 .save v(tap)
 .control
@@ -39,16 +40,10 @@ def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/bring"))
-    base = os.environ.get("SIGNOFF_PROCESS", "tt")
     found = runs.committed_thresholds()
 
-    jobs = []
-    for process in runs.PROCESSES:
-        label = runs.point_label(process, VDD, TEMP)
-        jobs.append((folder / label, DECK.format(label=label, header=runs.header_at(header, VDD, TEMP, process, base),
-                                                 netlist=netlist, tmax=TMAX, stop=STOP)))
-    halved = jobs[0][1].replace(f"tran {TMAX} {STOP} 0 {TMAX}", f"tran {TMAX / 2} {STOP} 0 {TMAX / 2}")
-    jobs.append((jobs[0][0].with_name(jobs[0][0].name + "_half_tmax"), halved))
+    # the five processes at 1.80 V 27 C, then tt again at half the step
+    _, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP, supply_temp=[(VDD, TEMP)])
     # one run at a time: signoff counts a command bench as one core
     results = runs.run_all(jobs, int(os.environ.get("BRING_WORKERS", "1")))
 

@@ -69,11 +69,11 @@ def header_at(header, vdd, temp, process=None, base_section=None):
     return text
 
 
-def grid_jobs(folder, header, netlist, deck, tmax, stop):
+def grid_jobs(folder, header, netlist, deck, tmax, stop, supply_temp=POINTS + CROSS_POINTS):
     """Every process at every supply-temperature point, the kit's section exchanged in the corner's
     header, then the first point again at half the step. Returns the points and (folder, deck) jobs."""
     base = os.environ.get("SIGNOFF_PROCESS", "tt")
-    points = [(process, vdd, temp) for process in PROCESSES for vdd, temp in POINTS + CROSS_POINTS]
+    points = [(process, vdd, temp) for process in PROCESSES for vdd, temp in supply_temp]
     jobs = [(Path(folder) / point_label(process, vdd, temp),
              deck.format(label=point_label(process, vdd, temp), header=header_at(header, vdd, temp, process, base),
                          netlist=netlist, wires=WIRES, tmax=tmax, stop=stop))
