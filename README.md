@@ -169,10 +169,11 @@ The pin values for the two modes are generated into `rtl/skewring_thresholds.svh
 ## Results
 
 From the last whole CI run: `.ci/run` under `/usr/bin/time -v` in a fresh clone of commit
-cef7522 with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
+032197e with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
 for the core, the balanced ring, the mux, the prescaler and the macro, and `SIGNOFF OPEN` for the
 monitor, whose open list holds only the five rows of the reference ring, which is not built yet
-(`signoff/pending`). Every drawn block is simulated from its **extraction** (Magic, capacitance
+(`signoff/pending`). The runs of commits cef7522 and 1cccc42 printed the same row figures (the
+values file of each run compared equal). Every drawn block is simulated from its **extraction** (Magic, capacitance
 only, parallel fingers merged), with the wires between the blocks from the drawn macro's
 extraction (`benches/wires.spice`); the macro's own row simulates the macro's flat extraction. The
 bench's kit standard cells (the buffers that stand for the logic's outputs and inputs) are the
@@ -251,36 +252,36 @@ in `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-Measured in the run above: the whole of `.ci/run` took **38.3 minutes** on 8 cores and **215.2
+Measured in the run above: the whole of `.ci/run` took **36.3 minutes** on 8 cores and **209.2
 CPU-minutes** (user and system time of `/usr/bin/time -v`). The CPU time is within the 240
-CPU-minutes of the budget; **the wall time misses the specification's 30 minutes by 8.3 minutes**.
+CPU-minutes of the budget; **the wall time misses the specification's 30 minutes by 6.3 minutes**
+(`signoff/pending`, ci_wall_time).
 The configurations start side by side, so the monitor's configuration sets the wall time, and
 in it the system bench: its three whole-circuit points run one after another at each corner
-(the plan keeps them in series, DR-18), 9.5 to 10.7 minutes each inside the run, 30.1 to 32.1
-minutes a corner, after which signoff reruns the monitor's three planted faults (4.2 minutes);
+(the plan keeps them in series, DR-18), 8.8 to 10.5 minutes each inside the run, 29.0 to 30.7
+minutes a corner, after which signoff reruns the monitor's three planted faults (3.6 minutes);
 the set-up before the configurations (packages, pytest, the checks, the co-simulation library,
-layout, extraction and the macro) takes about half a minute. A second whole run, of commit 1cccc42
-(this text and a refactor of the wires' generator with its test), printed the same row figures
-in 40.1 minutes and 226.0 CPU-minutes (system bench 154.5, points of 545.8 to 674.5 CPU-seconds,
-32.0 to 33.9 minutes a corner), so the machine's own load moves the totals by about a twentieth.
+layout, extraction and the macro) takes about half a minute. The earlier whole runs of the same
+rows took 38.3 minutes and 215.2 CPU-minutes (cef7522) and 40.1 minutes and 226.0 CPU-minutes
+(1cccc42), so the machine's own load moves the totals by about a tenth.
 
 | bench or step | wall minutes in the run | CPU minutes | share in the plan |
 |---|---|---|---|
-| system (15 whole-circuit points, 5 corners side by side) | 30.1 to 32.1 a corner | 146.6, printed per point (518.7 to 601.0 s) | 135 |
-| grid (26 points in series) | 13.8 | at most 13.8 | 10 |
-| ratio (30 samples) | 0.3 to 0.6 a sample, 11.0 in all | at most 11.0 | 7 |
-| power, start-up (5 corners), leakage | 1.9, 7.6, 0.1 | at most 9.6 | 8 |
-| core, bring, mux, prescaler configurations (their benches) | 5.1, 1.4, 1.1, 1.4 | at most 9.0 | 15 |
-| macro configuration (its one point) | 12.9 | 10.7, printed | 12 |
-| model (5 corners), logic, flow | 8.5, 2.2, 5.5 | 7.5 and 5.35 printed, logic at most 2.2 | 28 with the faults |
-| the monitor's faults (leakage, logic bench, model at 5 corners) | 4.2 | about 10 | (in the line above) |
+| system (15 whole-circuit points, 5 corners side by side) | 29.0 to 30.7 a corner | 142.1, printed per point (530.4 to 627.1 s) | 135 |
+| grid (26 points in series) | 13.7 | at most 13.7 | 10 |
+| ratio (30 samples) | 0.2 to 0.6 a sample, 10.8 in all | at most 10.8 | 7 |
+| power, start-up (5 corners), leakage | 2.0, 7.7, 0.1 | at most 9.8 | 8 |
+| core, bring, mux, prescaler configurations (their benches) | 5.2, 1.2, 1.0, 1.4 | at most 8.8 | 15 |
+| macro configuration (its one point) | 13.3 | 11.0, printed | 12 |
+| model (5 corners), logic, flow | 8.7, 2.1, 5.2 | 7.7 and 5.05 printed, logic at most 2.1 | 28 with the faults |
+| the monitor's faults (leakage, logic bench, model at 5 corners) | 3.6 | about 10 | (in the line above) |
 
 A "wall" figure is the time from a bench's run folder being made to its log's last line, summed
 over its runs; each ngspice run has one thread, so its CPU time is at most its wall time, and
 less where more runs than cores were waiting. Only the system, model, macro and flow benches
-print their CPU time. Over the plan's shares: the system bench (146.6 against 135), since the
+print their CPU time. Over the plan's shares: the system bench (142.1 against 135), since the
 drawn blocks' wiring made every point dearer than the 506 to 570 CPU-seconds of the schematic
-blocks, and the grid (about 13.8 against 10) for the same reason; the sum stays within 240.
+blocks, and the grid (about 13.7 against 10) for the same reason; the sum stays within 240.
 
 A whole-circuit point simulates about 3.26 us (reset, three rings with windows of 328, 328 and
 77 reference cycles, the handshakes and the code) at tmax 13 ps with device bypass and the KLU

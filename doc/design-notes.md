@@ -320,17 +320,18 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
 - **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (ratio bench, whole run of commit
   e02a62e; R 0.275 % in the run of cef7522, within its 0.3 % target). About 16 fingers would
   reach it, at more power and a lower frequency.
-- **One whole-circuit point within 8 CPU-minutes**: 518.7 to 601.0 CPU-seconds, all 15 over, in
-  the whole run of commit cef7522 with every block extracted (506 to 570 in that of e02a62e, with
+- **One whole-circuit point within 8 CPU-minutes**: 530.4 to 627.1 CPU-seconds, all 15 over, in
+  the whole run of commit 032197e with every block extracted (518.7 to 601.0 in that of cef7522) (506 to 570 in that of e02a62e, with
   the balanced ring, mux and prescaler from their schematics). The next cheaper step (14 ps) moves
   R by 0.23 %.
-- **CI within 30 minutes** (specification): the whole `.ci/run` of commit cef7522 took 38.3
-  minutes and 215.2 CPU-minutes on 8 cores. The configurations run side by side; the monitor's
-  system bench keeps its three points a corner in series (30.1 to 32.1 minutes a corner), and
-  signoff then reruns the monitor's planted faults (4.2 minutes). The CPU budget of 240 holds.
-  The whole run of commit 1cccc42 gave the same rows in 40.1 minutes and 226.0 CPU-minutes.
-- **The plan's CPU shares of the system bench (135) and the grid (10)**: 146.6 and at most 13.8
-  CPU-minutes in the same run, both dearer since the drawn blocks' extracted wiring joined them.
+- **CI within 30 minutes** (specification): the whole `.ci/run` of commit 032197e took 36.3
+  minutes and 209.2 CPU-minutes on 8 cores. The configurations run side by side; the monitor's
+  system bench keeps its three points a corner in series (29.0 to 30.7 minutes a corner), and
+  signoff then reruns the monitor's planted faults (3.6 minutes). The CPU budget of 240 holds.
+  The whole runs of commits cef7522 and 1cccc42 gave the same rows in 38.3 and 40.1 minutes
+  (215.2 and 226.0 CPU-minutes). One attempt: the configurations started side by side (DR-18).
+- **The plan's CPU shares of the system bench (135) and the grid (10)**: 142.1 and at most 13.7
+  CPU-minutes in the run of 032197e, both dearer since the drawn blocks' extracted wiring joined them.
 - **`make demo` within 8 minutes**: 9 minutes 31 seconds and 9.5 CPU-minutes at commit cef7522
   with every block extracted (8 minutes 19 seconds at a891c68 with the schematic blocks).
 - **Setup slack of the routed logic** is met by 16 ps only, at ss, -40 C, 1.60 V (`state[0]` to
