@@ -22,16 +22,21 @@ pytest: packages
 thresholds-check: packages
 	$(PYTHON) model/thresholds.py model/grid.csv --check
 
-# every configuration at once, each printing its report when it ends; the monitor's system bench
-# sets the wall time
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+# The configurations start side by side, no more at once than there are cores, each printing its
+# report when it ends and told the cores that this machine has. The monitor starts first, since it
+# runs longest; the macro comes last, since its one point runs at the lowest priority.
+CORES := $(shell nproc)
+CONFIG_ORDER := skewring core bring prescaler mux macro
+CONFIG_NAMES := $(patsubst signoff/%.toml,%,$(CONFIGS))
+SIGNOFF_RUNS := $(addprefix signoff-,$(filter $(CONFIG_NAMES),$(CONFIG_ORDER)) $(filter-out $(CONFIG_ORDER),$(CONFIG_NAMES)))
+SIGNOFF_JOBS := $(shell n=$(CORES); [ $$n -lt $(words $(SIGNOFF_RUNS)) ] && echo $$n || echo $(words $(SIGNOFF_RUNS)))
 
 signoff: cosim layout extracted macro
-	@$(MAKE) --no-print-directory -k -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS); status=$$?; \
+	@$(MAKE) --no-print-directory -k -O -j $(SIGNOFF_JOBS) $(SIGNOFF_RUNS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 signoff-%:
-	signoff run signoff/$*.toml
+	signoff run -j $(CORES) signoff/$*.toml
 
 # one whole-circuit point at tt; build/demo keeps its timing diagram's nodes (waves.txt)
 demo: packages cosim layout extracted

@@ -41,7 +41,8 @@ def main():
     header = runs.environment_file("SIGNOFF_HEADER").read_text()
     netlist = runs.environment_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/core"))
-    points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP)
+    # the separation is R_fs/R_sf, so only the two skewed processes are simulated
+    points, jobs = runs.grid_jobs(folder, header, netlist, DECK, TMAX, STOP, processes=["sf", "fs"])
     # one run at a time: signoff counts a command bench as one core
     runs.run_all(jobs, int(os.environ.get("CORE_WORKERS", "1")))
 

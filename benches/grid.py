@@ -9,7 +9,7 @@ from model import measure
 from model.thresholds import T_REF
 
 TMAX = 5e-12        # R moves < 0.05 % when this halves: printed as r_tmax_shift_pct
-STOP = 45e-9        # >= 9 periods of the slowest balanced ring after the settle time
+STOP = 32e-9        # >= 5 periods of the slowest ring (214 MHz) after the settle time
 SETTLE = 8e-9       # enable at 0.1 ns; start-up is below 10 ns (startup bench)
 
 DECK = """* grid point {label}

@@ -69,11 +69,11 @@ def header_at(header, vdd, temp, process=None, base_section=None):
     return text
 
 
-def grid_jobs(folder, header, netlist, deck, tmax, stop, supply_temp=POINTS + CROSS_POINTS):
-    """Every process at every supply-temperature point, the kit's section exchanged in the corner's
+def grid_jobs(folder, header, netlist, deck, tmax, stop, supply_temp=POINTS + CROSS_POINTS, processes=PROCESSES):
+    """Each process at every supply-temperature point, the kit's section exchanged in the corner's
     header, then the first point again at half the step. Returns the points and (folder, deck) jobs."""
     base = os.environ.get("SIGNOFF_PROCESS", "tt")
-    points = [(process, vdd, temp) for process in PROCESSES for vdd, temp in supply_temp]
+    points = [(process, vdd, temp) for process in processes for vdd, temp in supply_temp]
     jobs = [(Path(folder) / point_label(process, vdd, temp),
              deck.format(label=point_label(process, vdd, temp), header=header_at(header, vdd, temp, process, base),
                          netlist=netlist, wires=WIRES, tmax=tmax, stop=stop))
@@ -88,14 +88,20 @@ def separation(r, supply_temp=POINTS + CROSS_POINTS):
     return min(r[("fs", vdd, temp)] / r[("sf", vdd, temp)] for vdd, temp in supply_temp)
 
 
-def run_ngspice(folder, deck_text):
-    """Write deck.sp in folder and run ngspice on it with one thread. Returns the log text and the
-    run's CPU seconds; raises on an ngspice error, since a failed run is never a result."""
+def lowest_priority():
+    os.nice(19)
+
+
+def run_ngspice(folder, deck_text, background=False):
+    """Write deck.sp in folder and run ngspice on it with one thread, at the lowest scheduling
+    priority where `background` is set. Returns the log text and the run's CPU seconds; raises on
+    an ngspice error, since a failed run is never a result."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
     with open(folder / "run.log", "w") as stream:
-        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                 preexec_fn=lowest_priority if background else None)
         _, status, usage = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text(errors="replace")
@@ -106,7 +112,7 @@ def run_ngspice(folder, deck_text):
     return log, usage.ru_utime + usage.ru_stime
 
 
-def run_all(jobs, workers):
+def run_all(jobs, workers, background=False):
     """Run (folder, deck) pairs, `workers` one-thread runs at a time; (log, CPU seconds) in order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_ngspice(*job), jobs))
+        return list(pool.map(lambda job: run_ngspice(*job, background=background), jobs))

@@ -40,8 +40,9 @@ let k = 0
 foreach r 1 2 3
   alterparam ring=$r
   reset
-  * 2 ns + 25 ns + five periods of up to 7 ns (the slowest ring at ss, 1.71 V, -20 C is near 5 ns)
-  tran 5p 65n 0 5p
+  * 2 ns + 22 ns + five periods of up to 4.7 ns (the slowest ring, at ss, 1.71 V, -20 C); the
+  * final period is taken from four periods 22 ns after the enable, past the 20 ns that the row allows
+  tran 5p 50n 0 5p
   let vh = v(vddb)[0]/2
   if $r = 1
     meas tran ten when v(en_n)=$&vh rise=1
@@ -52,10 +53,10 @@ foreach r 1 2 3
   if $r = 3
     meas tran ten when v(en_b)=$&vh rise=1
   end
-  let tref = ten + 25n
+  let tref = ten + 22n
   meas tran tf0 when v(xdut.muxo)=$&vh rise=1 td=$&tref
-  meas tran tf5 when v(xdut.muxo)=$&vh rise=6 td=$&tref
-  let pfin = (tf5 - tf0)/5
+  meas tran tf4 when v(xdut.muxo)=$&vh rise=5 td=$&tref
+  let pfin = (tf4 - tf0)/4
   let j = 1
   meas tran ta when v(xdut.muxo)=$&vh rise=1 td=$&ten
   let settle = ta - ten
