@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro top-wires top-wires-check layout-png flow datasheet
+.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro lef-pins top-wires top-wires-check layout-png flow datasheet
 
 include tb/tb.mk
 
@@ -14,7 +14,7 @@ packages:
 	@$(PYTHON) -c "import pytest, numpy, gdstk, matplotlib" 2>/dev/null || \
 	  PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-check: packages pytest thresholds-check cosim top-wires-check signoff
+check: packages pytest thresholds-check cosim top-wires-check lef-pins signoff
 
 pytest: packages
 	$(PYTHON) -m pytest -q tests
@@ -113,6 +113,13 @@ build/lef/skewring.lef: build/gds/skewring.gds layout/skewring_lef.tcl
 	mkdir -p build/lef
 	$(MAGIC) layout/skewring_lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
 	test -s $@
+
+# the macro's pins as OpenROAD reads them with the kit's technology LEF: VDD power, VSS ground, DIV
+# an output, the rest inputs
+lef-pins: packages build/lef/skewring.lef
+	rm -f build/lef/pins.txt
+	openroad -no_init -no_splash -exit layout/lef_pins.tcl > build/lef/openroad.log 2>&1 || { cat build/lef/openroad.log; exit 1; }
+	$(PYTHON) layout/lef_pins.py build/lef/pins.txt
 
 # the drawn macro's wires between its blocks and to its pins, as the benches' parameters
 top-wires: extracted macro
