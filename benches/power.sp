@@ -36,25 +36,42 @@ Xload div 0 0 vddb vddb div_q sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(div) v(vddb) i(vdd)
-let pw = vector(3)
+let pw = vector(3)*0
 let k = 0
+let dead = 0
 foreach r 1 2 3
+  * the previous ring's plot and measures gone, so none of them can stand in for this ring's
+  destroy all
   alterparam ring=$r
   reset
-  tran 5p 70n 0 5p
+  tran 8p 45n 0 8p
   let vh = v(vddb)[0]/2
   let vs = v(vddb)[0]
-  meas tran ta when v(div)=$&vh rise=1 td=20n
-  meas tran tb when v(div)=$&vh rise=last
-  meas tran iavg avg i(vdd) from=$&ta to=$&tb
-  let pw[k] = -iavg*vs*1e3
+
+  * DIV's first rise follows the release of HOLD; the second and third bound a whole period
+  let n = length(time)
+  let high = v(div) gt vh
+  let rises = mean(high[1,n-1] gt high[0,n-2])*(n-1)
+  if rises < 3
+    echo "Error: ring $r: DIV rose $&rises times, fewer than the 3 that a whole period needs"
+    let dead = dead + 1
+  else
+    meas tran ta when v(div)=$&vh rise=2
+    meas tran tb when v(div)=$&vh rise=3
+    meas tran iavg avg i(vdd) from=$&ta to=$&tb
+    let pw[k] = -iavg*vs*1e3
+  end
   let k = k + 1
 end
-let p_n_mw = pw[0]
-let p_p_mw = pw[1]
-let p_b_mw = pw[2]
-let active_mw = vecmax(pw)
-print p_n_mw p_p_mw p_b_mw
-print active_mw
+
+* no figure while a ring has not run
+if dead = 0
+  let p_n_mw = pw[0]
+  let p_p_mw = pw[1]
+  let p_b_mw = pw[2]
+  let active_mw = vecmax(pw)
+  print p_n_mw p_p_mw p_b_mw
+  print active_mw
+end
 .endc
 .end
