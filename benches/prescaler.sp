@@ -1,4 +1,4 @@
-skewring prescaler dividing by 4, clocked from a mux output stage, at 150 and 600 MHz
+skewring prescaler dividing by 4, clocked through the drawn mux, at 150 and 600 MHz
 * the clock runs from the start; HOLD falls after 8 input periods; after 4 more periods every
 * window of 4 periods must hold one rising and one falling DIV edge (4 windows), and DIV must
 * not move at all while HOLD is high
@@ -8,14 +8,19 @@ skewring prescaler dividing by 4, clocked from a mux output stage, at 150 and 60
 
 Vdd vdd 0 {vdd}
 
-* the mux's output stage, as in skewring_mux, fed by a pulse in place of its shared node
-Vmx mx 0 PULSE(0 {vdd} {period/4} 100p 100p {period/2-100p} {period})
-Xb1_p mxb mx  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.435  ad=0.435  ps=3.58 pd=3.58
-Xb1_n mxb mx  0   0   sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
-Xb2_p clk mxb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.20 as=0.58   ad=0.58   ps=4.58 pd=4.58
-Xb2_n clk mxb 0   0   sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 as=0.29   ad=0.29   ps=2.58 pd=2.58
-* the drawn macro's wires: the mux to the prescaler, HOLD and DIV to the pins
+* the N input driven by a tap inverter of the rings' size from a pulse with 100 ps edges; the
+* pulse falls a quarter period in, so the mux input rises then
+Vsrc src 0 PULSE({vdd} 0 {period/4} 100p 100p {period/2-100p} {period})
+xtap_p in_n src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.285 pd=2.57 as=0.285 ps=2.57
+xtap_n in_n src 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 pd=1.57 as=0.1425 ps=1.57
+
+* the drawn mux with the N input selected, the other inputs low and unselected
+Vsel_n sel_n 0 {vdd}
+xmux in_n 0 0 0 sel_n 0 0 0 clk vdd 0 skewring_mux
+
+* the drawn macro's wires: the N tap to the mux, the mux to the prescaler, HOLD and DIV to the pins
 .include ../benches/wires.spice
+Cw_in_n in_n 0 {wire_out_n}
 Cw_clk clk 0 {wire_muxo}
 
 * HOLD through a kit buffer, as the logic drives it
