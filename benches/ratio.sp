@@ -15,11 +15,12 @@ Cw_out_n out_n 0 {wire_out_n}
 Cw_out_p out_p 0 {wire_out_p}
 * the balanced and reference rings' mux inputs, stopped: low
 xmux out_n out_p 0 0 sel_n sel_p sel_b 0 muxo vdd 0 skewring_mux
-* the prescaler's clock input and the macro's wire to it
-xlp ckb muxo vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xln ckb muxo 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* the drawn prescaler dividing, HOLD low, DIV into the counter's input buffer, and the macro's
+* wires to them
+xpre muxo 0 div vdd 0 skewring_prescaler
+xdivload div 0 0 vdd vdd div_q sky130_fd_sc_hd__buf_1
 Cw_muxo muxo 0 {wire_muxo}
-Cw_ckb ckb 0 0.5f
+Cw_div div 0 {wire_div}
 
 .control
 set num_threads=1
