@@ -60,13 +60,12 @@ RINGS = {
 }
 
 # the drawn macro's wire from each ring's tap to its mux input is wire_out_NAME of
-# benches/wires.spice; the mux output's load is the prescaler's clock input and its wire, as in
-# the ratio bench
-MUX_LOAD = """xload_p{tag} load{tag} mux{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58
-+ pd=2.58
-xload_n{tag} load{tag} mux{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+# benches/wires.spice; the mux output's load is the drawn prescaler, dividing, with DIV into the
+# counter's input buffer, and the macro's wires to them, as in the ratio bench
+MUX_LOAD = """xload{tag} mux{tag} 0 div{tag} vdd 0 skewring_prescaler
+xdivload{tag} div{tag} 0 0 vdd vdd div_q{tag} sky130_fd_sc_hd__buf_1
 Cw_mux{tag} mux{tag} 0 {{wire_muxo}}
-Cw_load{tag} load{tag} 0 0.5f
+Cw_div{tag} div{tag} 0 {{wire_div}}
 """
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
