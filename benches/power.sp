@@ -53,7 +53,7 @@ foreach r 1 2 3
   let high = v(div) gt vh
   let rises = mean(high[1,n-1] gt high[0,n-2])*(n-1)
   if rises < 3
-    echo "Error: ring $r: DIV rose $&rises times, fewer than the 3 that a whole period needs"
+    echo "ring $r: DIV rose $&rises times, fewer than the 3 that a whole period needs"
     let dead = dead + 1
   else
     meas tran ta when v(div)=$&vh rise=2
@@ -64,7 +64,8 @@ foreach r 1 2 3
   let k = k + 1
 end
 
-* no figure while a ring has not run
+* no figure while a ring has not run, so the row fails as not measured; an ngspice error here
+* would count as a bench that could not run, not as a failure of the circuit
 if dead = 0
   let p_n_mw = pw[0]
   let p_p_mw = pw[1]
