@@ -137,12 +137,12 @@ def mux_instance(ring, source, tag):
 
 
 def idle_muxes(taps, tag):
-    """Taps that no measured stage drives, four to a mux with no input selected."""
+    """Taps that no measured stage drives, four to a mux with no input selected. Such a mux holds
+    its output low, so the prescaler that it would clock never moves and is left off."""
     lines = []
     for index in range(0, len(taps), 4):
         inputs = (taps[index:index + 4] + ["0", "0", "0"])[:4]
         lines.append(f"xmux{tag}{index} {' '.join(inputs)} 0 0 0 0 mux{tag}{index} vdd 0 skewring_mux")
-        lines.append(MUX_LOAD.format(tag=f"{tag}{index}"))
     return "\n".join(lines)
 
 

@@ -25,7 +25,8 @@ Cw_div div 0 {wire_div}
 .control
 set num_threads=1
 save v(muxo) v(vdd)
-tran 5p 36n 0 5p
+* seven rises after 6 ns: 30 ns for the P-ring at tt (293 MHz), the corner of the row's samples
+tran 5p 32n 0 5p
 let vs = v(vdd)[0]
 let vh = vs/2
 meas tran tn1 when v(muxo)=$&vh rise=1 td=6n
@@ -38,7 +39,7 @@ alter @vsel_n[pulse] = [ 0 0 0.5n 100p 100p 1 2 ]
 alter @ven_n[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @vsel_p[pulse] = [ 0 $&vs 0.5n 100p 100p 1 2 ]
 alter @ven_p[pulse] = [ 0 $&vs 1n 100p 100p 1 2 ]
-tran 5p 36n 0 5p
+tran 5p 32n 0 5p
 let vh = v(vdd)[0]/2
 meas tran tp1 when v(muxo)=$&vh rise=1 td=6n
 meas tran tp2 when v(muxo)=$&vh rise=7 td=6n
