@@ -22,9 +22,8 @@ Ven en_source 0 PWL(0 0 100p {{vdd}})
 Ren en_source en 1k
 xbring en tap vdd 0 skewring_bring
 
-* the tap sees a mux input: a transmission gate, here off, and the drawn macro's wire
-xgate_n tap 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_p tap vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the tap sees its input of the drawn mux, unselected, and the drawn macro's wire
+xmux 0 0 tap 0 0 0 0 0 muxo vdd 0 skewring_mux
 Cwire tap 0 {{wire_out_b}}
 
 .save v(tap)

@@ -20,12 +20,10 @@ Ven en_source 0 PWL(0 0 100p {{vdd}})
 Ren en_source en 1k
 xcore en en tap_n tap_p vdd 0 skewring_core
 
-* each tap sees a mux input: a transmission gate, here off, and the drawn macro's wire
-xgate_n_n tap_n 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_n_p tap_n vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* each tap sees its input of the drawn mux, here unselected since both rings run, and the drawn
+* macro's wire
+xmux tap_n tap_p 0 0 0 0 0 0 muxo vdd 0 skewring_mux
 Cwire_n tap_n 0 {{wire_out_n}}
-xgate_p_n tap_p 0 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_p_p tap_p vdd 0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Cwire_p tap_p 0 {{wire_out_p}}
 
 .save v(tap_n) v(tap_p)
