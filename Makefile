@@ -68,10 +68,10 @@ datasheet: packages
 	  --run "$(RUN_LABEL)" \
 	  --model-run "$(MODEL_LABEL)" --demo-run "$(DEMO_LABEL)"
 
-# cpu time and accuracy of the system bench's step settings against tmax 5 ps
-step-table: layout extracted
-	STEP_WORKERS=4 signoff sim benches/step.toml step --corner tt
-	STEP_WORKERS=4 signoff sim benches/step.toml step --corner ss_cold
+# the system bench's step: candidates against one 4 ps run of the whole circuit with its logic,
+# every process from tt's header; about an hour on five cores
+step-table: packages cosim layout extracted
+	signoff sim benches/step.toml step --corner tt
 
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
