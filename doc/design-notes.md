@@ -241,43 +241,66 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
 ## The system bench's step
 
 The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
-would allow more), so each setting was measured for CPU time per simulated us and for the shift
-of R and f_B against tmax 5 ps (`make step-table`: `benches/step.py`, the analog top with the
-logic's buffers driven by PWL sources, each ring 250 ns, one thread a run, 3 to 4 runs at once).
-On the schematic core first:
+would allow more). The step table (`make step-table`: `benches/step.py`, one
+`signoff sim benches/step.toml step --corner tt` call) runs the system bench's own deck, built by
+the functions of `benches/system.py`: the whole circuit with its logic in d_cosim, every block
+extracted (core, balanced ring, mux, prescaler) under the analog top with the drawn macro's wires,
+the kit's buffers, `.option bypass=1 klu`, one thread a run and five runs at once. Each point's
+header is tt's with the kit's section exchanged for the point's process. Each ring's frequency is
+read from its tap (`xdut.out_n`, `xdut.out_p`, `xdut.out_b`), rising crossings of half the supply
+from the logic's settle time (10 reference cycles, 40 ns) after the ring's enable rises to the
+enable's fall; counts are the logic's own printed counts. Each candidate runs at ss, ff, sf and fs
+at 1.80 V 27 C and at ss and fs at 1.71 V -20 C; one 4 ps run of the same deck at each 1.80 V
+27 C point is the reference, at sf and fs stopped when the balanced ring's enable rises (2.82 us
+of about 3.26), since the skew rule needs only the weighted windows.
 
-| settings | tt: CPU min/us | tt: R shift | tt: f_B shift | ss_cold: CPU min/us | ss_cold: R shift | ss_cold: f_B shift |
-|---|---|---|---|---|---|---|
-| tmax 5 ps (reference) | 7.39 | 0 | 0 | 7.35 | 0 | 0 |
-| tmax 20 ps | 2.56 | -0.090 % | -1.99 % | 2.52 | -0.368 % | -0.93 % |
-| tmax 20 ps, bypass | 1.98 | -0.088 % | -1.99 % | 1.88 | -0.333 % | -0.93 % |
-| tmax 20 ps, KLU | 2.24 | -0.090 % | -1.99 % | 2.18 | -0.368 % | -0.93 % |
-| tmax 20 ps, bypass, KLU | 1.65 | -0.088 % | -1.99 % | 1.67 | -0.334 % | -0.93 % |
-| tmax 20 ps, bypass, KLU, reltol 2e-3 | 1.62 | -0.077 % | -1.99 % | 1.58 | -0.268 % | -0.93 % |
-| tmax 20 ps, bypass, KLU, gear | 1.47 | -0.663 % | -4.34 % | 1.52 | -0.560 % | -2.99 % |
-| tmax 15 ps, bypass, KLU | 2.06 | -0.060 % | -1.03 % | 2.13 | -0.003 % | -0.30 % |
-| tmax 10 ps, bypass, KLU | 2.94 | -0.021 % | -0.41 % | 2.91 | +0.011 % | -0.19 % |
-| tmax 40 ps, bypass, KLU | 1.12 | -0.315 % | -9.96 % | 1.01 | -0.524 % | -3.16 % |
+The rules, with bounds computed from the committed grid table, thresholds and count rows:
 
-Then on the extracted core (first kept sizes of this round):
+- skew: R within a tenth of the least skew margin at sf and fs. The least relative distance of
+  the model's R to its nearest skew threshold over the 15 system points is 4.229 % (sf 1.89 V
+  85 C, against thr_lo = 1185/1024), so |R shift| <= 0.423 %.
+- speed: f_B within a quarter of the least speed margin at ss and ff. The thresholds at the fast
+  window (win_b = 77, thr_slow = 44, thr_fast = 54) lie at 285.7 and 350.6 MHz; the least
+  relative distance of the model's f_B over the five processes at 1.80 V 27 C is 8.088 % (fs), so
+  |f_B shift| <= 2.022 %.
+- counts: the least counts at ss and fs 1.71 V -20 C at the candidate step at least 128 for each
+  weighted ring and 32 for the balanced ring (the specification's count rows).
 
-| settings | tt: CPU min/us | tt: R shift | tt: f_B shift | ss_cold: CPU min/us | ss_cold: R shift | ss_cold: f_B shift |
-|---|---|---|---|---|---|---|
-| tmax 5 ps (reference) | 8.38 | 0 | 0 | 8.00 | 0 | 0 |
-| tmax 20 ps, bypass, KLU | 1.67 | -0.636 % | -1.99 % | 1.65 | -0.272 % | -0.93 % |
-| tmax 15 ps, bypass, KLU | 2.23 | -0.232 % | -1.03 % | 2.09 | -0.116 % | -0.30 % |
-| tmax 13 ps, bypass, KLU | 2.43 | -0.172 % | -0.74 % | 2.34 | -0.074 % | -0.24 % |
-| tmax 12 ps, bypass, KLU | 2.55 | -0.136 % | -0.62 % | 2.54 | -0.054 % | -0.30 % |
-| tmax 10 ps, bypass, KLU | 3.06 | -0.082 % | -0.41 % | 2.92 | -0.035 % | -0.19 % |
+CPU seconds of each run (one thread) and CPU minutes per simulated us (runs end at done, 3.25
+to 3.29 us):
 
-The step is admitted on R (shift under 0.2 %) and on f_B (shift under a quarter of the smaller
-speed margin's distance to its threshold: margins 1.181 and 1.225 put the nearest class about
-8 % from its threshold, so 2 %). Device bypass (the idle rings are static) and KLU cut 35 % each
-way and move nothing; reltol 1e-3 is ngspice's default already and 2e-3 gains 2 %; gear costs
-accuracy; at tmax 40 ps the balanced ring locks to the time grid (312.5 MHz exactly). On the
-schematic 15 ps was admitted, but on the extracted core it moved R by 0.23 % at tt, so the system
-bench runs at tmax 13 ps with device bypass and KLU, the largest step in the table that moves R
-by less than 0.2 % at both corners.
+| tmax | ss 1.80 V 27 C | ff 1.80 V 27 C | sf 1.80 V 27 C | fs 1.80 V 27 C | ss 1.71 V -20 C | fs 1.71 V -20 C | mean | CPU min/us |
+|---|---|---|---|---|---|---|---|---|
+| 4 ps (reference) | 1872 | 1930 | 1521 (to 2.82 us) | 1616 (to 2.83 us) | - | - | - | 8.98 to 9.91 |
+| 13 ps | 624 | 761 | 674 | 821 | 791 | 727 | 733 | 3.17 to 4.19 |
+| 15 ps | 642 | 721 | 608 | 623 | 580 | 605 | 630 | 2.95 to 3.70 |
+| 18 ps | 595 | 686 | 551 | 659 | 534 | 641 | 611 | 2.71 to 3.52 |
+
+Shifts against 4 ps, least counts and rules:
+
+| tmax | R shift sf | R shift fs | f_B shift ss | f_B shift ff | least weighted count | least balanced count | skew rule (0.423 %) | speed rule (2.022 %) | count rule (128, 32) |
+|---|---|---|---|---|---|---|---|---|---|
+| 13 ps | -0.130 % | -0.236 % | -0.407 % | -1.050 % | 141 | 36 | holds | holds | holds |
+| 15 ps | -0.185 % | -0.382 % | -0.555 % | -1.121 % | 141 | 36 | holds | holds | holds |
+| 18 ps | -0.403 % | -0.394 % | -0.839 % | -1.089 % | 141 | 36 | holds | holds | holds |
+
+The least weighted count is the P-ring's at fs 1.71 V -20 C and the least balanced count is at
+ss 1.71 V -20 C, the same at every step. Every candidate run gave the right skew code at its
+point and the right speed code at 1.80 V 27 C.
+
+The table admits 18 ps, the largest step that passes every rule, at the skew rule's edge (0.403 %
+at sf against 0.423 %). It takes 17 % less CPU than 13 ps on average; the points of one step
+differ by up to a third (624 to 821 s at 13 ps) on a machine shared with other runs, so a single
+point's order between steps is not to be read. At ss and
+ff, which no skew rule reads, R moves -0.107 and -0.327 % at 13 ps, -0.165 and -0.417 % at 15 ps,
+and -0.237 and -0.475 % at 18 ps: the step's error in R does not cancel at ff, though ff's R lies
+7.1 % from its nearest threshold. A whole 4 ps run cost about three times a 13 ps run; the sf
+and fs references, stopped at 2.82 us, took 1521 and 1616 s against 1872 and 1930 s for the
+whole ss and ff ones. `benches/system.py` still sets 13 ps at this commit.
+
+Run: `make step-table` at commit 8b5fe06, every block extracted, on 8 shared cores with five
+runs at once: 66.9 minutes and 312.7 CPU-minutes. Each run's figures are in the run folder's
+`step.csv`.
 
 ## Corners and mismatch: attempts on the matched core
 
