@@ -299,7 +299,7 @@ RING_DECK = """* model reference {label}
 {header}
 .include "{netlist}"
 .include "{wires}"
-.option klu
+.option bypass=1 klu
 Vdd vdd 0 {{vdd}}
 Ven en_source 0 PWL(0 0 100p {{vdd}})
 Ren en_source en 1k

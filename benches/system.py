@@ -11,7 +11,7 @@ ROOT = runs.ROOT
 SO = ROOT / "build/cosim/skewring_cosim.so"
 
 # step settings, from the step table (make step-table)
-TMAX = 13e-12
+TMAX = 18e-12
 OPTIONS = ".option bypass=1 klu"
 
 # reset released at 10 ns, start at 20 ns

@@ -238,6 +238,33 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed from its environment, and under
     `make -j 6` it routes again with the same slack (+0.0156 ns setup, +0.0985 ns hold).
 
+62. **The LEF kept bare ports after `port NAME class`.** Magic's `port` command changes nothing
+    without a box and only prints "Box must be present", so the first LEF script with pin classes
+    wrote the same LEF as before. `layout/skewring_lef.tcl` selects the top cell first, and stops
+    if any of the ten pins is not a port.
+
+63. **A dead ring in the power bench.** On a copy of the top with the balanced ring's enable tied
+    low, ngspice did not reuse the previous ring's figures as the review expected, since each
+    `tran` opens a plot of its own: `ta` was no such variable, `active_mw` printed 2 from
+    `vector(3)`'s initial values, and signoff voided the run for the failed measure. A voided run
+    is a bench that could not run, which the faults check counts as no catch. The deck now drops
+    every plot before each ring, counts DIV's rises after it, and prints no figure where a ring
+    has no whole period, so the row fails as not measured (`power_ring_enable_tied_low`).
+
+64. **The drawn prescaler behind every mux made the model bench 61 % dearer.** Loading each of
+    the model's muxes with the drawn prescaler (DR-28) took one corner from 108.9 to 175.6
+    CPU-seconds, about 40 % of the rise from prescalers behind idle muxes, which hold their output
+    low. Those are left off, since a prescaler that never moves changes nothing at the mux inputs:
+    140.4 against 111.8 CPU-seconds before the drawn prescaler, run side by side at tt, with the
+    same figures (grid_change_pct 0.0002 %).
+
+65. **Device bypass gave a stage of the model a negative delay.** With `.option bypass=1` in the
+    model's stage decks (10 % less CPU at tt, stage spans within 0.02 %), the run at tt 1.89 V
+    85 C stopped with "ring n stage 1: a delay is not positive": a stage that waits idle for its
+    one edge is where bypass skips a device just as it starts to move. Bypass stays off in the
+    stage, mismatch and noise decks, and is kept in the model's ring reference, where every stage
+    runs (24 % less CPU, f_N, f_P and f_B within 0.03 % at tt 1.80 V 27 C).
+
 ## The system bench's step
 
 The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
@@ -296,7 +323,8 @@ ff, which no skew rule reads, R moves -0.107 and -0.327 % at 13 ps, -0.165 and -
 and -0.237 and -0.475 % at 18 ps: the step's error in R does not cancel at ff, though ff's R lies
 7.1 % from its nearest threshold. A whole 4 ps run cost about three times a 13 ps run; the sf
 and fs references, stopped at 2.82 us, took 1521 and 1616 s against 1872 and 1930 s for the
-whole ss and ff ones. `benches/system.py` still sets 13 ps at this commit.
+whole ss and ff ones. The system bench, the macro's point and `make demo` run at 18 ps, with
+device bypass and KLU.
 
 Run: `make step-table` at commit 8b5fe06, every block extracted, on 8 shared cores with five
 runs at once: 66.9 minutes and 312.7 CPU-minutes. Each run's figures are in the run folder's
