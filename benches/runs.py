@@ -1,8 +1,11 @@
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,18 +91,42 @@ def separation(r, supply_temp=POINTS + CROSS_POINTS):
     return min(r[("fs", vdd, temp)] / r[("sf", vdd, temp)] for vdd, temp in supply_temp)
 
 
+# slots of the runs in the background, one for each core, shared by every bench of this checkout
+SLOTS = ROOT / "build/slots"
+
+
 def lowest_priority():
-    os.nice(19)
+    """The kernel's idle policy: the run takes only the time that no other process wants."""
+    os.sched_setscheduler(0, os.SCHED_IDLE, os.sched_param(0))
+
+
+@contextmanager
+def core_slot():
+    """Hold one of as many slots as this machine has cores. Runs in the background wait for a slot
+    rather than share a core: 16 runs on 8 cores took 45 % more CPU time each than 8, and ran a
+    fifth slower in all (design notes)."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    cores = len(os.sched_getaffinity(0))
+    while True:
+        for index in range(cores):
+            with open(SLOTS / f"slot{index}", "w") as stream:
+                try:
+                    fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    continue
+                yield
+                return
+        time.sleep(2)
 
 
 def run_ngspice(folder, deck_text, background=False):
-    """Write deck.sp in folder and run ngspice on it with one thread, at the lowest scheduling
-    priority where `background` is set. Returns the log text and the run's CPU seconds; raises on
-    an ngspice error, since a failed run is never a result."""
+    """Write deck.sp in folder and run ngspice on it with one thread. Where `background` is set, the
+    run waits for a core's slot and takes the lowest scheduling priority. Returns the log text and
+    the run's CPU seconds; raises on an ngspice error, since a failed run is never a result."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    with open(folder / "run.log", "w") as stream:
+    with open(folder / "run.log", "w") as stream, core_slot() if background else nullcontext():
         child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                  preexec_fn=lowest_priority if background else None)
         _, status, usage = os.wait4(child.pid, 0)

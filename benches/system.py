@@ -132,8 +132,8 @@ def main():
         body = LOGIC.format(tmax=TMAX, stop=f"{stop:.4g}", half=vdd / 2, waves_saved=WAVES if keep else "",
                             waves_written=f"wrdata waves.txt {WAVES}" if keep else "")
         jobs.append((place, deck(f"system point {label}", runs.header_at(header, vdd, temp), netlist, body)))
-    # Every point starts at once at the lowest priority: signoff counts this bench as one core, so
-    # its runs take only the cores that the other benches leave and hold none of them back.
+    # Every point starts at once at the lowest priority, each in a core's slot: signoff counts this
+    # bench as one core, so its runs take only the cores that the other benches leave.
     results = runs.run_all(jobs, int(os.environ.get("SYSTEM_WORKERS", len(jobs))), background=True)
 
     wrong = wrong_nominal = 0

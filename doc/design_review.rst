@@ -6,7 +6,9 @@ specification and the plan: once before any circuit existed (DR-1 to DR-9), once
 cut (SR-1, then DR-10 to DR-16), once on the ratio check added to the balanced ring (BR-1 to
 BR-6), and once on the model, the thresholds it sets, the logic bench and the OpenROAD flow (MR-1 to
 MR-7), that review reading the parts as well, and once on the plan for the drawn blocks, the macro,
-the CI budget and the reference ring (DR-17 to DR-22). Each row gives the failing case, its severity, the fix or the reason for none, and the test
+the CI budget and the reference ring (DR-17 to DR-22), and once on the proof's cost after every
+block was drawn, with the run's measurements (DR-23 to DR-25; DR-26 to DR-28 come from reading
+the landed files and waveforms). Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
 ``logic`` runs it (row ``logic_bench``), and "thresholds check" is ``model/thresholds.py --check``
 under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml`` or
@@ -183,6 +185,70 @@ under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml
      - medium
      - The sums left the bench; it prints only the simulated ``disabled_ua``.
      - ``leakage`` bench, row ``disabled_current``.
+   * - DR-23
+     - The CI shares sat below the measured costs: the benches that existed used 217.6
+       CPU-minutes against 185, and the reference ring would take the run to about 250.
+     - high
+     - Shares rebased on the measured minutes, 185 CPU-minutes and 30 minutes before the reference
+       ring. Nothing is simulated twice and each deck is as short as its row allows: the core's
+       separation at sf and fs alone (11 runs, not 26), the start-up deck 50 ns a ring (65), the
+       grid 32 ns a point (45), the ratio 32 ns a ring (36), the power deck one DIV period at
+       8 ps over 45 ns (70 ns at 5 ps); the model bench leaves idle muxes unloaded and runs its
+       ring reference with device bypass. The twin-junction slip still reruns the model bench at
+       five corners, since its row is held at every corner.
+     - the whole ``.ci/run`` under ``/usr/bin/time -v``, minutes per bench before and after in
+       the README.
+   * - DR-24
+     - 15 points side by side pushed other benches past their ``minutes``; on two cores the mux,
+       prescaler and balanced-ring benches timed out and the run took 2 hours 2 minutes.
+     - high
+     - The system bench starts its points together at the lowest priority (``os.nice(19)`` in each
+       ngspice child); ``make check`` starts no more configurations than ``nproc`` gives, the
+       monitor's first, and tells each its cores; every bench's ``minutes`` is at least six times
+       its time in a whole 8-core run.
+     - the whole ``.ci/run`` on 8 cores and restricted to two (``taskset -c 0,1``), README.
+   * - DR-25
+     - A step admitted on counts is strict where the codes have room and blind where they have
+       little; R from counts resolves 0.8 to 1.4 %.
+     - medium
+     - ``make step-table`` runs the system bench's own deck with its logic and reads each ring's
+       frequency from its tap over its window against one 4 ps run: R within a tenth of the least
+       skew margin (0.423 %) at sf and fs, f_B within a quarter of the least speed margin
+       (2.022 %) at ss and ff, the least counts at the slowest points above the count rows. It
+       admits 18 ps (R -0.403 % at sf), 17 % cheaper than 13 ps; the system bench, the macro's
+       point and ``make demo`` use it.
+     - ``make step-table`` (design notes, the system bench's step); rows ``codes``,
+       ``counts_weighted``, ``counts_balanced``, ``codes_drawn``.
+   * - DR-26
+     - The macro's LEF gave every pin as a bare PORT, VDD and VSS included.
+     - medium
+     - The LEF script sets each label's class and use before Magic writes the LEF (VDD inout
+       power, VSS inout ground, DIV output, the rest inputs), after selecting the top cell, since
+       Magic's ``port`` command does nothing without a box.
+     - ``make lef-pins`` under ``make check`` (OpenROAD reads the kit's technology LEF and the
+       macro's LEF and lists each pin); pytest ``test_lef_pins``; the macro's ``lef`` check.
+   * - DR-27
+     - The power bench was said to pass a ring that never starts. On this ngspice a dead ring
+       voided the run instead (each ``tran`` opens its own plot, so the old figures were gone,
+       and ``active_mw`` printed 2 from ``vector(3)``), which the faults check counts as no catch.
+     - medium
+     - The deck drops every plot before each ring, counts DIV's rises after it, and prints no
+       figure where a ring has no whole period, so the row fails as not measured.
+     - planted fault ``power_ring_enable_tied_low`` (the balanced ring's enable tied low in a copy
+       of the top), row ``active_power``.
+   * - DR-28
+     - The prescaler bench clocked the drawn prescaler from a typed copy of the mux's output stage,
+       and the ratio and model benches loaded the mux with a typed copy of the prescaler's input
+       inverter; the core and balanced-ring benches loaded their taps with a typed transmission
+       gate.
+     - medium
+     - Each bench instantiates the drawn neighbour's extraction: the prescaler is clocked through
+       the drawn mux, the mux output of the ratio and model benches loads the drawn prescaler
+       (dividing, DIV into the counter's buffer), and the core's and balanced ring's taps load
+       their inputs of the drawn mux. A mux with no input selected holds its output low, so the
+       model bench puts no prescaler behind its idle muxes.
+     - ``prescaler``, ``ratio``, ``model``, ``core`` and ``bring`` benches; rows ``division``,
+       ``r_sigma``, ``model_table_current``, ``separation`` of the core, ``speed_codes``.
    * - BR-1
      - The thresholds check was said to perturb the balanced count only at 1.80 V 27 C and never to
        require that a misdivided ring sets err.

@@ -1,5 +1,3 @@
-"""Tests of the step table's readings: a ring's frequency from its tap over its window, and the margins."""
-
 import sys
 from pathlib import Path
 

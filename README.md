@@ -112,7 +112,11 @@ instances once merged); its picture is `doc/skewring_layout.png`.
 | VSS | met4 (and met3) | the outer ring, x 0 to 1.2 at the left edge |
 | VDD | met4 (and met3) | the inner ring, x 2.0 to 3.2 at the left edge |
 
-The LEF gives each signal pin as its whole met3 wire, as Magic writes it. The extracted wiring
+The LEF gives each signal pin as its whole met3 wire, as Magic writes it, with its direction
+and use set on the label before Magic writes it: VDD an inout power pin, VSS an inout ground
+pin, DIV an output and the other seven inputs. `make lef-pins` reads the kit's technology LEF
+and the macro's LEF into OpenROAD, lists each pin with its direction and use, and fails on any
+other (`make check` runs it). The extracted wiring
 between the blocks and to the pins (each top net's capacitance in Magic's extraction of the macro
 less its blocks' own, `benches/wires.spice`, made by `make top-wires`), which every bench that
 loads a block with the top's wires uses:
@@ -301,20 +305,22 @@ On a machine with the tools below:
 Each of the two first installs the Python packages that the project's scripts import (pytest,
 numpy, gdstk, matplotlib) with pip where one is missing (`make packages`), as `.ci/run` does;
 `make check` is the test command that `.ci/run` calls after installing the system packages.
-`make check` runs the six configurations (`signoff/core.toml`, `bring.toml`, `mux.toml`,
-`prescaler.toml`, `macro.toml` and the monitor's `skewring.toml`) at once, prints each report as
-it ends, fails if any fails, and prints the open list.
+`make check` runs the six configurations (the monitor's `signoff/skewring.toml`, then
+`core.toml`, `bring.toml`, `prescaler.toml`, `mux.toml` and `macro.toml`) side by side, no more
+at once than `nproc` gives and each with that many cores, prints each report as it ends, fails if
+any fails, and prints the open list.
 Other targets: `make layout` (every drawn block's GDS in build/gds), `make extracted` (their
 extractions with the parallel fingers merged, in build/merged), `make macro` (the macro's GDS, LEF
 and merged extraction), `make top-wires` (`benches/wires.spice` from the macro's extraction;
-`make check` fails when the committed one differs), `make layout-png` (the pictures of the core
+`make check` fails when the committed one differs), `make lef-pins` (the macro's pins with
+their direction and use, read by OpenROAD), `make layout-png` (the pictures of the core
 and the macro), `make thresholds` (the model at
 the 25 grid points, then `model/grid.csv` and `rtl/skewring_thresholds.svh`; about 9 CPU-minutes,
 and needed whenever a ring changes, which the row `model_table_current` detects), `make model
 CORNER=...` (the model bench at one corner), `make logic` (the logic bench), `make flow` (the
 logic through the OpenROAD flow), `make datasheet` (`doc/datasheet.md` and its plots from a whole
-run, the model's table and `make demo`), `make step-table` (cost and accuracy of the system
-bench's step settings), `make crossings` (start-up, power and leakage at the crossings of
+run, the model's table and `make demo`), `make step-table` (the system bench's deck with its
+logic at 13, 15 and 18 ps against 4 ps, which admits its step; about 70 minutes on 8 cores), `make crossings` (start-up, power and leakage at the crossings of
 process, supply, temperature and passives), `make tables` (gm/ID and stage-delay tables in
 build/tables), `make cosim` (the logic's d_cosim library).
 

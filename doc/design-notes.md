@@ -265,6 +265,18 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     stage, mismatch and noise decks, and is kept in the model's ring reference, where every stage
     runs (24 % less CPU, f_N, f_P and f_B within 0.03 % at tt 1.80 V 27 C).
 
+66. **Points side by side at nice 19 made the whole run slower and dearer.** With every system
+    point started at once at nice 19, the whole `.ci/run` of commit 1b81102 took 40.9 minutes and
+    279.6 CPU-minutes (green): the 15 points used 200.9 CPU-minutes (13.4 each) and the macro's
+    point 14.6, against about 9.5 in series. A slice of the tt point's deck (150 ns, one thread)
+    took 19.6 CPU-seconds alone, 21.5 with 8 copies on the 8 cores, and 28.5 with 16 (nice 0 or
+    19, SCHED_BATCH 29.7), whose 16 runs ended in 60 s where two rounds of 8 take 48 s: runs
+    beyond the cores thrash each other's caches. Niced runs also held back runs at normal priority
+    beside them (8 of each: 26.6 s against 23.9 s of wall), and the kernel's idle policy did not
+    (24.0 s). Fix: each point runs under the idle policy and first takes one of as many slot
+    files as the machine has cores (`benches/runs.py`, `core_slot`), so the points start together
+    but never outnumber the cores.
+
 ## The system bench's step
 
 The cost of a whole-circuit point is set by the time step, which tmax fixes (the ring edges
