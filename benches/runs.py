@@ -103,7 +103,7 @@ def lowest_priority():
 @contextmanager
 def core_slot():
     """Hold one of as many slots as this machine has cores. Runs in the background wait for a slot
-    rather than share a core: 16 runs on 8 cores took 45 % more CPU time each than 8, and ran a
+    rather than share a core: 16 runs on 8 cores took a third more CPU time each than 8, and ran a
     fifth slower in all (design notes)."""
     SLOTS.mkdir(parents=True, exist_ok=True)
     cores = len(os.sched_getaffinity(0))

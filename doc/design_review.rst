@@ -195,18 +195,24 @@ under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml
        grid 32 ns a point (45), the ratio 32 ns a ring (36), the power deck one DIV period at
        8 ps over 45 ns (70 ns at 5 ps); the model bench leaves idle muxes unloaded and runs its
        ring reference with device bypass. The twin-junction slip still reruns the model bench at
-       five corners, since its row is held at every corner.
+       five corners, since its row is held at every corner. Measured in the whole run of 5d99d4c:
+       262.9 CPU-minutes, the 15 points 177.1 of them; the shares of the system bench, the macro,
+       the model, logic and flow and the faults stay over (design notes, targets still missed).
      - the whole ``.ci/run`` under ``/usr/bin/time -v``, minutes per bench before and after in
        the README.
    * - DR-24
      - 15 points side by side pushed other benches past their ``minutes``; on two cores the mux,
        prescaler and balanced-ring benches timed out and the run took 2 hours 2 minutes.
      - high
-     - The system bench starts its points together at the lowest priority (``os.nice(19)`` in each
-       ngspice child); ``make check`` starts no more configurations than ``nproc`` gives, the
-       monitor's first, and tells each its cores; every bench's ``minutes`` is at least six times
-       its time in a whole 8-core run.
-     - the whole ``.ci/run`` on 8 cores and restricted to two (``taskset -c 0,1``), README.
+     - The system bench starts its points together under the kernel's idle scheduling policy,
+       each in one of as many slots as there are cores, since at nice 19 the 16 points on 8 cores
+       cost a third more CPU time each and held back the benches beside them (design notes, item
+       66); ``make check`` starts no more configurations than ``nproc`` gives, the monitor's
+       first, and tells each its cores; every bench's ``minutes`` is at least six times its time
+       in the whole 8-core run of 5d99d4c. The run still took 41.4 minutes and 262.9 CPU-minutes
+       (``ci_wall_time`` and ``ci_cpu_time`` stay open).
+     - pytest ``test_runs``; the whole ``.ci/run`` on 8 cores and restricted to two
+       (``taskset -c 0,1``), README.
    * - DR-25
      - A step admitted on counts is strict where the codes have room and blind where they have
        little; R from counts resolves 0.8 to 1.4 %.

@@ -173,11 +173,11 @@ The pin values for the two modes are generated into `rtl/skewring_thresholds.svh
 ## Results
 
 From the last whole CI run: `.ci/run` under `/usr/bin/time -v` in a fresh clone of commit
-032197e with the specification's lock beside it, on 2026-12-26 (8 cores), ending `SIGNOFF PASS`
-for the core, the balanced ring, the mux, the prescaler and the macro, and `SIGNOFF OPEN` for the
-monitor, whose open list holds only the five rows of the reference ring, which is not built yet
-(`signoff/pending`). The runs of commits cef7522 and 1cccc42 printed the same row figures (the
-values file of each run compared equal). Every drawn block is simulated from its **extraction** (Magic, capacitance
+5d99d4c with the specification's lock beside it and an empty HOME, on 2026-12-26 (8 cores), ending
+`SIGNOFF PASS` for the core, the balanced ring, the mux, the prescaler and the macro, and `SIGNOFF
+OPEN` for the monitor, whose open list holds only the five rows of the reference ring, which is
+not built yet (`signoff/pending`). The whole run of commit 1b81102, which differed only in how the
+system bench's points share the cores, printed the same row figures. Every drawn block is simulated from its **extraction** (Magic, capacitance
 only, parallel fingers merged), with the wires between the blocks from the drawn macro's
 extraction (`benches/wires.spice`); the macro's own row simulates the macro's flat extraction. The
 bench's kit standard cells (the buffers that stand for the logic's outputs and inputs) are the
@@ -190,19 +190,19 @@ bench adds 1.71 V 85 C and 1.89 V -20 C at every process.
 
 | row | limit | result | bench | source |
 |---|---|---|---|---|
-| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.2998, met | grid | extracted blocks |
-| class gap over the 25 grid points | >= 1.05 | 1.0861, met (tt/fs 1.1240) | grid | extracted blocks |
-| class gap, stretch | >= 1.08 | 1.0861, met | grid | extracted blocks |
-| R drift at tt over supply and temperature, stretch | <= 2 % | 1.76 %, met | grid | extracted blocks |
-| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.275 %, met | ratio | extracted core and mux |
+| separation R_fs/R_sf, least over five supply-temperature points | >= 1.25 | 1.3003, met | grid | extracted blocks |
+| class gap over the 25 grid points | >= 1.05 | 1.0863, met (tt/fs 1.1243) | grid | extracted blocks |
+| class gap, stretch | >= 1.08 | 1.0863, met | grid | extracted blocks |
+| R drift at tt over supply and temperature, stretch | <= 2 % | 1.77 %, met | grid | extracted blocks |
+| sigma(R)/R, 30 fixed-seed mismatch samples at tt | <= 0.4 % | 0.275 %, met | ratio | extracted core, mux and prescaler |
 | wrong codes, whole circuit with its logic, every corner | 0 | 0, met (15 points) | system | extracted blocks, RTL |
 | wrong codes at tt, 1.80 V, 27 C | 0 | 0, met | system | extracted blocks, RTL |
 | least count of a weighted ring | >= 128 | 141 (fs, 1.71 V, -20 C, P-ring) | system | extracted blocks, RTL |
 | least count of the balanced ring | >= 32 | 36 (ss, 1.71 V, -20 C) | system | extracted blocks, RTL |
-| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.939 mW (P-ring), met | power | extracted blocks |
+| active power, one ring + prescaler + mux, tt | <= 1 mW | 0.938 mW (P-ring), met | power | extracted blocks |
 | disabled current, ff, 1.89 V, 85 C | <= 1 uA | 0.113 uA, met | leakage | extracted blocks |
 | start-up to 1 % of the period, worst ring | <= 20 ns | 5.52 ns (ss_cold), met | startup | extracted blocks |
-| model's R against the transistors, each corner's three points | <= 1 % | 0.062 % (fs), met | model | model against extracted blocks |
+| model's R against the transistors, each corner's three points | <= 1 % | 0.073 % (fs), met | model | model against extracted blocks |
 | wrong skew classes at 3 sigma of mismatch, 4096 counts | 0 | 0, met (15 points) | model | model |
 | failures of the logic bench | 0 | 0, met | logic | RTL |
 | unknown outputs after reset | 0 | 0, met | logic | RTL |
@@ -210,15 +210,16 @@ bench adds 1.71 V 85 C and 1.89 V -20 C at every process.
 | worst setup slack, 250 MHz, 5 % derate | >= 0 ns | +0.016 ns (ss, -40 C, 1.60 V), met | flow | routed layout |
 | worst hold slack, 5 % derate | >= 0 ns | +0.099 ns (ff, -40 C, 1.95 V), met | flow | routed layout |
 | wrong skew codes at the cross points, +-1 on each counter (own row) | 0 | 0, met | grid | extracted blocks |
-| model's f_B against the transistors (own row) | <= 0.5 % | 0.134 % (ff_hot), met | model | model against extracted balanced ring |
-| model's change from the committed table (own row) | <= 0.1 % | 0 %, met | model | model |
-| core alone: separation over the 25 points (core configuration) | >= 1.25 | 1.2999, met | core | extracted core |
-| balanced ring alone: wrong speed classes at 1.80 V 27 C, five processes (bring configuration) | 0 | 0, met | bring | extracted balanced ring |
+| model's f_B against the transistors (own row) | <= 0.5 % | 0.136 % (ff_hot), met | model | model against extracted balanced ring |
+| model's change from the committed table (own row) | <= 0.1 % | 0.0002 %, met | model | model |
+| core alone: separation over the five supply-temperature points, sf and fs (core configuration) | >= 1.25 | 1.2999, met | core | extracted core and mux |
+| balanced ring alone: wrong speed classes at 1.80 V 27 C, five processes (bring configuration) | 0 | 0, met | bring | extracted balanced ring and mux |
 | mux alone: edges lost or added at 150 and 600 MHz, each input and none (mux configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | mux | extracted mux and prescaler |
-| prescaler alone: division errors at 150 and 600 MHz and while held (prescaler configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | prescaler | extracted prescaler |
+| prescaler alone: division errors at 150 and 600 MHz and while held (prescaler configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | prescaler | extracted prescaler, clocked through the extracted mux |
 | the drawn macro: wrong codes at tt, 1.80 V, 27 C (macro configuration) | 0 | 0, met | system | extracted macro, RTL |
 | core, balanced ring, mux, prescaler, macro: Magic and KLayout DRC, netgen LVS | 0 errors, match | 0, match, each | drc, lvs | layout |
 | the macro's LEF against its layout | pass | pass | lef | layout, LEF |
+| the macro's pins with their direction and use, read by OpenROAD (own check) | VDD power, VSS ground, DIV output, seven inputs | as required | `make lef-pins` | LEF |
 
 The planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all
 caught:
@@ -230,17 +231,18 @@ caught:
 | bring_pullup_min_length | the balanced ring's pull-ups at L 0.15 um, in its schematic and its layout script alike | disabled current 1.103 uA (ff_hot) |
 | core_stack_twin_junctions | an N-ring stack nfet given its twin's junctions in the schematic, which LVS does not compare | model agreement, 2.26 to 3.33 % |
 | ctrl_close_before_acknowledge | the ring stopped before the close is acknowledged | 2475 failures of the logic bench |
+| power_ring_enable_tied_low | the balanced ring's enable tied to VSS in a copy of the analog top | active power not measured: the balanced ring gives no whole DIV period |
 
 Codes and counts the logic reported (cnt_n / cnt_p / cnt_b, skew, speed); every one is the
 corner's class:
 
 | corner | 1.80 V 27 C | 1.71 V -20 C | 1.89 V 85 C |
 |---|---|---|---|
-| tt | 241 / 192 / 48, 2, 2 | 218 / 174 / 44, 2, 2 | 257 / 206 / 50, 2, 2 |
-| ss | 199 / 161 / 41, 2, 1 | 179 / 142 / 36, 2, 1 | 211 / 175 / 43, 2, 1 |
-| ff | 287 / 228 / 58, 2, 3 | 262 / 210 / 54, 2, 2 | 304 / 242 / 61, 2, 3 |
-| sf | 230 / 209 / 48, 1, 2 | 211 / 197 / 44, 1, 2 | 243 / 219 / 49, 1, 2 |
-| fs | 246 / 165 / 48, 3, 2 | 218 / 141 / 42, 3, 1 | 266 / 185 / 51, 3, 2 |
+| tt | 241 / 192 / 48, 2, 2 | 218 / 174 / 44, 2, 2 | 256 / 206 / 50, 2, 2 |
+| ss | 198 / 161 / 40, 2, 1 | 179 / 143 / 36, 2, 1 | 211 / 175 / 42, 2, 1 |
+| ff | 286 / 228 / 58, 2, 3 | 261 / 210 / 54, 2, 2 | 303 / 242 / 61, 2, 3 |
+| sf | 229 / 210 / 48, 1, 2 | 211 / 197 / 44, 1, 2 | 243 / 219 / 49, 1, 2 |
+| fs | 245 / 165 / 47, 3, 2 | 218 / 141 / 42, 3, 1 | 265 / 184 / 50, 3, 2 |
 
 The speed class is defined at 1.80 V, 27 C, where every one is right; away from it the balanced
 ring reads the combined speed of process, supply and temperature (ff at 1.71 V, -20 C reads
@@ -256,44 +258,68 @@ in `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-Measured in the run above: the whole of `.ci/run` took **36.3 minutes** on 8 cores and **209.2
-CPU-minutes** (user and system time of `/usr/bin/time -v`). The CPU time is within the 240
-CPU-minutes of the budget; **the wall time misses the specification's 30 minutes by 6.3 minutes**
-(`signoff/pending`, ci_wall_time).
-The configurations start side by side, so the monitor's configuration sets the wall time, and
-in it the system bench: its three whole-circuit points run one after another at each corner
-(the plan keeps them in series, DR-18), 8.8 to 10.5 minutes each inside the run, 29.0 to 30.7
-minutes a corner, after which signoff reruns the monitor's three planted faults (3.6 minutes);
-the set-up before the configurations (packages, pytest, the checks, the co-simulation library,
-layout, extraction and the macro) takes about half a minute. The earlier whole runs of the same
-rows took 38.3 minutes and 215.2 CPU-minutes (cef7522) and 40.1 minutes and 226.0 CPU-minutes
-(1cccc42), so the machine's own load moves the totals by about a tenth.
+Measured in the run above (`/usr/bin/time -v`, commit 5d99d4c, 8 cores): the whole `.ci/run` took
+**41.4 minutes** and **262.9 CPU-minutes**. It misses the specification's 30 minutes and the
+plan's 185 CPU-minutes (`signoff/pending`, ci_wall_time and ci_cpu_time). The machine itself
+slowed during the run: a reference slice (150 ns of the tt point's whole-circuit deck, one
+thread, alone) took 19.6 CPU-seconds six minutes before the run started and 28.4 to 29.5 just
+after it ended, so a figure here can be up to about 45 % above the same run on the machine at its
+earlier speed. The run before it (commit 1b81102, every point at nice 19 without slots) took
+40.9 minutes and 279.6 CPU-minutes with the same rows.
 
-| bench or step | wall minutes in the run | CPU minutes | share in the plan |
-|---|---|---|---|
-| system (15 whole-circuit points, 5 corners side by side) | 29.0 to 30.7 a corner | 142.1, printed per point (530.4 to 627.1 s) | 135 |
-| grid (26 points in series) | 13.7 | at most 13.7 | 10 |
-| ratio (30 samples) | 0.2 to 0.6 a sample, 10.8 in all | at most 10.8 | 7 |
-| power, start-up (5 corners), leakage | 2.0, 7.7, 0.1 | at most 9.8 | 8 |
-| core, bring, mux, prescaler configurations (their benches) | 5.2, 1.2, 1.0, 1.4 | at most 8.8 | 15 |
-| macro configuration (its one point) | 13.3 | 11.0, printed | 12 |
-| model (5 corners), logic, flow | 8.7, 2.1, 5.2 | 7.7 and 5.05 printed, logic at most 2.1 | 28 with the faults |
-| the monitor's faults (leakage, logic bench, model at 5 corners) | 3.6 | about 10 | (in the line above) |
+`make check` starts the six configurations side by side, no more than `nproc`, the monitor's
+first, each with `-j` set to the cores. signoff counts a command bench as one core. The system
+bench starts its three points together under the kernel's idle scheduling policy, each in one of
+as many slots as there are cores (`build/slots`). So the points take only the cores that the other
+benches leave, and never outnumber the cores: 16 one-thread runs on 8 cores cost a third more CPU
+time each than 8 (design notes, item 66). The 15 points and the macro's point ran in two waves of
+eight, the first 2.6 to 20.8 minutes into the run beside the other benches, the second to 33.5.
+signoff then reran the monitor's four planted faults for 7.8 minutes, the twin-junction slip's
+model bench at five corners two at a time. That tail and the second wave set the wall time.
 
-A "wall" figure is the time from a bench's run folder being made to its log's last line, summed
-over its runs; each ngspice run has one thread, so its CPU time is at most its wall time, and
-less where more runs than cores were waiting. Only the system, model, macro and flow benches
-print their CPU time. Over the plan's shares: the system bench (142.1 against 135), since the
-drawn blocks' wiring made every point dearer than the 506 to 570 CPU-seconds of the schematic
-blocks, and the grid (about 13.7 against 10) for the same reason; the sum stays within 240.
+| bench or step | 032197e: wall min | 032197e: CPU min | 5d99d4c: wall min | 5d99d4c: CPU min | plan's share |
+|---|---|---|---|---|---|
+| system (15 whole-circuit points) | 29.0 to 30.7 a corner | 142.1 | 16.2 to 30.7 a corner | 177.1 (628.8 to 852.3 s a point) | 115 |
+| macro (its one point) | 13.3 | 11.0 | 20.0 | 13.2 (792.0 s) | 8 |
+| grid (26 runs in series) | 13.7 | at most 13.7 | 11.2 | 10.3 | 13 |
+| ratio (30 samples) | 10.8 in all | at most 10.8 | 0.4 to 0.7 a sample, 2.0 in all | 9.8 | 10 |
+| power, start-up (5 corners), leakage | 2.0, 7.7, 0.1 | at most 9.8 | 0.6, 1.0 to 1.2 a corner, 0.1 | 0.6, 5.5, 0.1 | 7 |
+| core, bring, mux, prescaler configurations (their benches) | 5.2, 1.2, 1.0, 1.4 | at most 8.8 | 2.7, 1.9, 0.4, 0.8 | 2.0, 1.3, 0.5, 1.2 | 8 |
+| model (5 corners), logic, flow | 8.7, 2.1, 5.2 | 7.7, at most 2.1, 5.05 | 2.5 to 3.0 a corner, 1.9, 6.4 | 13.5, 1.9, 5.8 | 14 |
+| the monitor's faults | 3.6 | about 10 | 7.8 | 13.4 (model 12.7) | 8 |
+| set-up (packages, pytest, checks, co-simulation library, layout, extraction, macro, LEF) | about 0.5 | | 0.7 | about 1 | 2 |
+
+The "after" CPU minutes come from reading every process's CPU time in /proc once a second during
+the run, by its working folder (a run folder names its bench); they add up to 258.0 of the 262.9,
+and runs shorter than a second are missed. A "wall" figure is from a bench's first run folder to
+its last file. The "before" figures are those of the run of 032197e, where only the system, model,
+macro and flow benches printed their CPU time. What changed in between: the system bench runs at
+tmax 18 ps (13 before), which the step table admits (design notes); the core bench simulates only
+sf and fs (11 runs, not 26); the start-up, grid, ratio and power decks are as short as their rows
+allow (50, 32, 32 and 45 ns against 65, 45, 36 and 70); the benches load their blocks with the
+drawn neighbours (DR-28), which made the model bench dearer by a quarter (design notes, item 64);
+and the power bench's dead-ring fault was added. The system points cost more CPU each than in
+032197e (10.5 to 14.2 CPU-minutes against 8.8 to 10.5) although the step table found 18 ps 17 %
+cheaper than 13 ps: they now run eight at once on a full machine, where 032197e ran five in series
+with three cores idle for its last 16 minutes, and the machine slowed as noted above.
+
+Every bench's `minutes` is at least six times (four times, plus half) its time in the run above,
+so that it holds on a 2-core machine: the system bench 190 against 30.7 at fs, the macro's point
+180 against 20.0, the grid 70 against 11.2, the flow 40 against 6.4, the model 20 against 3.0 a
+corner, the core 20 against 2.7, the logic 15 against 1.9, the balanced ring 15 against 1.9, the
+start-up 20, power 20, leakage 10, ratio 10 (a sample), mux and prescaler 8 each against at most
+1.2. On a 2-core machine the run needs its CPU time over two, about 131 minutes at the speed of
+the run above, with no more runs than cores; so at that speed it would not end within the 120
+minutes that a landing allows, and at the earlier speed of the reference slice it would take about
+91. A whole run restricted to two cores (`taskset -c 0,1`) on a fresh clone of 5d99d4c was
+started after the run above; its outcome is not recorded here yet.
 
 A whole-circuit point simulates about 3.26 us (reset, three rings with windows of 328, 328 and
-77 reference cycles, the handshakes and the code) at tmax 13 ps with device bypass and the KLU
-solver, the settings that the step table admits (`doc/design-notes.md`); 14 ps, the next cheaper
-step, moved R by 0.23 % at tt. Running the points side by side would shorten the wall time, at
-about a fifth more CPU time per point (design notes, item 49); the plan keeps them in series, and
-that was not run here. `make demo` runs the one point at tt, 1.80 V, 27 C: at commit cef7522 it took 9 minutes 31 seconds
-and 9.5 CPU-minutes, over its 8-minute target (design notes).
+77 reference cycles, the handshakes and the code) at tmax 18 ps with device bypass and the KLU
+solver. `make demo` runs the one point at tt, 1.80 V, 27 C: on a fresh clone of 5d99d4c (five
+cores free, HOME empty, the Python packages already installed) it took 12 minutes 36 seconds and
+12.7 CPU-minutes, the point 726.3 CPU-seconds, with the right codes, over its 8-minute target
+while the reference slice took 29.5 to 30.8 CPU-seconds (19.6 at the machine's earlier speed).
 
 ## Use
 

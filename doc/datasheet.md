@@ -15,9 +15,9 @@ from a balanced 41-stage ring. One ring runs at a time, through a transmission-g
 true-single-phase-clock divide-by-4 prescaler, into the logic `skewring_ctrl`, which counts both
 edges of the divided ring over a window of the 250 MHz reference clock.
 
-Sources of the figures below: "model" is `model/skewring_model.py` (make thresholds at commit b75c939 with every block extracted; the model bench of the whole run below gave the same table); "transistors"
-is the whole sign-off run of .ci/run on a fresh clone of commit cef7522, with every block simulated from its extraction and the
-wires between them from the drawn macro's; "demo" is make demo at commit cef7522.
+Sources of the figures below: "model" is `model/skewring_model.py` (make thresholds at commit b75c939 with every block extracted; the model bench of the whole run below gave the same table within 0.0002 %); "transistors"
+is the whole sign-off run of .ci/run on a fresh clone of commit 5d99d4c, with every block simulated from its extraction and the
+wires between them from the drawn macro's; "demo" is make demo at commit 5d99d4c.
 
 ## Using the monitor
 
@@ -112,8 +112,8 @@ the codes bit by bit.
 
 | mode | start to done | source |
 |---|---|---|
-| fast | 810 cycles, 3.24 us | demo, transistors with the logic, tt, 1.80 V, 27 C |
-| production | about 21381 cycles, 85.5 us | the fast mode's overhead with the production windows |
+| fast | 811 cycles, 3.24 us | demo, transistors with the logic, tt, 1.80 V, 27 C |
+| production | about 21382 cycles, 85.5 us | the fast mode's overhead with the production windows |
 
 ![One whole measurement in the fast mode at tt, 1.80 V, 27 C: transistors with the logic (demo)](datasheet_measurement.png)
 
@@ -172,7 +172,7 @@ The jitter adds up as a random walk over a window. Over the production window it
 
 | figure | value | condition | source |
 |---|---|---|---|
-| active power, one ring with the prescaler and mux | 0.939 mW | worst ring, tt, 1.80 V, 27 C | transistors |
+| active power, one ring with the prescaler and mux | 0.938 mW | worst ring, tt, 1.80 V, 27 C | transistors |
 | disabled current | 0.113 uA | every ring off, prescaler held, ff, 1.89 V, 85 C | transistors |
 | start-up to 1 % of the final period | 5.52 ns | worst ring, ss_cold | transistors |
 

@@ -271,11 +271,14 @@ schematic or the extracted core. Items 1 to 17 come from the first cut, on the s
     point 14.6, against about 9.5 in series. A slice of the tt point's deck (150 ns, one thread)
     took 19.6 CPU-seconds alone, 21.5 with 8 copies on the 8 cores, and 28.5 with 16 (nice 0 or
     19, SCHED_BATCH 29.7), whose 16 runs ended in 60 s where two rounds of 8 take 48 s: runs
-    beyond the cores thrash each other's caches. Niced runs also held back runs at normal priority
+    beyond the cores cost more than they gain, most likely through the caches that each turn
+    refills. Niced runs also held back runs at normal priority
     beside them (8 of each: 26.6 s against 23.9 s of wall), and the kernel's idle policy did not
     (24.0 s). Fix: each point runs under the idle policy and first takes one of as many slot
     files as the machine has cores (`benches/runs.py`, `core_slot`), so the points start together
-    but never outnumber the cores.
+    but never outnumber the cores. The whole run of commit 5d99d4c with it took 41.4 minutes and
+    262.9 CPU-minutes, on a machine whose reference slice took 45 % more CPU time just after that
+    run than just before it (Targets still missed).
 
 ## The system bench's step
 
@@ -377,26 +380,35 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
 
 ## Targets still missed
 
-- **Power, target 0.8 mW** (limit 1 mW): 0.939 mW, set by the P-ring (power bench, tt, every
-  block extracted, whole run of commit cef7522; 0.915 mW with the schematic balanced ring, mux and
+- **Power, target 0.8 mW** (limit 1 mW): 0.938 mW, set by the P-ring (power bench, tt, every
+  block extracted, whole run of commit 5d99d4c; 0.939 mW in that of cef7522 and 0.915 mW with the schematic balanced ring, mux and
   prescaler); attempt 1 gave 0.853 mW. The first cut's attempts are below.
 - **N-ring sigma, target 0.20 %**: 0.255 % on the kept core (ratio bench, whole run of commit
   e02a62e; R 0.275 % in the run of cef7522, within its 0.3 % target). About 16 fingers would
   reach it, at more power and a lower frequency.
-- **One whole-circuit point within 8 CPU-minutes**: 530.4 to 627.1 CPU-seconds, all 15 over, in
-  the whole run of commit 032197e with every block extracted (518.7 to 601.0 in that of cef7522) (506 to 570 in that of e02a62e, with
-  the balanced ring, mux and prescaler from their schematics). The next cheaper step (14 ps) moves
-  R by 0.23 %.
-- **CI within 30 minutes** (specification): the whole `.ci/run` of commit 032197e took 36.3
-  minutes and 209.2 CPU-minutes on 8 cores. The configurations run side by side; the monitor's
-  system bench keeps its three points a corner in series (29.0 to 30.7 minutes a corner), and
-  signoff then reruns the monitor's planted faults (3.6 minutes). The CPU budget of 240 holds.
-  The whole runs of commits cef7522 and 1cccc42 gave the same rows in 38.3 and 40.1 minutes
-  (215.2 and 226.0 CPU-minutes). One attempt: the configurations started side by side (DR-18).
-- **The plan's CPU shares of the system bench (135) and the grid (10)**: 142.1 and at most 13.7
-  CPU-minutes in the run of 032197e, both dearer since the drawn blocks' extracted wiring joined them.
-- **`make demo` within 8 minutes**: 9 minutes 31 seconds and 9.5 CPU-minutes at commit cef7522
-  with every block extracted (8 minutes 19 seconds at a891c68 with the schematic blocks).
+- **One whole-circuit point within 7.7 CPU-minutes**: 628.8 to 852.3 CPU-seconds at tmax 18 ps,
+  all 15 over, in the whole run of commit 5d99d4c (eight at once on a machine that slowed by up to
+  45 % during the run); 534 to 686 in the step table at 18 ps, five at once. The step table admits
+  no larger step (18 ps is at its skew rule's edge). Not tried: `set xtrtol=7`, which undoes the
+  trtol of 1 that the logic's XSPICE parts impose, at 18 ps and above, where the truncation error
+  sets the step; it needs a step table of its own.
+- **CI within 30 minutes and 185 CPU-minutes** (specification and plan): the whole `.ci/run` of
+  commit 5d99d4c took 41.4 minutes and 262.9 CPU-minutes on 8 cores. The attempts, each a whole
+  run on a fresh clone: (1) the configurations side by side, the points in series at tmax 13 ps
+  (DR-18): 36.3 minutes and 209.2 CPU-minutes (032197e); (2) tmax 18 ps, every point started at
+  once at nice 19: 40.9 minutes and 279.6 CPU-minutes (1b81102, item 66); (3) the points under the
+  idle policy in as many slots as cores: 41.4 minutes and 262.9 CPU-minutes (5d99d4c). What sets
+  the wall time is the two waves of whole-circuit points and the faults' tail, in which signoff
+  reruns the model bench at five corners two at a time (7.8 minutes); the machine's own speed
+  moved by 45 % within the session, which the three runs do not separate from their arrangements.
+- **The plan's CPU shares** (run of 5d99d4c): system 177.1 against 115, macro 13.2 against 8, the
+  model, logic and flow 21.2 against 14 and the faults 13.4 against 8, with the model bench a
+  quarter dearer for the drawn prescaler behind its muxes (item 64); the grid, ratio, power,
+  start-up and leakage, and the four leaf configurations are within theirs.
+- **`make demo` within 8 minutes**: 12 minutes 36 seconds and 12.7 CPU-minutes on a fresh clone of
+  commit 5d99d4c, the point 726.3 CPU-seconds alone at tmax 18 ps, while the machine's reference
+  slice took 29.5 to 30.8 CPU-seconds against 19.6 earlier in the session (9 minutes 31 seconds
+  at tmax 13 ps at commit cef7522).
 - **Setup slack of the routed logic** is met by 16 ps only, at ss, -40 C, 1.60 V (`state[0]` to
   `skew[0]`, a set-type flop with 1.35 ns clock-to-Q); the flow repairs at the two -40 C corners
   and is timed at all four.
