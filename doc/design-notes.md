@@ -389,9 +389,10 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
 - **One whole-circuit point within 7.7 CPU-minutes**: 628.8 to 852.3 CPU-seconds at tmax 18 ps,
   all 15 over, in the whole run of commit 5d99d4c (eight at once on a machine that slowed by up to
   45 % during the run); 534 to 686 in the step table at 18 ps, five at once. The step table admits
-  no larger step (18 ps is at its skew rule's edge). Not tried: `set xtrtol=7`, which undoes the
-  trtol of 1 that the logic's XSPICE parts impose, at 18 ps and above, where the truncation error
-  sets the step; it needs a step table of its own.
+  no larger step (18 ps is at its skew rule's edge). `set xtrtol=7`, which undoes the trtol of 1
+  that the logic's XSPICE parts impose, took the first 500 ns of the tt point at 18 ps from 84.0 to
+  72.0 CPU-seconds (one thread each, side by side on free cores, commit 5d99d4c's deck); its effect
+  on R and f_B was not measured, and it needs a step table of its own before a bench may use it.
 - **CI within 30 minutes and 185 CPU-minutes** (specification and plan): the whole `.ci/run` of
   commit 5d99d4c took 41.4 minutes and 262.9 CPU-minutes on 8 cores. The attempts, each a whole
   run on a fresh clone: (1) the configurations side by side, the points in series at tmax 13 ps
