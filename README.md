@@ -273,7 +273,7 @@ bench starts its three points together under the kernel's idle scheduling policy
 as many slots as there are cores (`build/slots`). So the points take only the cores that the other
 benches leave, and never outnumber the cores: 16 one-thread runs on 8 cores cost a third more CPU
 time each than 8 (design notes, item 66). The 15 points and the macro's point ran in two waves of
-eight, the first 2.6 to 20.8 minutes into the run beside the other benches, the second to 33.5.
+eight, the first from 0.8 to 21.9 minutes into the run beside the other benches, the second to 33.5.
 signoff then reran the monitor's four planted faults for 7.8 minutes, the twin-junction slip's
 model bench at five corners two at a time. That tail and the second wave set the wall time.
 
