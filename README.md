@@ -311,8 +311,15 @@ start-up 20, power 20, leakage 10, ratio 10 (a sample), mux and prescaler 8 each
 1.2. On a 2-core machine the run needs its CPU time over two, about 131 minutes at the speed of
 the run above, with no more runs than cores; so at that speed it would not end within the 120
 minutes that a landing allows, and at the earlier speed of the reference slice it would take about
-91. A whole run restricted to two cores (`taskset -c 0,1`) on a fresh clone of 5d99d4c was
-started after the run above; its outcome is not recorded here yet.
+91. A whole run restricted to two cores (`taskset -c 0,1`, so `nproc` gave 2) on a fresh clone
+of 5d99d4c was stopped after 63 minutes, to leave the machine to the last 8-core run. By then
+the core, balanced-ring, prescaler, mux and macro configurations had ended `SIGNOFF PASS` with no
+time-out (the core bench 3.9 minutes against its 20, the balanced ring 2.6 against 15, the mux
+and prescaler 0.4 to 0.9 a corner against 8, the macro's point 18.2 against 180), and the
+monitor had run its grid (13.0 minutes against 70), its 30 ratio samples and 5 of its 15 points
+(the ss_cold corner's bench 36.9 minutes against 190); nothing had timed out. The reference slice
+took 28.5 to 38.5 CPU-seconds during most of it. Whether the whole run ends within 120 minutes
+on two cores was not seen.
 
 A whole-circuit point simulates about 3.26 us (reset, three rings with windows of 328, 328 and
 77 reference cycles, the handshakes and the code) at tmax 18 ps with device bypass and the KLU
