@@ -265,7 +265,9 @@ slowed during the run: a reference slice (150 ns of the tt point's whole-circuit
 thread, alone) took 19.6 CPU-seconds six minutes before the run started and 28.4 to 29.5 just
 after it ended, so a figure here can be up to about 45 % above the same run on the machine at its
 earlier speed. The run before it (commit 1b81102, every point at nice 19 without slots) took
-40.9 minutes and 279.6 CPU-minutes with the same rows.
+40.9 minutes and 279.6 CPU-minutes with the same rows. The last whole run, of commit 72f57e5 (5d99d4c with the
+time limits raised and documents changed), was green with the same row figures in 44.6 minutes and
+283.0 CPU-minutes, the reference slice taking 23.6 CPU-seconds just before it and 29.8 just after.
 
 `make check` starts the six configurations side by side, no more than `nproc`, the monitor's
 first, each with `-j` set to the cores. signoff counts a command bench as one core. The system

@@ -398,7 +398,8 @@ A 12-finger P-ring with 2 x 3.2/0.25 um nfets (core bench only) gave 1.3220 / 1.
   run on a fresh clone: (1) the configurations side by side, the points in series at tmax 13 ps
   (DR-18): 36.3 minutes and 209.2 CPU-minutes (032197e); (2) tmax 18 ps, every point started at
   once at nice 19: 40.9 minutes and 279.6 CPU-minutes (1b81102, item 66); (3) the points under the
-  idle policy in as many slots as cores: 41.4 minutes and 262.9 CPU-minutes (5d99d4c). What sets
+  idle policy in as many slots as cores: 41.4 minutes and 262.9 CPU-minutes (5d99d4c), and
+  44.6 minutes and 283.0 CPU-minutes in the run of 72f57e5 (the same code, time limits raised). What sets
   the wall time is the two waves of whole-circuit points and the faults' tail, in which signoff
   reruns the model bench at five corners two at a time (7.8 minutes); the machine's own speed
   moved by 45 % within the session, which the three runs do not separate from their arrangements.
