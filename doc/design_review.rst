@@ -8,8 +8,9 @@ BR-6), and once on the model, the thresholds it sets, the logic bench and the Op
 MR-7), that review reading the parts as well, and once on the plan for the drawn blocks, the macro,
 the CI budget and the reference ring (DR-17 to DR-22), and once on the proof's cost after every
 block was drawn, with the run's measurements (DR-23 to DR-25; DR-26 to DR-28 come from reading
-the landed files and waveforms). Each row gives the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
+the landed files and waveforms; DR-29 from reading the datasheet against the runs behind it).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. "logic bench" is ``tb/skewring_logic_tb.sv`` as the command bench
 ``logic`` runs it (row ``logic_bench``), and "thresholds check" is ``model/thresholds.py --check``
 under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml`` or
 ``signoff/core.toml``.
@@ -255,6 +256,12 @@ under ``make check``; the named rows are signoff rows of ``signoff/skewring.toml
        model bench puts no prescaler behind its idle muxes.
      - ``prescaler``, ``ratio``, ``model``, ``core`` and ``bring`` benches; rows ``division``,
        ``r_sigma``, ``model_table_current``, ``separation`` of the core, ``speed_codes``.
+   * - DR-29
+     - The datasheet gave its least class margin in sigma of mismatch; that sigma is the model's,
+       compared with the transistors' at tt alone.
+     - low
+     - The datasheet names the model's sigma and where it was compared.
+     - the datasheet's text.
    * - BR-1
      - The thresholds check was said to perturb the balanced count only at 1.80 V 27 C and never to
        require that a misdivided ring sets err.

@@ -73,7 +73,7 @@ def timing_diagram(waves, out, vdd=1.8):
 
 
 def class_margins(grid, pins):
-    """Each point's distance to the nearer threshold of its class, in sigma(R) of mismatch."""
+    """Each point's distance to the nearer threshold of its class, in the model's sigma(R)."""
     lo, hi = pins["THR_LO"] / 1024, pins["THR_HI"] / 1024
     margins = []
     for row in grid:
@@ -335,10 +335,10 @@ Mismatch, at 1.80 V 27 C of tt: sigma(R)/R is {nominal['tt']['sigma_r'] * 100:.3
 seeded copies of each stage chain (N-ring
 {nominal['tt']['sigma_n'] * 100:.3f} %, P-ring {nominal['tt']['sigma_p'] * 100:.3f} %) and {sigma[1] * 100:.3f} % over 30
 fixed-seed samples of the extracted core (transistors). The smallest distance from a grid point's R
-to the nearer threshold of its class is {margins[0][0]:.1f} sigma of mismatch before quantization
-({where(margins[0][1])}),
-so at 3 sigma in the direction that hurts every grid point keeps its class at 4096 counts with +-1 on
-each counter (the model's row `model_classes`).
+to the nearer threshold of its class is {margins[0][0]:.1f} sigma of the model's mismatch before
+quantization ({where(margins[0][1])}); the model's mismatch has been compared with the transistors'
+at tt alone. At 3 sigma of the model's mismatch in the direction that hurts, every grid point keeps
+its class at 4096 counts with +-1 on each counter (the model's row `model_classes`).
 
 ## Period jitter (estimate)
 

@@ -149,10 +149,10 @@ Mismatch, at 1.80 V 27 C of tt: sigma(R)/R is 0.283 % on the model, from five
 seeded copies of each stage chain (N-ring
 0.267 %, P-ring 0.094 %) and 0.275 % over 30
 fixed-seed samples of the extracted core (transistors). The smallest distance from a grid point's R
-to the nearer threshold of its class is 12.9 sigma of mismatch before quantization
-(ss, 1.71 V, 85 C),
-so at 3 sigma in the direction that hurts every grid point keeps its class at 4096 counts with +-1 on
-each counter (the model's row `model_classes`).
+to the nearer threshold of its class is 12.9 sigma of the model's mismatch before
+quantization (ss, 1.71 V, 85 C); the model's mismatch has been compared with the transistors'
+at tt alone. At 3 sigma of the model's mismatch in the direction that hurts, every grid point keeps
+its class at 4096 counts with +-1 on each counter (the model's row `model_classes`).
 
 ## Period jitter (estimate)
 
