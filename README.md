@@ -268,6 +268,13 @@ earlier speed. The run before it (commit 1b81102, every point at nice 19 without
 40.9 minutes and 279.6 CPU-minutes with the same rows. The last whole run, of commit 72f57e5 (5d99d4c with the
 time limits raised and documents changed), was green with the same row figures in 44.6 minutes and
 283.0 CPU-minutes, the reference slice taking 23.6 CPU-seconds just before it and 29.8 just after.
+The last whole run, of commit ef97dee (the circuits and benches of 72f57e5, with only documents
+changed), in a fresh clone with no lock folder beside it and an empty HOME, on 2026-12-27, was
+green with the same six `SIGNOFF` lines and the row figures of the table above, in 56.6 minutes
+and 351.3 CPU-minutes; its configurations' simulation took, in wall time, 36 s (mux), 63 s
+(prescaler), 172 s (balanced ring), 269 s (core), 1735 s (macro) and 2886 s plus 450 s of faults
+(monitor). The reference slice was not timed around it, and at its CPU time a 2-core machine
+would need about 176 minutes.
 
 `make check` starts the six configurations side by side, no more than `nproc`, the monitor's
 first, each with `-j` set to the cores. signoff counts a command bench as one core. The system
