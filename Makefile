@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 comma := ,
 
-.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout extracted macro lef-pins top-wires top-wires-check layout-png flow datasheet
+.PHONY: check packages pytest signoff demo thresholds model tables step-table crossings clean layout implants extracted macro lef-pins top-wires top-wires-check layout-png flow datasheet
 
 include tb/tb.mk
 
@@ -14,7 +14,7 @@ packages:
 	@$(PYTHON) -c "import pytest, numpy, gdstk, matplotlib" 2>/dev/null || \
 	  PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-check: packages pytest thresholds-check cosim top-wires-check lef-pins signoff
+check: packages pytest thresholds-check cosim implants top-wires-check lef-pins signoff
 
 pytest: packages
 	$(PYTHON) -m pytest -q tests
@@ -89,6 +89,11 @@ LEAF_MERGED := $(BLOCKS:%=build/merged/skewring_%.spice)
 CORE_GDS := build/gds/skewring_core.gds
 
 layout: packages $(LEAF_GDS)
+
+# the kit's rules nsd.5a and psd.5a in every drawn cell, zero enclosure included, which the kit's
+# KLayout deck leaves out
+implants: $(LEAF_GDS) build/gds/skewring.gds
+	GDS="$^" klayout -zz -r layout/implants.py
 
 build/gds/skewring_%.gds: layout/skewring_%.py layout/strip.py
 	$(PYTHON) layout/skewring_$*.py $@

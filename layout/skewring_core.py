@@ -116,16 +116,16 @@ def draw_cell(name, ring, stage, frame, width, dummy=False):
         for device in devices:
             draw_device(cell, device, (0, frame.height), low, high)
 
-    # rails with their taps
+    # rails with their taps; implants and well 0.2 um past both sides, over the same bands of the next cell
     for y in (0, frame.height):
         rail(cell, y, 0, width)
     psdm_top = IMPLANT_HALF
     n_to_p = frame.bar + BAR + 0.1
     p_to_n = frame.p_top + 0.2
-    box(cell, "psdm", 0, -IMPLANT_HALF, width, psdm_top)
-    box(cell, "nsdm", 0, psdm_top, width, n_to_p)
-    box(cell, "psdm", 0, n_to_p, width, p_to_n)
-    box(cell, "nsdm", 0, p_to_n, width, frame.height + IMPLANT_HALF)
+    box(cell, "psdm", -0.2, -IMPLANT_HALF, width + 0.2, psdm_top)
+    box(cell, "nsdm", -0.2, psdm_top, width + 0.2, n_to_p)
+    box(cell, "psdm", -0.2, n_to_p, width + 0.2, p_to_n)
+    box(cell, "nsdm", -0.2, p_to_n, width + 0.2, frame.height + IMPLANT_HALF)
     box(cell, "nwell", -0.2, frame.p_bottom - 0.18, width + 0.2, frame.height + 0.4)
 
     # gate bar in the middle, contacted along its length

@@ -195,15 +195,15 @@ def main(target):
     end = start + 4 * SLICE
     box(top, "met1", end - 0.01, 0, end + 0.26, LINK_Y + 0.145)
 
-    # rails with their taps, implants and the well over the full width
+    # rails with their taps over the full width, implants and the well 0.2 um past both ends
     for y in (0, HEIGHT):
         rail(top, y, 0, right)
     n_to_p = BAR_Y + BAR + 0.1
     p_to_n = P_TOP + 0.2
-    box(top, "psdm", 0, -IMPLANT_HALF, right, IMPLANT_HALF)
-    box(top, "nsdm", 0, IMPLANT_HALF, right, n_to_p)
-    box(top, "psdm", 0, n_to_p, right, p_to_n)
-    box(top, "nsdm", 0, p_to_n, right, HEIGHT + IMPLANT_HALF)
+    box(top, "psdm", -0.2, -IMPLANT_HALF, right + 0.2, IMPLANT_HALF)
+    box(top, "nsdm", -0.2, IMPLANT_HALF, right + 0.2, n_to_p)
+    box(top, "psdm", -0.2, n_to_p, right + 0.2, p_to_n)
+    box(top, "nsdm", -0.2, p_to_n, right + 0.2, HEIGHT + IMPLANT_HALF)
     box(top, "nwell", -0.2, P_BOTTOM - 0.18, right + 0.2, TOP_EDGE)
 
     box_pin(top, "met2", "OUT", buffer_x + BUFFER - 0.2, MIDDLE - TRACK / 2, right + 0.2, MIDDLE + TRACK / 2)

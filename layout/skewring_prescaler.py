@@ -207,13 +207,13 @@ def main(target):
         x += width
     width = x
 
-    # rails, implants, well and the channel's npc band over the whole row
+    # rails and the channel's npc band over the whole row, implants and well 0.2 um past both ends
     rail(top, 0, 0, width)
     rail(top, HEIGHT, 0, width)
-    box(top, "psdm", 0, -IMPLANT_HALF, width, IMPLANT_HALF)
-    box(top, "nsdm", 0, IMPLANT_HALF, width, IMPLANT_SPLIT)
-    box(top, "psdm", 0, IMPLANT_SPLIT, width, HEIGHT - IMPLANT_HALF)
-    box(top, "nsdm", 0, HEIGHT - IMPLANT_HALF, width, HEIGHT + IMPLANT_HALF)
+    box(top, "psdm", -0.2, -IMPLANT_HALF, width + 0.2, IMPLANT_HALF)
+    box(top, "nsdm", -0.2, IMPLANT_HALF, width + 0.2, IMPLANT_SPLIT)
+    box(top, "psdm", -0.2, IMPLANT_SPLIT, width + 0.2, HEIGHT - IMPLANT_HALF)
+    box(top, "nsdm", -0.2, HEIGHT - IMPLANT_HALF, width + 0.2, HEIGHT + IMPLANT_HALF)
     box(top, "nwell", -0.2, P_BOT - 0.18, width + 0.2, HEIGHT + 0.4)
     box(top, "npc", 0, NPC_LOW, width, NPC_HIGH)
 

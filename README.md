@@ -218,6 +218,7 @@ bench adds 1.71 V 85 C and 1.89 V -20 C at every process.
 | prescaler alone: division errors at 150 and 600 MHz and while held (prescaler configuration) | 0 | 0, met (tt, ss_cold, ff_hot) | prescaler | extracted prescaler, clocked through the extracted mux |
 | the drawn macro: wrong codes at tt, 1.80 V, 27 C (macro configuration) | 0 | 0, met | system | extracted macro, RTL |
 | core, balanced ring, mux, prescaler, macro: Magic and KLayout DRC, netgen LVS | 0 errors, match | 0, match, each | drc, lvs | layout |
+| core, balanced ring, mux, prescaler, macro: the kit's nsd.5a and psd.5a, nsdm and psdm enclosing diffusion and tap by 0.125 um, zero enclosure included (own check) | 0 | 0, each | `make implants` | layout |
 | the macro's LEF against its layout | pass | pass | lef | layout, LEF |
 | the macro's pins with their direction and use, read by OpenROAD (own check) | VDD power, VSS ground, DIV output, seven inputs | as required | `make lef-pins` | LEF |
 
@@ -342,7 +343,7 @@ while the reference slice took 29.5 to 30.8 CPU-seconds (19.6 at the machine's e
 On a machine with the tools below:
 
     make demo     # the whole circuit with its logic at tt, 1.80 V, 27 C: prints counts and codes
-    make check    # pytest, the thresholds and wires checks, then signoff on every configuration side by side
+    make check    # pytest, the thresholds, implants and wires checks, then signoff on every configuration side by side
 
 Each of the two first installs the Python packages that the project's scripts import (pytest,
 numpy, gdstk, matplotlib) with pip where one is missing (`make packages`), as `.ci/run` does;
@@ -354,7 +355,9 @@ any fails, and prints the open list.
 Other targets: `make layout` (every drawn block's GDS in build/gds), `make extracted` (their
 extractions with the parallel fingers merged, in build/merged), `make macro` (the macro's GDS, LEF
 and merged extraction), `make top-wires` (`benches/wires.spice` from the macro's extraction;
-`make check` fails when the committed one differs), `make lef-pins` (the macro's pins with
+`make check` fails when the committed one differs), `make implants` (the kit's rules nsd.5a and
+psd.5a in every drawn cell with a zero enclosure counted, which the kit's KLayout deck that signoff
+runs leaves out; `make check` fails on any), `make lef-pins` (the macro's pins with
 their direction and use, read by OpenROAD), `make layout-png` (the pictures of the core
 and the macro), `make thresholds` (the model at
 the 25 grid points, then `model/grid.csv` and `rtl/skewring_thresholds.svh`; about 9 CPU-minutes,
