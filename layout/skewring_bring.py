@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from strip import RAIL_HALF, VIA, Device, box, box_pin, draw_device, rail, square
+from strip import RAIL_HALF, VIA, Device, box, box_pin, draw_device, implants, rail, square
 
 # sizes: device -> (width um, length um), as in the balanced ring's schematic
 SIZES = {
@@ -197,10 +197,8 @@ def main(target):
     end = strap + 1.0
     for y in (0, HEIGHT, 2 * HEIGHT):
         rail(top, y, 0, end)
-    for implant, low, high in (("psdm", -0.4, 0.35), ("nsdm", 0.35, MIDDLE), ("psdm", MIDDLE, HEIGHT - 0.33)):
-        box(top, implant, -0.2, low, end + 0.2, high)
-        box(top, implant, -0.2, 2 * HEIGHT - high, end + 0.2, 2 * HEIGHT - low)
-    box(top, "nsdm", -0.2, HEIGHT - 0.33, end + 0.2, HEIGHT + 0.33)
+    lower = (-0.4, 0.35, MIDDLE, HEIGHT - 0.33)
+    implants(top, 0, end, lower + tuple(2 * HEIGHT - y for y in reversed(lower)))
     box(top, "nwell", -0.2, P_BOTTOM - 0.18, end + 0.2, 2 * HEIGHT - P_BOTTOM + 0.18)
     box(top, "met2", strap - 0.15, -RAIL_HALF, strap + 0.8, 2 * HEIGHT + RAIL_HALF)
     for y in (0, 2 * HEIGHT):

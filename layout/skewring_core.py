@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from strip import (BAR, BAR_CLEAR, CONTACT_PITCH, DIFF_SPACE, IMPLANT_HALF, STRIP, TRACK, TRACK_PITCH,
-                   VIA, RAIL_HALF, Device, box, box_pin, draw_device, rail, snap, square)
+                   VIA, RAIL_HALF, Device, box, box_pin, draw_device, implants, rail, snap, square)
 
 # sizes: device group -> (fingers, finger width um, length um), as in the core's schematic
 SIZES = {
@@ -116,16 +116,11 @@ def draw_cell(name, ring, stage, frame, width, dummy=False):
         for device in devices:
             draw_device(cell, device, (0, frame.height), low, high)
 
-    # rails with their taps; implants and well 0.2 um past both sides, over the same bands of the next cell
+    # rails with their taps; implants and well past both sides, over the same bands of the next cell
     for y in (0, frame.height):
         rail(cell, y, 0, width)
-    psdm_top = IMPLANT_HALF
-    n_to_p = frame.bar + BAR + 0.1
-    p_to_n = frame.p_top + 0.2
-    box(cell, "psdm", -0.2, -IMPLANT_HALF, width + 0.2, psdm_top)
-    box(cell, "nsdm", -0.2, psdm_top, width + 0.2, n_to_p)
-    box(cell, "psdm", -0.2, n_to_p, width + 0.2, p_to_n)
-    box(cell, "nsdm", -0.2, p_to_n, width + 0.2, frame.height + IMPLANT_HALF)
+    implants(cell, 0, width, (-IMPLANT_HALF, IMPLANT_HALF, frame.bar + BAR + 0.1, frame.p_top + 0.2,
+                              frame.height + IMPLANT_HALF))
     box(cell, "nwell", -0.2, frame.p_bottom - 0.18, width + 0.2, frame.height + 0.4)
 
     # gate bar in the middle, contacted along its length

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 from strip import (BAR, BAR_CLEAR, IMPLANT_HALF, RAIL_HALF, STRIP, TRACK, VIA, Device, box, box_pin,
-                   draw_device, rail, square)
+                   draw_device, implants, rail, square)
 
 INPUTS = "NPBR"
 
@@ -195,15 +195,10 @@ def main(target):
     end = start + 4 * SLICE
     box(top, "met1", end - 0.01, 0, end + 0.26, LINK_Y + 0.145)
 
-    # rails with their taps over the full width, implants and the well 0.2 um past both ends
+    # rails with their taps over the full width, implants and the well past both ends
     for y in (0, HEIGHT):
         rail(top, y, 0, right)
-    n_to_p = BAR_Y + BAR + 0.1
-    p_to_n = P_TOP + 0.2
-    box(top, "psdm", -0.2, -IMPLANT_HALF, right + 0.2, IMPLANT_HALF)
-    box(top, "nsdm", -0.2, IMPLANT_HALF, right + 0.2, n_to_p)
-    box(top, "psdm", -0.2, n_to_p, right + 0.2, p_to_n)
-    box(top, "nsdm", -0.2, p_to_n, right + 0.2, HEIGHT + IMPLANT_HALF)
+    implants(top, 0, right, (-IMPLANT_HALF, IMPLANT_HALF, BAR_Y + BAR + 0.1, P_TOP + 0.2, HEIGHT + IMPLANT_HALF))
     box(top, "nwell", -0.2, P_BOTTOM - 0.18, right + 0.2, TOP_EDGE)
 
     box_pin(top, "met2", "OUT", buffer_x + BUFFER - 0.2, MIDDLE - TRACK / 2, right + 0.2, MIDDLE + TRACK / 2)

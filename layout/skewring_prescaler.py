@@ -4,7 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-from strip import END, IMPLANT_HALF, RAIL_HALF, STRIP, TRACK, VIA, Device, box, box_pin, draw_device, rail, square
+from strip import (END, IMPLANT_HALF, RAIL_HALF, STRIP, TRACK, VIA, Device, box, box_pin, draw_device, implants, rail,
+                   square)
 
 # one row: VSS rail at y = 0, nfet tops at N_TOP, a wiring channel, pfet bottoms at P_BOT, VDD rail
 # at HEIGHT; the channel holds the gate contacts, and met2 tracks carry HOLD, the clock into each
@@ -207,13 +208,10 @@ def main(target):
         x += width
     width = x
 
-    # rails and the channel's npc band over the whole row, implants and well 0.2 um past both ends
+    # rails and the channel's npc band over the whole row, implants and well past both ends
     rail(top, 0, 0, width)
     rail(top, HEIGHT, 0, width)
-    box(top, "psdm", -0.2, -IMPLANT_HALF, width + 0.2, IMPLANT_HALF)
-    box(top, "nsdm", -0.2, IMPLANT_HALF, width + 0.2, IMPLANT_SPLIT)
-    box(top, "psdm", -0.2, IMPLANT_SPLIT, width + 0.2, HEIGHT - IMPLANT_HALF)
-    box(top, "nsdm", -0.2, HEIGHT - IMPLANT_HALF, width + 0.2, HEIGHT + IMPLANT_HALF)
+    implants(top, 0, width, (-IMPLANT_HALF, IMPLANT_HALF, IMPLANT_SPLIT, HEIGHT - IMPLANT_HALF, HEIGHT + IMPLANT_HALF))
     box(top, "nwell", -0.2, P_BOT - 0.18, width + 0.2, HEIGHT + 0.4)
     box(top, "npc", 0, NPC_LOW, width, NPC_HIGH)
 

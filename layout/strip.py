@@ -29,6 +29,7 @@ TRACK_PITCH = 0.40
 TAP_HALF = 0.205
 RAIL_HALF = 0.24
 IMPLANT_HALF = 0.33
+IMPLANT_END = 0.2
 
 
 def snap(value):
@@ -89,6 +90,13 @@ def draw_device(cell, device, rails, low, high):
         else:
             bottom, upper = low - 0.05, high + 0.05
         box(cell, "li", column - 0.085, bottom, column + 0.085, upper)
+
+
+def implants(cell, x0, x1, edges):
+    """Implant bands over a row, psdm and nsdm in turn upward between the edges given, IMPLANT_END
+    past both ends, beyond the 0.125 um that must enclose the rails' taps."""
+    for k, (low, high) in enumerate(zip(edges, edges[1:])):
+        box(cell, ("psdm", "nsdm")[k % 2], x0 - IMPLANT_END, low, x1 + IMPLANT_END, high)
 
 
 def rail(cell, y, x0, x1):

@@ -16,6 +16,10 @@ def check(tmp_path, shapes):
         cell.add(gdstk.rectangle(corner, opposite, layer=layer, datatype=datatype))
     path = tmp_path / "case.gds"
     library.write_gds(path)
+    return run(path)
+
+
+def run(path):
     return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env={**os.environ, "GDS": str(path)},
                           capture_output=True, text=True)
 
@@ -41,7 +45,6 @@ def test_tap_butting_diffusion_of_the_other_implant_is_allowed(tmp_path):
 
 
 def test_a_missing_layout_fails(tmp_path):
-    run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)],
-                         env={**os.environ, "GDS": str(tmp_path / "none.gds")}, capture_output=True, text=True)
-    assert run.returncode == 2
-    assert "missing" in run.stdout
+    missing = run(tmp_path / "none.gds")
+    assert missing.returncode == 2
+    assert "missing" in missing.stdout
