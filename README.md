@@ -269,15 +269,16 @@ earlier speed. The run before it (commit 1b81102, every point at nice 19 without
 40.9 minutes and 279.6 CPU-minutes with the same rows. The last whole run, of commit 72f57e5 (5d99d4c with the
 time limits raised and documents changed), was green with the same row figures in 44.6 minutes and
 283.0 CPU-minutes, the reference slice taking 23.6 CPU-seconds just before it and 29.8 just after.
-The run of commit ef97dee (documents only) took 56.6 minutes and 351.3 CPU-minutes. The last
-whole run, of commit 88c4926 (the core's, mux's and prescaler's implants 0.2 um past their rails'
-taps, and `make implants`; benches unchanged), in a fresh clone with the lock folder beside it and
-an empty HOME, on 2026-12-27, was green with the same six `SIGNOFF` lines (each lock check
-passed), `make implants` clean and the row figures of the table above, in 42.5 minutes and 279.9
-CPU-minutes (user 16690.2 s, system 101.5 s); its configurations' simulation took, in wall time,
-24 s (mux), 45 s (prescaler), 114 s (balanced ring), 184 s (core), 1272 s (macro) and 2182 s plus
-325 s of faults (monitor). The reference slice was not timed around it, and at its CPU time a
-2-core machine would need about 140 minutes.
+The run of commit ef97dee (documents only) took 56.6 minutes and 351.3 CPU-minutes, that of
+88c4926 (the core's, mux's and prescaler's implants 0.2 um past their rails' taps, and `make
+implants`) 42.5 and 279.9. The last whole run, of commit dede25a (88c4926 with the implant bands
+drawn by one helper, every layer of the GDS unchanged), in a fresh clone with the lock folder
+beside it and an empty HOME, on 2026-12-27, was green with the same six `SIGNOFF` lines (each lock
+check passed), `make implants` clean and the row figures of the table above, in 42.3 minutes and
+265.9 CPU-minutes (user 15859.0 s, system 97.8 s); its configurations' simulation took, in wall
+time, 23 s (mux), 36 s (prescaler), 83 s (balanced ring), 129 s (core), 1160 s (macro) and 2063 s
+plus 428 s of faults (monitor). The reference slice was not timed around it, and at its CPU time a
+2-core machine would need about 133 minutes.
 
 `make check` starts the six configurations side by side, no more than `nproc`, the monitor's
 first, each with `-j` set to the cores. signoff counts a command bench as one core. The system
